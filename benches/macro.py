@@ -1,0 +1,383 @@
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+WORD_BITS = 16
+ADDRESS_BITS = 4
+INPUTS = ([f"A{i}" for i in range(ADDRESS_BITS)] + ["CE", "WE", "T0", "T1", "T2"]
+          + [f"D{i}" for i in range(WORD_BITS)])
+EDGE_NS = 0.05           # source edge ahead of the kit buffer that drives each pin
+CHECKERBOARD = 0x5555
+INVERSE = 0xAAAA
+
+
+class BenchError(Exception):
+    """A simulation that failed, or an output that can't be read."""
+
+
+# CORNER
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vdda: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_env(environ=None):
+    environ = os.environ if environ is None else environ
+    missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
+                               "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(key)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    corner = Corner(
+        name=environ["SIGNOFF_CORNER"],
+        vdd=float(environ["SIGNOFF_VDD"]),
+        vdda=float(environ.get("SIGNOFF_VDDA") or environ["SIGNOFF_VDD"]),
+        header=Path(environ["SIGNOFF_HEADER"]),
+        netlist=Path(environ["SIGNOFF_NETLIST"]),
+        folder=Path(environ["SIGNOFF_DIR"]),
+    )
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: missing")
+    return corner
+
+
+# STIMULUS
+
+@dataclass
+class Op:
+    kind: str                  # read, write or ce (a read started by CE rising)
+    start: float               # ns, first source edge of the operation
+    address: int
+    expected: int              # Q when the operation ends
+    label: str
+    pins: tuple = ()           # pins whose last edge starts the read
+    after: float = 0.0         # ns, the starting edge comes no earlier than this
+    end: float = 0.0           # ns, start of the next operation
+    timed: bool = True         # counts in the access time
+    glitch_free: bool = False  # Q must not move at all
+
+
+@dataclass
+class Program:
+    """Pin levels in time, and the operations they make, all in ns."""
+    levels: dict = field(default_factory=lambda: {pin: [(0.0, 0)] for pin in INPUTS})
+    ops: list = field(default_factory=list)
+
+    def drive(self, pin, time, level):
+        if time <= 0:
+            self.levels[pin] = [(0.0, level)] + [point for point in self.levels[pin] if point[0] > 0]
+        else:
+            self.levels[pin].append((time, level))
+
+    def address(self, time, word, skew=0.0):
+        for bit in range(ADDRESS_BITS):
+            self.drive(f"A{bit}", time + skew * bit / (ADDRESS_BITS - 1), (word >> bit) & 1)
+
+    def data(self, time, word):
+        for bit in range(WORD_BITS):
+            self.drive(f"D{bit}", time, (word >> bit) & 1)
+
+    def code(self, time, code):
+        for bit in range(3):
+            self.drive(f"T{bit}", time, (code >> bit) & 1)
+
+    def level(self, pin, time):
+        value = 0
+        for when, level in sorted(self.levels[pin], key=lambda point: point[0]):
+            if when <= time:
+                value = level
+        return value
+
+    def word_at(self, time):
+        return sum(self.level(f"A{bit}", time) << bit for bit in range(ADDRESS_BITS))
+
+    def add(self, op):
+        if self.ops:
+            self.ops[-1].end = op.start
+        self.ops.append(op)
+        return op
+
+    def close(self, time):
+        self.ops[-1].end = time
+        self.stop = time
+
+    def pwl(self, pin, vdd):
+        points = sorted(self.levels[pin], key=lambda point: point[0])
+        text = [f"0 {points[0][1] * vdd:g}"]
+        current = points[0][1]
+        last_time = 0.0
+        for when, level in points[1:]:
+            if level == current:
+                continue
+            if when < last_time + EDGE_NS:
+                raise ValueError(f"{pin}: edges at {last_time} and {when} ns overlap")
+            text.append(f"{when:.4f}n {current * vdd:g} {when + EDGE_NS:.4f}n {level * vdd:g}")
+            current, last_time = level, when + EDGE_NS
+        return " ".join(text)
+
+
+# DECK
+
+def probes():
+    names = [f"v(q{bit})" for bit in range(WORD_BITS)]
+    names += [f"v(a{bit})" for bit in range(ADDRESS_BITS)] + ["v(ce)", "v(we)"]
+    names += ["v(xdut.atr)", "v(xdut.seq)", "v(xdut.wlen)"]
+    for column in range(WORD_BITS):
+        names += [f"v(xdut.xcol{column}.bl)", f"v(xdut.xcol{column}.blb)"]
+    return names + ["i(vdd)", "i(vdda)"]
+
+
+def deck(corner, program, title, background=0, q_start=None):
+    """The macro with its pins driven through kit buffers, Q loaded with 10 fF each.
+
+    Every cell starts holding `background`, and each sense latch `q_start`.
+    """
+    lines = [f"{title} {corner.name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT / 'cells' / 'fesram.sp'}",
+             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+             ".options method=gear reltol=1e-4 klu",
+             "",
+             "* SUPPLIES",
+             f"vdd vdd 0 {corner.vdd}",
+             f"vdda vdda 0 {corner.vdda}",
+             f"vdrive vdrive 0 {corner.vdd}",
+             "",
+             "* PINS THROUGH KIT BUFFERS"]
+    for pin in INPUTS:
+        lines.append(f"v{pin.lower()}_source {pin.lower()}_source 0 pwl({program.pwl(pin, corner.vdd)})")
+        lines.append(f"xdrive_{pin.lower()} {pin} {pin.lower()}_source vdrive 0 sg13g2_buf_2")
+    data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
+    q = " ".join(f"Q{bit}" for bit in range(WORD_BITS))
+    lines += ["", "* MACRO AND LOADS",
+              f"xdut A0 A1 A2 A3 CE WE T0 T1 T2 {data} {q} vdd vdda 0 fesram"]
+    lines += [f"xload{bit} Q{bit} 0 cparasitic c=10f" for bit in range(WORD_BITS)]
+    lines += ["", "* START STATE",
+              "* The operating point is solved with every cell and sense latch held at a set",
+              "* level, because a free solution can leave them balanced and drawing current."]
+    for column in range(WORD_BITS):
+        bit = (background >> column) & 1
+        for row in range(WORD_BITS):
+            cell = f"xdut.xcol{column}.xcell{row}"
+            lines.append(f".ic v({cell}.q)={bit * corner.vdda:g} v({cell}.qb)={(1 - bit) * corner.vdda:g}")
+    if q_start is not None:
+        for column in range(WORD_BITS):
+            bit = (q_start >> column) & 1
+            latch = f"xdut.xcol{column}.xsense"
+            lines.append(f".ic v({latch}.bit)={bit * corner.vdd:g} v({latch}.bitn)={(1 - bit) * corner.vdd:g}")
+    lines += ["", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = """set num_threads=1
+set norefvalue
+set ng_nomodcheck
+set filetype=binary
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+
+# SESSION
+
+class Session:
+    """ngspice in pipe mode, paused at chosen times so the driver can look and decide."""
+
+    def __init__(self, folder, name, text, stop_ns, step_ps=50):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        osdi = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT}/libs.tech/ngspice/osdi"
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+        (self.folder / f"{name}.sp").write_text(text)
+        self.name = name
+        self.stop_ns = stop_ns
+        self.step_ps = step_ps
+        self.started = False
+        self.count = 0
+        self.log = open(self.folder / f"{name}.log", "w")
+        environment = dict(os.environ, PDK=KIT)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
+        self.command("echo ready")
+
+    def command(self, text):
+        self.count += 1
+        mark = f"done{self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise BenchError(f"ngspice ended before '{text}'") from error
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended during '{text}'; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            output.append(line)
+        for line in output:
+            lowered = line.lower()
+            if lowered.startswith("error") or "timestep too small" in lowered or "aborted" in lowered:
+                raise BenchError(f"ngspice: {line.strip()} (during '{text}')")
+        return output
+
+    def advance(self, time_ns):
+        """Run the transient on to time_ns."""
+        self.command("delete all")
+        if time_ns < self.stop_ns:
+            self.command(f"stop when time > {time_ns:.4f}n")
+        if not self.started:
+            self.started = True
+            self.command("save " + " ".join(probes()))
+            self.command(f"tran {self.step_ps}p {self.stop_ns:.4f}n")
+        else:
+            self.command("resume")
+
+    def snapshot(self):
+        raw = self.folder / f"{self.name}.raw"
+        if raw.exists():
+            raw.unlink()
+        self.command(f"write {raw.name}")
+        return waves.load_raw(raw)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+# READS
+
+def q_list(wave):
+    return [wave[f"v(q{bit})"] for bit in range(WORD_BITS)]
+
+
+def start_edge(wave, op, vdd):
+    """The macro pin edge that starts op: the last 50% crossing of its pins."""
+    t = wave["time"]
+    times = []
+    begin = max(op.start, op.after)
+    for pin in op.pins:
+        stop = op.end * 1e-9 - 1e-12   # the next operation starts at op.end
+        crossing, start = None, begin * 1e-9
+        while start < stop:
+            found = waves.crossing(t, wave[f"v({pin.lower()})"], vdd / 2, "either", start, stop)
+            if found is None:
+                break
+            crossing, start = found, found + 1e-13
+        if crossing is None:
+            raise BenchError(f"{op.label}: no edge on {pin} after {begin} ns")
+        times.append(crossing)
+    return max(times)
+
+
+def releases(wave, start, stop, vdd):
+    """Times at which SEQ falls through 50% (sense equalization lets go) in [start, stop]."""
+    t = wave["time"]
+    found = []
+    while start < stop:
+        crossing = waves.crossing(t, wave["v(xdut.seq)"], vdd / 2, "fall", start, stop)
+        if crossing is None:
+            return found
+        found.append(crossing)
+        start = crossing + 1e-13
+    return found
+
+
+def last_atr_fall(wave, start, stop, vdd):
+    """The last time ATR falls in [start, stop], or start if it does not.
+
+    A read whose address moved late in development can still release on the old word;
+    only releases after the last ATR belong to the word the operation ends on.
+    """
+    t = wave["time"]
+    last = start
+    while last < stop:
+        crossing = waves.crossing(t, wave["v(xdut.atr)"], vdd / 2, "fall", last, stop)
+        if crossing is None:
+            break
+        last = crossing + 1e-13
+    return last
+
+
+def splits(wave, time, word):
+    t = wave["time"]
+    return [waves.split_at(t, wave[f"v(xdut.xcol{bit}.bl)"], wave[f"v(xdut.xcol{bit}.blb)"],
+                           time, (word >> bit) & 1) for bit in range(WORD_BITS)]
+
+
+def word_at(wave, time, vdd):
+    """The word on Q at time, or None while any bit is undecided."""
+    word = 0
+    for bit, v in enumerate(q_list(wave)):
+        level = waves.logic_level(waves.value_at(wave["time"], v, time), vdd)
+        if level is None:
+            return None
+        word |= level << bit
+    return word
+
+
+def judge(wave, ops, vdd, previous):
+    """Per operation: wrong bits just before the next one, access time and split at release.
+
+    The access time is taken over the bits that must move from the word Q actually held
+    before the operation, so a read after a failed one is still timed on what it changes.
+    """
+    t = wave["time"]
+    results = []
+    for op in ops:
+        edge = start_edge(wave, op, vdd)
+        sample = op.end * 1e-9 - 0.05e-9
+        errors = waves.word_errors(t, q_list(wave), sample, op.expected, vdd)
+        access = None
+        if op.timed and errors == 0 and previous is not None and op.expected != previous:
+            try:
+                access = waves.access_time(t, q_list(wave), edge, op.expected, previous, vdd, sample)
+            except ValueError as error:
+                # a bit that moved before the starting edge leaves the read untimed
+                print(f"{op.label}: not timed, {error}", file=sys.stderr)
+        split = [min(splits(wave, when, op.expected))
+                 for when in releases(wave, last_atr_fall(wave, edge, sample, vdd), sample, vdd)]
+        glitches = (waves.count_glitches(t, q_list(wave), op.start * 1e-9, sample, vdd)
+                    if op.glitch_free else 0)
+        results.append({"op": op, "edge": edge, "errors": errors, "access": access,
+                        "split": split, "glitches": glitches})
+        previous = word_at(wave, sample, vdd)
+    return results
+
+
+# SEARCH RULE
+
+def kept_code(first_pass):
+    """The power-up search keeps the first passing code plus one step, saturating at 7."""
+    if first_pass is None:
+        return 7
+    if not 0 <= first_pass <= 7:
+        raise ValueError(f"code {first_pass} out of range")
+    return min(first_pass + 1, 7)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,104 @@
+import resource
+import sys
+
+import numpy as np
+
+import waves
+from macro import (BenchError, Session, corner_from_env, deck, figure, judge, kept_code,
+                   q_list, releases, splits, start_edge)
+from sequences import measure_program, search_program
+
+
+def search(corner):
+    """Fastest code first; stop at the first code that reads both words right."""
+    program, pairs = search_program(corner.vdd)
+    session = Session(corner.folder, "search", deck(corner, program, "fesram search", q_start=0xFFFF), program.stop)
+    try:
+        for code, first, second in pairs:
+            session.advance(second.end)
+            wave = session.snapshot()
+            t = wave["time"]
+            errors = sum(waves.word_errors(t, q_list(wave), op.end * 1e-9 - 0.05e-9, op.expected, corner.vdd)
+                         for op in (first, second))
+            print(f"code {code}: {errors} wrong bits", file=sys.stderr)
+            if errors == 0:
+                return code, timing_at(wave, first, second, corner.vdd)
+        return None, timing_at(wave, first, second, corner.vdd)
+    finally:
+        session.close()
+
+
+def timing_at(wave, first, second, vdd):
+    t = wave["time"]
+    edge = start_edge(wave, first, vdd)
+    atr_fall = waves.crossing(t, wave["v(xdut.atr)"], vdd / 2, "fall", edge, first.end * 1e-9)
+    found = releases(wave, edge, first.end * 1e-9, vdd)
+    if atr_fall is None or not found:
+        raise BenchError(f"{first.label}: no ATR fall or no release after the edge")
+    split = []
+    for op in (first, second):
+        op_edge = start_edge(wave, op, vdd)
+        for when in releases(wave, op_edge, op.end * 1e-9, vdd):
+            split.append(min(splits(wave, when, op.expected)))
+    return {"atr_fall": (atr_fall - edge) * 1e9, "release": (found[0] - edge) * 1e9,
+            "split": waves.worst(split, "min")}
+
+
+def measure(corner, code, timing):
+    energy_spacing = 10.0 if corner.name == "tt" else None
+    program = measure_program(corner.vdd, code, timing["atr_fall"], timing["release"], energy_spacing)
+    session = Session(corner.folder, "measure", deck(corner, program, "fesram measure", q_start=0xFFFF),
+                      program.stop)
+    try:
+        session.advance(program.stop)
+        wave = session.snapshot()
+    finally:
+        session.close()
+    results = judge(wave, program.ops, corner.vdd, previous=0xFFFF)
+    for result in results:
+        print(f"{result['op'].label}: {result['errors']} wrong, access {result['access']}, "
+              f"split {result['split']}", file=sys.stderr)
+    figures = summarize(results)
+    if energy_spacing:
+        t = wave["time"]
+        pairs = [(np.full_like(t, corner.vdd), -wave["i(vdd)"]),
+                 (np.full_like(t, corner.vdda), -wave["i(vdda)"])]
+        joules = waves.energy(t, pairs, program.energy_start * 1e-9, program.energy_stop * 1e-9)
+        figures["e_access_pj"] = joules / 2 * 1e12
+    return figures
+
+
+def summarize(results):
+    """The bench figures: the slowest access and the smallest split over every read."""
+    access = [result["access"] for result in results if result["access"] is not None]
+    split = [value for result in results for value in result["split"]]
+    return {
+        "t_access_ns": waves.worst(access, "max") * 1e9,
+        "split_mv": waves.worst(split, "min") * 1e3,
+        "errors": sum(result["errors"] for result in results),
+        "glitches": sum(result["glitches"] for result in results),
+    }
+
+
+def main():
+    corner = corner_from_env()
+    first, timing = search(corner)
+    code = kept_code(first)
+    figure("trim_code", code)
+    if first is None:
+        print("search: no code read both words right; measuring at code 7", file=sys.stderr)
+    else:
+        figure("first_code", first)
+    figure("split_first_mv", timing["split"] * 1e3)
+    for name, value in measure(corner, code, timing).items():
+        figure(name, value)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,48 @@
+import sys
+
+import numpy as np
+
+import waves
+from macro import BenchError, Program, Session, corner_from_env, deck, figure
+
+SETTLE = 2.0   # ns from the operating point before the current is taken
+WINDOW = 2.0   # ns of averaging
+
+
+def average_current(t, source_current, volts, start, stop):
+    """Mean current drawn from a supply in [start, stop], from ngspice's source current."""
+    joules = waves.energy(t, [(np.full_like(t, volts), -source_current)], start, stop)
+    return joules / (volts * (stop - start))
+
+
+def main():
+    corner = corner_from_env()
+    program = Program()
+    program.address(0.0, 5)
+    program.data(0.0, 0x5555)
+    program.code(0.0, 3)
+    program.stop = SETTLE + WINDOW
+    session = Session(corner.folder, "standby",
+                      deck(corner, program, "fesram standby", background=0x5555, q_start=0x5555),
+                      program.stop, step_ps=100)
+    try:
+        session.advance(program.stop)
+        wave = session.snapshot()
+    finally:
+        session.close()
+
+    t = wave["time"]
+    start, stop = SETTLE * 1e-9, program.stop * 1e-9
+    currents = {supply: average_current(t, wave[f"i({supply})"], volts, start, stop) * 1e6
+                for supply, volts in (("vdd", corner.vdd), ("vdda", corner.vdda))}
+    figure("i_standby_ua", currents["vdd"] + currents["vdda"])
+    figure("i_periphery_ua", currents["vdd"])
+    figure("i_array_ua", currents["vdda"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        print(f"standby: {error}", file=sys.stderr)
+        sys.exit(1)

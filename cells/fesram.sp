@@ -1,0 +1,73 @@
+.subckt fesram A0 A1 A2 A3 CE WE T0 T1 T2
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ VDD VDDA VSS
+
+* CONTROL
+xatd A0 A1 A2 A3 CE WE AT0 AT1 AT2 AT3 AF0 AF1 AF2 AF3 ATR VDD VSS atd
+xdec AT0 AT1 AT2 AT3 AF0 AF1 AF2 AF3 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
+xdly ATR DLY T0 T1 T2 CE VDD VSS trim_delay
+xtim ATR DLY CE WE PRE_N WLEN OFQ SEQ SAE WEN VDD VSS timing
+xbias CE VB VDD VSS sa_bias
+
+* COLUMNS
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D0 Q0 VDD VDDA VSS colslice
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D1 Q1 VDD VDDA VSS colslice
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D2 Q2 VDD VDDA VSS colslice
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D3 Q3 VDD VDDA VSS colslice
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D4 Q4 VDD VDDA VSS colslice
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D5 Q5 VDD VDDA VSS colslice
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D6 Q6 VDD VDDA VSS colslice
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D7 Q7 VDD VDDA VSS colslice
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D8 Q8 VDD VDDA VSS colslice
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D9 Q9 VDD VDDA VSS colslice
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D10 Q10 VDD VDDA VSS colslice
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D11 Q11 VDD VDDA VSS colslice
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D12 Q12 VDD VDDA VSS colslice
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D13 Q13 VDD VDDA VSS colslice
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D14 Q14 VDD VDDA VSS colslice
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N OFQ SEQ SAE VB WEN D15 Q15 VDD VDDA VSS colslice
+
+* WIRE
+* Each word line and each control line crosses the 16 columns, about 45 um of Metal1 or Metal2.
+xcwl0 WL0 VSS cparasitic c=7f
+xcwl1 WL1 VSS cparasitic c=7f
+xcwl2 WL2 VSS cparasitic c=7f
+xcwl3 WL3 VSS cparasitic c=7f
+xcwl4 WL4 VSS cparasitic c=7f
+xcwl5 WL5 VSS cparasitic c=7f
+xcwl6 WL6 VSS cparasitic c=7f
+xcwl7 WL7 VSS cparasitic c=7f
+xcwl8 WL8 VSS cparasitic c=7f
+xcwl9 WL9 VSS cparasitic c=7f
+xcwl10 WL10 VSS cparasitic c=7f
+xcwl11 WL11 VSS cparasitic c=7f
+xcwl12 WL12 VSS cparasitic c=7f
+xcwl13 WL13 VSS cparasitic c=7f
+xcwl14 WL14 VSS cparasitic c=7f
+xcwl15 WL15 VSS cparasitic c=7f
+xcpre_n PRE_N VSS cparasitic c=7f
+xcofq OFQ VSS cparasitic c=7f
+xcseq SEQ VSS cparasitic c=7f
+xcsae SAE VSS cparasitic c=7f
+xcwen WEN VSS cparasitic c=7f
+xcvb VB VSS cparasitic c=7f
+
+.ends fesram

@@ -1,0 +1,51 @@
+.subckt trim_delay IN OUT T0 T1 T2 CE VDD VSS
+
+* ENABLE
+xcenp cen CE VDD VDD sg13_lv_pmos w=0.3u l=0.15u   ; PMOS here are 0.15 um long: half the leakage at ff_hot for 13% less drive
+xcenn cen CE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xen1 enm IN VDD VDD sg13_lv_pmos w=1.2u l=0.15u
+xen2 en cen enm VDD sg13_lv_pmos w=1.2u l=0.15u
+xen3 en IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xen4 en cen VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* RAMP NODE
+xpre ramp en VDD VDD sg13_lv_pmos w=0.6u l=0.15u      ; resets the ramp well inside the shortest ATR
+xrpg ramp en rmid VSS sg13_lv_nmos w=0.2u l=0.13u    ; cell access device, as drawn in the array
+xrpd rmid VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u    ; cell pull-down with its gate at the stored one
+
+* TRIM LOADS
+* The ramp falls at the cell current into the switched capacitance, so equal capacitor
+* units give equal steps of bit-line split at every corner.
+xt0p t0n T0 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xt0n t0n T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt1p t1n T1 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xt1n t1n T1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xt2p t2n T2 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xt2n t2n T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xs0n ramp T0 c0 VSS sg13_lv_nmos w=0.4u l=0.13u       ; switch RC well under one step
+xs0p ramp t0n c0 VDD sg13_lv_pmos w=0.4u l=0.15u
+xs1n ramp T1 c1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xs1p ramp t1n c1 VDD sg13_lv_pmos w=0.8u l=0.15u
+xs2n ramp T2 c2 VSS sg13_lv_nmos w=1.6u l=0.13u
+xs2p ramp t2n c2 VDD sg13_lv_pmos w=1.6u l=0.15u
+* A unit switched out rests at VDD, the level of the reset ramp, so it joins without charge sharing.
+xh0 c0 T0 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
+xh1 c1 T1 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
+xh2 c2 T2 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
+xu0 c0 VSS cap_cmim w=1.9u l=1.9u                 ; 5.4 fF a unit, about a fifth of the bit line
+xu1 c1 VSS cap_cmim w=1.9u l=1.9u
+xu2 c1 VSS cap_cmim w=1.9u l=1.9u
+xu3 c2 VSS cap_cmim w=1.9u l=1.9u
+xu4 c2 VSS cap_cmim w=1.9u l=1.9u
+xu5 c2 VSS cap_cmim w=1.9u l=1.9u
+xu6 c2 VSS cap_cmim w=1.9u l=1.9u
+
+* OUTPUT
+xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xo1n r1 ramp VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xo2p r2 r1 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xo2n r2 r1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xo3p OUT r2 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xo3n OUT r2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+.ends trim_delay

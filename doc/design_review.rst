@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. The table
+keeps each fault found, the fix now in the design, and the bench case or run that covers
+it. "Pending" names the part that will bring the cover; those parts are listed in
+signoff/pending.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The word line stayed on after release, so the split grew through the latch window, a
+       code with no split still read right, and a full-swing bit line could write the old
+       row's data into the next row.
+     - WLEN falls one gate after DLY, SEQ waits for WLEN, the loads are cut by OFQ through
+       the sense window, and the row address is latched while WLEN is high.
+     - search bench: split_first_mv and split_mv at release; the edge late in development,
+       the address moving as WE falls, and the read-back of every word.
+   * - 2
+     - high
+     - The delay started on ATR rising, so skewed address bits, an edge just after ATR fell
+       or a CE pulse could release on a stale edge or lose the release.
+     - The trim ramp starts on ATR falling and rests while ATR is high or CE is low; the
+       release latch sets only while ATR is low; ATR is held high while CE is low.
+     - search bench cases: address bits skewed by 0.4 ns, edge just after ATR falls, CE
+       pulse during a read, read 0.5 ns after WE falls.
+   * - 3
+     - high
+     - One trim step gave under 90 mV, so first pass plus one step could fall short at the
+       slow corners.
+     - The step is a capacitor unit on a ramp discharged by a replica of the cell's read
+       path, so it gives the same fraction of split at every corner; the loads are 3 um long.
+     - search bench prints split_first_mv and split_mv at every corner.
+   * - 4
+     - high
+     - A binary-weighted starving current made the delay go as 1/I, so code 7 was far too
+       slow.
+     - Binary groups of equal capacitor units (1, 2 and 4) on one ramp give eight equal
+       steps.
+     - scratch trim_delay run of delay against code at tt and ss_cold (doc/failures.rst);
+       pending: the same run as a make target at ss_cold and ff_hot, and the search bench at
+       code 7.
+   * - 5
+     - high
+     - A poly-resistor bias did not follow the cells over corners and temperature, and a
+       search that runs out wrapped to code 0.
+     - The ramp current is a replica of the cell's read path; the kept code saturates at 7.
+     - search bench at every corner (first_code); kept_code tests in tests/test_benches.py;
+       pending: the crossing make targets and the search logic's fail flag.
+   * - 6
+     - high
+     - With A and WE moving together, the drivers wrote the new word's data into the old
+       row before the decoder moved.
+     - WE rising fires ATR, the write is enabled from a copy of WE delayed past ATR's rise and
+       gated by ATR low, and it ends directly when WE falls.
+     - search bench cases: word 15 written with the address moving with WE, word 0 written
+       with the address 0.1 ns ahead, then the read-back of both words.
+   * - 7
+     - high
+     - The benches as planned took 135 to 270 CPU minutes.
+     - One search transient stops at the first passing code; the second transient measures
+       at the kept code.
+     - CPU minutes of each bench in the README, from the CI run.
+   * - 8
+     - medium
+     - The model left out 1.4 ns of the access time.
+     - The model takes ATD to ATR, ATR width and word-line rise from block runs.
+     - pending: the model and its bench.
+   * - 9
+     - medium
+     - The first read after CE rose ran on a bias still settling, and no bench raised CE.
+     - sa_bias presets VB during a pulse made from CE rising.
+     - search bench case: CE rising with the address, counted in t_access_ns.
+   * - 10
+     - medium
+     - Equalized amplifier outputs passed their level to Q at release, so a repeated read
+       glitched.
+     - A set-reset latch driven by both amplifier outputs keeps the old bit while they are
+       equal.
+     - search bench case: repeated read of one word, counted in glitches.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - high
+     - An address edge at the end of a write, or late in development, reached the decoder
+       while the lines still carried full swing, and wrote the old data into the new row.
+     - The row decoder latches its address while WLEN is high, and WLEN falls directly when
+       WE falls once the write has run its delay.
+     - search bench cases: word 15 overwritten with the address moving as WE falls (new word
+       holds opposite data), edge late in development, and the read-back of every word.
+   * - 12
+     - high
+     - With A and WE rising together, CE = WE = 1 and ATR = 0 before ATR rose, so the write
+       started on the old word.
+     - The write is enabled from WE delayed past ATR's rise (four long stages in timing).
+     - search bench cases: word 15 written with the address moving with WE, word 0 with the
+       address 0.1 ns ahead; read-back of words 0 and 15.
+   * - 13
+     - medium
+     - No corner bench overwrote a cell that holds the opposite value, so a write-margin
+       failure at sf_cold would go unseen.
+     - Every corner writes four words with a pattern and then its inverse, reading back after
+       each write; the cells start from a known background.
+     - search bench: words 0, 15, 5 and 10 each written twice, counted in errors at every
+       corner.
+   * - 14
+     - medium
+     - Access time and split were taken from one read, not from the hardest ones.
+     - t_access_ns is the slowest and split_mv the smallest over every completed read of the
+       second transient, including the first read after CE rises and reads after writes.
+     - search bench; tests in tests/test_benches.py take the worst in both orders.

@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with the run that showed it. Runs named
+"scratch" were block or macro decks outside signoff, at the corner given; the others are
+``signoff sim signoff/fesram.toml BENCH --corner C``.
+
+Read SNM under the limit at fs_hot
+----------------------------------
+
+- Symptom: the first cell (pull-down 0.3/0.13, pull-up 0.15/0.2) gave a read SNM of
+  106 mV as mean minus three sigma over 30 samples at fs_hot, under the 110 mV limit.
+- Cause: the cell ratio was too low against a slow, minimum pull-up at fast n and slow p.
+- Fix: access 0.2/0.13, pull-down 0.35/0.13, pull-up 0.4/0.3. The row now holds at every
+  corner, worst 144.7 mV at fs_hot.
+- Run: snm bench at fs_hot, 50 samples.
+
+SEQ never released
+------------------
+
+- Symptom: in the first macro transient SEQ stayed high and Q never moved.
+- Cause: timing.sp named an internal node ``sae`` and drove the port ``SAE`` from its
+  inverse. SPICE names are not case sensitive, so both drivers fought on one node.
+- Fix: the internal nodes are ``sense`` and ``sensen``.
+- Run: scratch macro deck at tt, code 3.
+
+Word line on for 0.8 ns after release
+-------------------------------------
+
+- Symptom: at tt, code 3, the word line stayed on 0.78 ns and the low bit line fell to
+  0.1 V, so the split was never frozen at release.
+- Cause: DLY reached WLEN through the release latch and three more stages, and the
+  word-line drivers were NOR3 gates with three PMOS in series.
+- Fix: DLY acts on WLEN in one complex gate, the drivers are NOR2 gates on a strong
+  enable inverter, and SEQ waits for WLEN to fall.
+- Run: scratch macro deck at tt, code 3.
+
+Operating point failed at ss_cold
+---------------------------------
+
+- Symptom: "Transient op failed, timestep too small" on the whole macro at ss_cold.
+- Cause: the trim capacitors switched out by their transmission gates had no DC path,
+  and at -40 C the junction leakage left them undetermined.
+- Fix: each switched-out unit is tied to VDD by a small PMOS, which is also the level of
+  the reset ramp, so a unit joins without charge sharing.
+- Run: scratch block operating points at ss_cold, trim_delay alone.
+
+Unequal trim steps
+------------------
+
+- Symptom: delay against code rose 59, 87 and 225 ps for T0, T1 and T2 alone at tt, where
+  equal units should give 1, 2 and 4 steps.
+- Cause: the on resistance of the narrow transmission gates against the step time kept the
+  larger groups from following the ramp.
+- Fix: the switches are sized with their group (0.4, 0.8 and 1.6 um), and the steps are
+  equal within 10% at tt and ss_cold.
+- Run: scratch trim_delay deck at tt and ss_cold, codes 0 to 7.
+
+Cells and sense latches balanced at the operating point
+-------------------------------------------------------
+
+- Symptom: the standby transient drew 2 mA from VDD and 5.6 mA from VDDA for its first
+  1.8 ns, and a node set line left row 15 of every column holding the wrong data.
+- Cause: the operating point solved the cross-coupled pairs to their balanced point; the
+  node sets were dropped when gmin stepping took over.
+- Fix: every bench holds each cell and each sense latch at a set level with ``.ic`` while
+  the operating point is solved, then releases them.
+- Run: standby bench at ff_hot; search bench at tt.
+
+Word line on before ATR when CE rises
+-------------------------------------
+
+- Symptom: in the CE pulse case at tt the read after CE rose had no split at release but
+  still read right, and its access time was the slowest of the bench.
+- Cause: CE rising enabled WLEN and the trim ramp 0.5 ns before ATR rose, so a word line
+  pulse developed the lines, and the short CE pulse then left the ramp partly discharged.
+- Fix: ATR is held high whenever CE is low, so every stage rests until the CE pulse ends.
+- Run: search bench at tt.
+
+Standby over the limit at ff_hot
+--------------------------------
+
+- Symptom: 1.20 uA from both supplies at ff_hot, 0.93 uA of it from the periphery.
+- Cause: minimum-length PMOS leak 4.3 nA/um at ff_hot, and the word-line drivers, timing
+  drivers and sense amplifiers hold tens of micrometres of them off in standby.
+- Fix in progress: periphery PMOS at 0.15 um (2.2 nA/um) and stacked minimum NMOS in place
+  of long NMOS in the delay chains. The row is still open; see signoff/pending.
+- Run: standby bench at ff_hot.
