@@ -268,6 +268,26 @@ class Session:
         self.log.close()
 
 
+def simulate(corner, program, name, **start):
+    """One transient of the whole program; start passes background and q_start to deck."""
+    session = Session(corner.folder, name, deck(corner, program, f"fesram {name}", **start),
+                      program.stop)
+    try:
+        session.advance(program.stop)
+        return session.snapshot()
+    finally:
+        session.close()
+
+
+def run_bench(main, name):
+    """Run a bench's main, turning a failed simulation or unreadable output into exit 1."""
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 # READS
 
 def q_list(wave):

@@ -1,22 +1,24 @@
 import sys
 
-from macro import BenchError, Session, corner_from_env, deck, figure, judge, kept_code
+from macro import corner_from_env, figure, judge, kept_code, run_bench, simulate
 from search import search
 from sequences import pattern_program
 
 
+def read_period(timing):
+    """Time after WE falls before the next write: the access the search saw, one trim step
+    and margin. Falls back to the bench's default cycle when the search had no timed read."""
+    if timing is None or timing.get("access") is None:
+        return None
+    return round(timing["access"] + 0.7, 1)
+
+
 def main():
     corner = corner_from_env()
-    first, _ = search(corner)
+    first, timing = search(corner)
     code = kept_code(first)
-    program = pattern_program(corner.vdd, code)
-    session = Session(corner.folder, "pattern", deck(corner, program, "fesram pattern", q_start=0xFFFF),
-                      program.stop)
-    try:
-        session.advance(program.stop)
-        wave = session.snapshot()
-    finally:
-        session.close()
+    program = pattern_program(corner.vdd, code, read_period(timing))
+    wave = simulate(corner, program, "pattern", q_start=0xFFFF)
     results = judge(wave, program.ops, corner.vdd, previous=0xFFFF)
     for result in results:
         if result["errors"]:
@@ -26,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError) as error:
-        print(f"pattern: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "pattern")

@@ -5,7 +5,8 @@ import numpy as np
 
 import waves
 from macro import (BenchError, Session, corner_from_env, deck, figure, judge, kept_code,
-                   q_list, releases, splits, start_edge)
+                   q_list, releases, run_bench, simulate, splits, start_edge)
+from macro import word_at as macro_word
 from sequences import measure_program, search_program
 
 
@@ -40,20 +41,19 @@ def timing_at(wave, first, second, vdd):
         op_edge = start_edge(wave, op, vdd)
         for when in releases(wave, op_edge, op.end * 1e-9, vdd):
             split.append(min(splits(wave, when, op.expected)))
+    previous = macro_word(wave, first.start * 1e-9, vdd)
+    access = None
+    if previous is not None and previous != first.expected:
+        access = waves.access_time(t, q_list(wave), edge, first.expected, previous, vdd,
+                                   first.end * 1e-9 - 0.05e-9) * 1e9
     return {"atr_fall": (atr_fall - edge) * 1e9, "release": (found[0] - edge) * 1e9,
-            "split": waves.worst(split, "min")}
+            "split": waves.worst(split, "min"), "access": access}
 
 
 def measure(corner, code, timing):
     energy_spacing = 10.0 if corner.name == "tt" else None
     program = measure_program(corner.vdd, code, timing["atr_fall"], timing["release"], energy_spacing)
-    session = Session(corner.folder, "measure", deck(corner, program, "fesram measure", q_start=0xFFFF),
-                      program.stop)
-    try:
-        session.advance(program.stop)
-        wave = session.snapshot()
-    finally:
-        session.close()
+    wave = simulate(corner, program, "measure", q_start=0xFFFF)
     results = judge(wave, program.ops, corner.vdd, previous=0xFFFF)
     for result in results:
         print(f"{result['op'].label}: {result['errors']} wrong, access {result['access']}, "
@@ -97,8 +97,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError) as error:
-        print(f"search: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "search")

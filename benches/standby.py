@@ -1,9 +1,7 @@
-import sys
-
 import numpy as np
 
 import waves
-from macro import BenchError, Program, Session, corner_from_env, deck, figure
+from macro import Program, corner_from_env, figure, run_bench, simulate
 
 SETTLE = 2.0   # ns from the operating point before the current is taken
 WINDOW = 2.0   # ns of averaging
@@ -22,14 +20,7 @@ def main():
     program.data(0.0, 0x5555)
     program.code(0.0, 3)
     program.stop = SETTLE + WINDOW
-    session = Session(corner.folder, "standby",
-                      deck(corner, program, "fesram standby", background=0x5555, q_start=0x5555),
-                      program.stop, step_ps=100)
-    try:
-        session.advance(program.stop)
-        wave = session.snapshot()
-    finally:
-        session.close()
+    wave = simulate(corner, program, "standby", background=0x5555, q_start=0x5555)
 
     t = wave["time"]
     start, stop = SETTLE * 1e-9, program.stop * 1e-9
@@ -41,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError) as error:
-        print(f"standby: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "standby")

@@ -83,6 +83,38 @@ Standby over the limit at ff_hot
 - Symptom: 1.20 uA from both supplies at ff_hot, 0.93 uA of it from the periphery.
 - Cause: minimum-length PMOS leak 4.3 nA/um at ff_hot, and the word-line drivers, timing
   drivers and sense amplifiers hold tens of micrometres of them off in standby.
-- Fix in progress: periphery PMOS at 0.15 um (2.2 nA/um) and stacked minimum NMOS in place
-  of long NMOS in the delay chains. The row is still open; see signoff/pending.
-- Run: standby bench at ff_hot.
+- Fix so far: periphery PMOS at 0.15 um (2.2 nA/um, 13% less drive at ss_cold), stacked
+  minimum NMOS in place of long NMOS in the delay chains, and the sense amplifier's standby
+  PMOS at 0.15 um. The figure is 1.12 uA, so the row stays open in signoff/pending.
+- Run: standby bench at ff_hot, three times.
+
+Sense amplifier outputs too close to the latch
+----------------------------------------------
+
+- Symptom: a current-mirror stage feeding a set-reset latch directly gave 36 mV at the
+  detector for 100 mV of split at tt, so the latch never set.
+- Cause: with the bit lines near VDD the low output only reaches about CM - Vgs (0.6 V).
+- Fix: a cross-coupled regeneration pair on the two outputs, enabled one and two gate
+  delays after SAE, with equal inverters between the outputs and the latch.
+- Run: scratch sense amplifier delay deck at tt.
+
+Sense amplifier offset from its own structure
+---------------------------------------------
+
+- Symptom: separate tails gave about 10 mV of offset sigma alone, the regeneration NMOS at
+  0.26 um gave 8.9 mV, and the uneven load of the Q driver on one detector gave 5 to 7 mV of
+  systematic offset.
+- Cause: each of these mismatches acts while the latch decides.
+- Fix: one shared tail, regeneration NMOS at 0.5 um, and a 0.3 um gate on the lighter
+  output. The offset sigma is 9.7 mV at tt over 50 samples.
+- Run: sa_offset bench at tt, 12 and 50 samples.
+
+Bias start boost kicked VB at the end of the pulse
+--------------------------------------------------
+
+- Symptom: VB went to 0.93 V against a final 0.69 V when the boost pulse ended, and the
+  opposite order of its switches undershot to 0.61 V.
+- Cause: the copied diode and the copied feed stopped at different times.
+- Fix: the copied diode is split in two halves that stop one stage before and one stage
+  after the feed, so the two kicks cancel. VB settles within 5% in 1.0 ns at ss_cold.
+- Run: scratch bias deck at ss_cold with 16 amplifiers.

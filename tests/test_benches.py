@@ -234,3 +234,13 @@ def test_session_with_a_broken_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(macro, "probes", lambda: ["v(out)"])
     with pytest.raises(macro.BenchError):
         run_session(tmp_path, "v1 in 0 pwl(0 0 1n 1)\nx1 in out nosuchcell")
+
+
+# PATTERN TIMING
+
+def test_pattern_read_period_follows_the_search_access():
+    import pattern
+    assert pattern.read_period({"access": 2.21}) == pytest.approx(2.9)
+    assert pattern.read_period({"access": 3.36}) == pytest.approx(4.1)
+    assert pattern.read_period({"access": None}) is None
+    assert pattern.read_period(None) is None
