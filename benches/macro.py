@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -401,3 +402,9 @@ def kept_code(first_pass):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def figure_cpu():
+    """CPU minutes of the simulations this bench ran, for the record of bench cost."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)

@@ -1,6 +1,6 @@
 import sys
 
-from macro import corner_from_env, figure, judge, kept_code, run_bench, simulate
+from macro import corner_from_env, figure, figure_cpu, judge, kept_code, run_bench, simulate
 from search import search
 from sequences import pattern_program
 
@@ -25,6 +25,7 @@ def main():
             print(f"{result['op'].label}: {result['errors']} wrong bits", file=sys.stderr)
     figure("trim_code", code)
     figure("errors", sum(result["errors"] for result in results))
+    figure_cpu()
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
-import resource
 import sys
 
 import numpy as np
 
 import waves
-from macro import (BenchError, Session, corner_from_env, deck, figure, judge, kept_code,
+from macro import (BenchError, Session, corner_from_env, deck, figure, figure_cpu, judge, kept_code,
                    q_list, releases, run_bench, simulate, splits, start_edge)
 from macro import word_at as macro_word
 from sequences import measure_program, search_program
@@ -92,8 +91,7 @@ def main():
     figure("split_first_mv", timing["split"] * 1e3)
     for name, value in measure(corner, code, timing).items():
         figure(name, value)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+    figure_cpu()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 
 import waves
-from macro import Program, corner_from_env, figure, run_bench, simulate
+from macro import Program, corner_from_env, figure, figure_cpu, run_bench, simulate
 
 SETTLE = 2.0   # ns from the operating point before the current is taken
 WINDOW = 2.0   # ns of averaging
@@ -29,6 +29,7 @@ def main():
     figure("i_standby_ua", currents["vdd"] + currents["vdda"])
     figure("i_periphery_ua", currents["vdd"])
     figure("i_array_ua", currents["vdda"])
+    figure_cpu()
 
 
 if __name__ == "__main__":

@@ -93,6 +93,10 @@ First round
 Second round
 ------------
 
+A second reading of the plan found four more cases. Their fixes went into the first cut,
+so the plan without them was not simulated; each case is a bench case now and counts in
+the search bench's errors or figures at every corner.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 8 40 30 30
