@@ -19,7 +19,7 @@ signoff:
 	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
 	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$verdict" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
 	    *) echo "$$config: $$verdict" >&2; status=1 ;; \
 	  esac; \
 	done; \

@@ -32,7 +32,8 @@ schematic transistors; the model, the search logic and the drawn column slice co
 ## Results
 
 Every figure comes from the schematic (no layout is drawn yet) at the corner named. "Run"
-names the `signoff sim` run that made it; the CI run repeats them all.
+names the bench and corner of the `signoff run` in `.ci/run` that made it, on a clean clone;
+the same figures came out of the single-corner `signoff sim` runs made while designing.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -46,7 +47,7 @@ names the `signoff sim` run that made it; the CI run repeats them all.
 | function, typical | 0 wrong bits | 0 | tt | schematic | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | schematic | search at each corner |
 | access time at typical (stretch) | at most 2.5 ns | 2.30 ns | tt | schematic | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | not run yet | tt, 0.9 V | schematic | CI run |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 4.53 ns) | tt, 0.9 V | schematic | search at tt, 0.9 V |
 
 The search keeps the first passing code plus one step at each corner:
 
@@ -86,25 +87,24 @@ matplotlib); `.ci/run` builds it.
 
 ## Bench cost
 
-CPU minutes of each bench at one corner, taken from the bench's own `cpu_min` figure (the
-ngspice runs it started) or, for the plain decks, from the run's CPU time. They come from
-the runs named in the results table, seven of which ran side by side on eight cores.
+CPU minutes of each bench in the whole run of `.ci/run` on a clean clone (8 cores, 25 minutes
+of wall time, 105 CPU minutes in all with the tests and the Python set-up). The command
+benches print their own `cpu_min` (the ngspice runs they start); the two decks are the rest
+of the run's CPU time.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| search | tt | 15.5 |
-| search | ss_cold | 14.6 |
-| search | ff_hot | 15.1 |
-| search | sf_cold | 15.0 |
-| search | fs_hot | 14.9 |
-| pattern | tt | about 22 (search 3.5, pattern transient 19) |
-| standby | ff_hot | about 1 |
-| snm | each corner, 50 samples | 0.4 to 0.6 |
-| sa_offset | tt, 50 samples | 9.4 |
+| search | tt | 12.9 |
+| search | tt at 0.9 V (stretch row) | 11.1 |
+| search | ss_cold | 11.8 |
+| search | ff_hot | 12.2 |
+| search | sf_cold | 12.4 |
+| search | fs_hot | 12.5 |
+| pattern | tt | 20.9 |
+| standby | ff_hot | 0.7 |
+| snm and sa_offset | every corner, 50 samples (snm); tt, 50 samples (sa_offset) | about 11 together |
 
-The search at tt also runs once at 0.9 V for the stretch row. The whole CI run adds these
-up to about 140 CPU minutes; the plan's budget is 15 a bench (20 for the pattern) and 150
-in all, and the benches over it are listed in `signoff/pending`.
+The pattern is just over its 20-minute budget; it is listed in `signoff/pending`.
 
 ## Plots
 
