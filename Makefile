@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff demo bench clean
+.PHONY: check test signoff layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads plain ce-pulse clean
 
 # TESTS AND SIGN-OFF, AS CI RUNS THEM
 check: test signoff
@@ -11,7 +11,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -26,14 +26,93 @@ signoff:
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# THE DRAWN COLUMN SLICE
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	@mkdir -p build
+	$(KLAYOUT) -rd out=build/colslice.gds -r layout/colslice.py
+
+layout-plot: layout
+	$(KLAYOUT) -rd gds=build/colslice.gds -rd png=doc/colslice.png -r layout/plot.py
+
 # ONE READ AT TYPICAL, WITH ITS WAVEFORMS
-demo:
+demo: layout
 	signoff sim signoff/fesram.toml search --corner tt --out build/demo
 	$(PYTHON) benches/plot_read.py build/demo/spec/search/tt/measure.raw build/demo/read.png
 
 # ONE BENCH AT ONE CORNER (make bench BENCH=standby CORNER=ff_hot)
-bench:
+bench: layout
 	signoff sim signoff/fesram.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
+
+# RECORDS OUTSIDE CI (results in doc/records.rst)
+SIM := signoff sim signoff/fesram.toml
+CROSS := signoff sim benches/crossings.toml
+CROSS_CORNERS := ss_hot ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES := search snm sa_offset standby
+
+# delay, split and access against code (make -j4 trim-sweep)
+trim-sweep: $(foreach c,ss_cold ff_hot,build/trim/delay_$(c).log build/trim/sweep_$(c).log)
+
+build/trim/delay_%.log: FORCE
+	@mkdir -p build/trim
+	$(SIM) delay_code --corner $* --out build/trim/delay_$* > $@ 2>&1 || (cat $@; exit 1)
+
+build/trim/sweep_%.log: FORCE
+	@mkdir -p build/trim
+	$(SIM) trim_sweep --corner $* --out build/trim/sweep_$* > $@ 2>&1 || (cat $@; exit 1)
+
+# the search with five fixed-seed mismatch samples (make -j2 mismatch-search)
+mismatch-search: build/mismatch/ss_cold.log build/mismatch/fs_hot.log
+
+build/mismatch/%.log: FORCE
+	@mkdir -p build/mismatch
+	$(SIM) search --corner $* --samples 5 --out build/mismatch/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# each block's bench at the crossings of the ranges (make -j8 crossings)
+crossings: $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).log))
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	$(CROSS) $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  --out build/crossings/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# search cold and read hot with its code, and the reverse (make -j2 drift)
+drift: build/drift/ss.log build/drift/ff.log
+
+build/drift/%.log: FORCE
+	@mkdir -p build/drift
+	benches/drift.sh $*_cold $*_hot build/drift/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# split per step and access with the loads never cut, against the macro as it is, at tt,
+# both on the schematic slice (make -j2 loads)
+loads: build/loads/as_is.log build/loads/never_cut.log
+
+build/loads/as_is.log: FORCE
+	@mkdir -p build/loads
+	$(SIM) trim_sweep --corner tt --schematic --out build/loads/as_is > $@ 2>&1 || (cat $@; exit 1)
+
+build/loads/never_cut.log: FORCE
+	@rm -rf build/loads/copy && mkdir -p build/loads/copy
+	git ls-files | tar -cf - -T - | tar -xf - -C build/loads/copy
+	cd build/loads/copy && patch -p1 < benches/loads_never_cut.patch
+	cd build/loads/copy && signoff sim signoff/fesram.toml trim_sweep --corner tt --schematic \
+	  --out ../never_cut > ../never_cut.log 2>&1 || (cat ../never_cut.log; exit 1)
+
+# the macro in a plain deck at ss_cold: default solver, no .ic (prints written and reread, 4660 each)
+plain:
+	@mkdir -p build/plain
+	ngspice -b benches/plain.sp > build/plain/plain.log 2>&1
+	@grep -E "^(written|reread) = " build/plain/plain.log
+
+# CE low pulses of several widths, for runts on ATR and WLEN (make -j3 ce-pulse)
+ce-pulse: $(foreach c,ss_cold tt fs_hot,build/ce_pulse/$(c).log)
+
+build/ce_pulse/%.log: FORCE
+	@mkdir -p build/ce_pulse
+	$(SIM) ce_pulse --corner $* --out build/ce_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
+
+FORCE:
 
 clean:
 	rm -rf build

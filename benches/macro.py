@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -34,6 +35,18 @@ class Corner:
     folder: Path
 
 
+def kit_folder(environ=None):
+    """The IHP SG13G2 kit under PDK_ROOT; there is no default place to look."""
+    environ = os.environ if environ is None else environ
+    root = environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is unset; point it at the folder that holds ihp-sg13g2")
+    folder = Path(root) / KIT
+    if not (folder / "libs.tech" / "ngspice").is_dir():
+        raise BenchError(f"{folder}: no {KIT} kit there (libs.tech/ngspice is missing)")
+    return folder
+
+
 def corner_from_env(environ=None):
     environ = os.environ if environ is None else environ
     missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
@@ -54,6 +67,25 @@ def corner_from_env(environ=None):
     return corner
 
 
+# NODES INSIDE THE SLICE
+# An extracted slice is flat, so the schematic's xcell0.q is the net xcell0_q there.
+
+def slice_is_flat(netlist):
+    """True when the configured colslice is an extracted, flat netlist."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise BenchError(f"{netlist}: can't read the netlist ({error})") from error
+    if ".subckt colslice" not in text:
+        raise BenchError(f"{netlist}: no colslice subcircuit")
+    return re.search(r"\bxcell0_q\b", text) is not None
+
+
+def slice_node(flat, column, *path):
+    """The name from the top of a node inside column `column`, e.g. ("xcell3", "q")."""
+    return f"xdut.xcol{column}." + ("_" if flat else ".").join(path)
+
+
 # STIMULUS
 
 @dataclass
@@ -66,7 +98,6 @@ class Op:
     pins: tuple = ()           # pins whose last edge starts the read
     after: float = 0.0         # ns, the starting edge comes no earlier than this
     end: float = 0.0           # ns, start of the next operation
-    timed: bool = True         # counts in the access time
     glitch_free: bool = False  # Q must not move at all
 
 
@@ -143,13 +174,17 @@ def probes():
 def deck(corner, program, title, background=0, q_start=None):
     """The macro with its pins driven through kit buffers, Q loaded with 10 fF each.
 
-    Every cell starts holding `background`, and each sense latch `q_start`.
+    Every cell starts holding `background`, one word for the whole array or a list of
+    sixteen, one a row, and each sense latch `q_start`.
     """
+    rows = background if isinstance(background, (list, tuple)) else [background] * WORD_BITS
+    if len(rows) != WORD_BITS:
+        raise ValueError(f"background: {len(rows)} words, not {WORD_BITS}")
     lines = [f"{title} {corner.name}",
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {ROOT / 'cells' / 'fesram.sp'}",
-             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+             f".include {kit_folder() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
              ".options method=gear reltol=1e-4 klu",
              "",
              "* SUPPLIES",
@@ -169,16 +204,19 @@ def deck(corner, program, title, background=0, q_start=None):
     lines += ["", "* START STATE",
               "* The operating point is solved with every cell and sense latch held at a set",
               "* level, because a free solution can leave them balanced and drawing current."]
+    flat = slice_is_flat(corner.netlist)
     for column in range(WORD_BITS):
-        bit = (background >> column) & 1
         for row in range(WORD_BITS):
-            cell = f"xdut.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={bit * corner.vdda:g} v({cell}.qb)={(1 - bit) * corner.vdda:g}")
+            bit = (rows[row] >> column) & 1
+            q = slice_node(flat, column, f"xcell{row}", "q")
+            qb = slice_node(flat, column, f"xcell{row}", "qb")
+            lines.append(f".ic v({q})={bit * corner.vdda:g} v({qb})={(1 - bit) * corner.vdda:g}")
     if q_start is not None:
         for column in range(WORD_BITS):
             bit = (q_start >> column) & 1
-            latch = f"xdut.xcol{column}.xsense"
-            lines.append(f".ic v({latch}.bit)={bit * corner.vdd:g} v({latch}.bitn)={(1 - bit) * corner.vdd:g}")
+            latch = slice_node(flat, column, "xsense", "bit")
+            latchn = slice_node(flat, column, "xsense", "bitn")
+            lines.append(f".ic v({latch})={bit * corner.vdd:g} v({latchn})={(1 - bit) * corner.vdd:g}")
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -202,7 +240,7 @@ class Session:
     def __init__(self, folder, name, text, stop_ns, step_ps=50):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        osdi = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/{KIT}/libs.tech/ngspice/osdi"
+        osdi = kit_folder() / "libs.tech/ngspice/osdi"
         (self.folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
         (self.folder / f"{name}.sp").write_text(text)
         self.name = name
@@ -360,11 +398,14 @@ def word_at(wave, time, vdd):
     return word
 
 
-def judge(wave, ops, vdd, previous):
+def judge(wave, ops, vdd, previous, strict=True):
     """Per operation: wrong bits just before the next one, access time and split at release.
 
-    The access time is taken over the bits that must move from the word Q actually held
-    before the operation, so a read after a failed one is still timed on what it changes.
+    Every operation that ends right on a word other than the one Q held before it is timed,
+    from its last starting edge to the last crossing of each changed bit to its final value.
+    One that can't be timed (Q undecided before it, or a changed bit that never crosses
+    after the edge) raises BenchError, or with strict False is left untimed, for sweeps that
+    run codes expected to fail. A wrong read is not timed; it counts in the errors.
     """
     t = wave["time"]
     results = []
@@ -373,11 +414,14 @@ def judge(wave, ops, vdd, previous):
         sample = op.end * 1e-9 - 0.05e-9
         errors = waves.word_errors(t, q_list(wave), sample, op.expected, vdd)
         access = None
-        if op.timed and errors == 0 and previous is not None and op.expected != previous:
+        if errors == 0 and op.expected != previous:
             try:
+                if previous is None:
+                    raise ValueError("Q was undecided before it")
                 access = waves.access_time(t, q_list(wave), edge, op.expected, previous, vdd, sample)
             except ValueError as error:
-                # a bit that moved before the starting edge leaves the read untimed
+                if strict:
+                    raise BenchError(f"{op.label}: can't be timed, {error}") from error
                 print(f"{op.label}: not timed, {error}", file=sys.stderr)
         split = [min(splits(wave, when, op.expected))
                  for when in releases(wave, last_atr_fall(wave, edge, sample, vdd), sample, vdd)]

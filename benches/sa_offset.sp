@@ -1,39 +1,40 @@
-sense amplifier input offset, transient search on the latch decision
+sense amplifier input offset on floating bit lines, transient search on the latch decision
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include cells/bitcell.sp
+.include cells/dbl_load.sp
+.include cells/write_driver.sp
 .include cells/sense_amp.sp
 .include cells/sa_bias.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2
+.param vdda=1.2
 .param cm='vdd-0.06'                       ; bit-line common mode
 .param big=0.1                             ; preset split
 .param dvu=0.05 dvd=-0.05                  ; searched splits, after a preset to 0 and to 1
 .param twin='vdd < 1.14 ? 0.6n : 0.4n'     ; sense window
 .param tr=50p
 
-* SUPPLY
+* SUPPLIES
 vdd vdd 0 {vdd}
+vdda vdda 0 {vdda}
 
 * SENSE CONTROL
-* Releases at 1.5, 3.5, 5.5 and 7.5 ns preset to 0, test dvu, preset to 1 and test dvd. The
-* other 15 amplifiers load SEQ, SAE and VB as cparasitic equal to their gate charge at tt.
+* Releases at 1.5, 3.5, 5.5 and 7.5 ns preset to 0, test dvu, preset to 1 and test dvd. SAE
+* follows SEQ through one inverter, as in the timing block. The other 15 amplifiers load SEQ,
+* SAE and VB as cparasitic sized from their gate area.
 vseq seqin 0 pwl(0 {vdd}
 + 1.5n {vdd} '1.5n+tr' 0 '1.5n+twin' 0 '1.5n+twin+tr' {vdd}
 + 3.5n {vdd} '3.5n+tr' 0 '3.5n+twin' 0 '3.5n+twin+tr' {vdd}
 + 5.5n {vdd} '5.5n+tr' 0 '5.5n+twin' 0 '5.5n+twin+tr' {vdd}
 + 7.5n {vdd} '7.5n+tr' 0 '7.5n+twin' 0 '7.5n+twin+tr' {vdd})
-vsae saein 0 pwl(0 0
-+ 1.5n 0 '1.5n+tr' {vdd} '1.5n+twin' {vdd} '1.5n+twin+tr' 0
-+ 3.5n 0 '3.5n+tr' {vdd} '3.5n+twin' {vdd} '3.5n+twin+tr' 0
-+ 5.5n 0 '5.5n+tr' {vdd} '5.5n+twin' {vdd} '5.5n+twin+tr' 0
-+ 7.5n 0 '7.5n+tr' {vdd} '7.5n+twin' {vdd} '7.5n+twin+tr' 0)
 xbseq seq seqin vdd 0 sg13g2_buf_4
-xbsae sae saein vdd 0 sg13g2_buf_4
-xcseq seq 0 cparasitic c=43f               ; 15 more amplifiers (36 fF) and about 60 um of wire
-xcsae sae 0 cparasitic c=81f               ; 15 more amplifiers (74 fF) and about 60 um of wire
+xbsae sae seq vdd 0 sg13g2_inv_4
+xcseq seq 0 cparasitic c=38f               ; 15 more amplifiers (31 fF) and about 60 um of wire
+xcsae sae 0 cparasitic c=63f               ; 15 more amplifiers (56 fF) and about 60 um of wire
 
 * BIAS
 vce cein 0 {vdd}
@@ -42,7 +43,35 @@ xbias ce vb vdd 0 sa_bias
 xcvb vb 0 cparasitic c=85f                 ; 15 more amplifiers' tails (78 fF) and about 40 um of wire
 
 * BIT LINES
-* Each split is applied 0.9 ns before its release, and the lines return to VDD between reads.
+* The lines of one column slice: sixteen cells with their word lines low, the load with its
+* precharge off and its loads cut, the write driver disabled, and the wire.
+xcell0 bl blb 0 vdda 0 bitcell
+xcell1 bl blb 0 vdda 0 bitcell
+xcell2 bl blb 0 vdda 0 bitcell
+xcell3 bl blb 0 vdda 0 bitcell
+xcell4 bl blb 0 vdda 0 bitcell
+xcell5 bl blb 0 vdda 0 bitcell
+xcell6 bl blb 0 vdda 0 bitcell
+xcell7 bl blb 0 vdda 0 bitcell
+xcell8 bl blb 0 vdda 0 bitcell
+xcell9 bl blb 0 vdda 0 bitcell
+xcell10 bl blb 0 vdda 0 bitcell
+xcell11 bl blb 0 vdda 0 bitcell
+xcell12 bl blb 0 vdda 0 bitcell
+xcell13 bl blb 0 vdda 0 bitcell
+xcell14 bl blb 0 vdda 0 bitcell
+xcell15 bl blb 0 vdda 0 bitcell
+xload bl blb vdd vdd vdd dbl_load
+xwrite bl blb 0 0 vdd 0 write_driver
+xcbl bl 0 cparasitic c=10f                 ; as in colslice
+xcblb blb 0 cparasitic c=10f
+
+* PRESET
+* Each split is applied 0.9 ns before its release through a PMOS switch on each line. The
+* switches open 0.2 ns before release and close again 0.8 ns after it, so the lines float
+* through the whole decision as they do in the macro, and return to VDD between reads.
+* Opening the switches lifts both lines by 30 to 50 mV, so at release they sit about 20 mV
+* under VDD, and the split moves by about 1%.
 vbl blin 0 pwl(0 {vdd}
 + 0.5n {vdd} 0.6n 'cm-big/2' 2.3n 'cm-big/2' 2.4n {vdd}
 + 2.5n {vdd} 2.6n 'cm+dvu/2' 4.3n 'cm+dvu/2' 4.4n {vdd}
@@ -53,23 +82,40 @@ vblb blbin 0 pwl(0 {vdd}
 + 2.5n {vdd} 2.6n 'cm-dvu/2' 4.3n 'cm-dvu/2' 4.4n {vdd}
 + 4.5n {vdd} 4.6n 'cm-big/2' 6.3n 'cm-big/2' 6.4n {vdd}
 + 6.5n {vdd} 6.6n 'cm-dvd/2' 8.3n 'cm-dvd/2' 8.4n {vdd})
-xrbl blin bl 0 rhigh w=0.5u l=1.6u         ; 5.5 kohm, 0.17 ns with the line
-xrblb blbin blb 0 rhigh w=0.5u l=1.6u
-xcbl bl 0 cparasitic c=30f
-xcblb blb 0 cparasitic c=30f
+vopen openin 0 pwl(0 0
++ 1.3n 0 '1.3n+tr' {vdd} 2.3n {vdd} '2.3n+tr' 0
++ 3.3n 0 '3.3n+tr' {vdd} 4.3n {vdd} '4.3n+tr' 0
++ 5.3n 0 '5.3n+tr' {vdd} 6.3n {vdd} '6.3n+tr' 0
++ 7.3n 0 '7.3n+tr' {vdd} 8.3n {vdd} '8.3n+tr' 0)
+xbopen open openin vdd 0 sg13g2_buf_1
+xsbl blin open bl vdd sg13_lv_pmos w=1u l=0.13u       ; settles the preset to 0.1 mV at ss_cold
+xsblb blbin open blb vdd sg13_lv_pmos w=1u l=0.13u
 
 * DEVICE UNDER TEST
 xsense bl blb seq sae vb q vdd 0 sense_amp
 xcq q 0 cparasitic c=10f
 
+* START STATE
+* Cells alternate, so their leakage loads both lines alike.
+.ic v(xcell0.q)=0 v(xcell1.q)={vdda} v(xcell2.q)=0 v(xcell3.q)={vdda}
+.ic v(xcell4.q)=0 v(xcell5.q)={vdda} v(xcell6.q)=0 v(xcell7.q)={vdda}
+.ic v(xcell8.q)=0 v(xcell9.q)={vdda} v(xcell10.q)=0 v(xcell11.q)={vdda}
+.ic v(xcell12.q)=0 v(xcell13.q)={vdda} v(xcell14.q)=0 v(xcell15.q)={vdda}
+.ic v(xcell0.qb)={vdda} v(xcell1.qb)=0 v(xcell2.qb)={vdda} v(xcell3.qb)=0
+.ic v(xcell4.qb)={vdda} v(xcell5.qb)=0 v(xcell6.qb)={vdda} v(xcell7.qb)=0
+.ic v(xcell8.qb)={vdda} v(xcell9.qb)=0 v(xcell10.qb)={vdda} v(xcell11.qb)=0
+.ic v(xcell12.qb)={vdda} v(xcell13.qb)=0 v(xcell14.qb)={vdda} v(xcell15.qb)=0
+.ic v(xsense.bit)={vdd} v(xsense.bitn)=0
+
 * SEARCH
 * Two bisections share each transient: the split at which Q leaves 0, and the one at which it
 * leaves 1. The offset is their mean. The first run must flip Q both ways at the bounds, and
 * every measure must succeed, else no figure is printed. Near the threshold the latch may still
-* be resolving when Q is read, so later runs are judged at half the supply.
+* be resolving when Q is read, so later runs are judged at half the supply. The first run also
+* writes the lines and the decision nodes for the kick figure.
 .control
 set num_threads=1
-save v(q) v(vdd)
+save v(q) v(vdd) v(bl) v(blb) v(seq) v(xsense.rdec) v(xsense.sdec)
 set lowup = -0.05
 set highup = 0.05
 set lowdown = -0.05
@@ -104,6 +150,7 @@ repeat 8
     if qup < 0.85*supply | qdown > 0.15*supply
       set failed = 1
     end
+    wrdata sa_kick.txt v(seq) v(bl) v(blb) v(xsense.rdec) v(xsense.sdec) v(q)
   else
     if qup > 0.5*supply
       set highup = $tryup

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -6,7 +7,7 @@ import waves
 from macro import (BenchError, Session, corner_from_env, deck, figure, figure_cpu, judge, kept_code,
                    q_list, releases, run_bench, simulate, splits, start_edge)
 from macro import word_at as macro_word
-from sequences import measure_program, search_program
+from sequences import MEASURE_Q_START, measure_background, measure_program, read_period, search_program
 
 
 def search(corner):
@@ -51,9 +52,11 @@ def timing_at(wave, first, second, vdd):
 
 def measure(corner, code, timing):
     energy_spacing = 10.0 if corner.name == "tt" else None
-    program = measure_program(corner.vdd, code, timing["atr_fall"], timing["release"], energy_spacing)
-    wave = simulate(corner, program, "measure", q_start=0xFFFF)
-    results = judge(wave, program.ops, corner.vdd, previous=0xFFFF)
+    program = measure_program(corner.vdd, code, timing["atr_fall"], timing["release"],
+                              read_period(corner.vdd, timing), energy_spacing)
+    wave = simulate(corner, program, "measure", background=measure_background(),
+                    q_start=MEASURE_Q_START)
+    results = judge(wave, program.ops, corner.vdd, previous=MEASURE_Q_START)
     for result in results:
         print(f"{result['op'].label}: {result['errors']} wrong, access {result['access']}, "
               f"split {result['split']}", file=sys.stderr)
@@ -63,7 +66,7 @@ def measure(corner, code, timing):
         pairs = [(np.full_like(t, corner.vdd), -wave["i(vdd)"]),
                  (np.full_like(t, corner.vdda), -wave["i(vdda)"])]
         joules = waves.energy(t, pairs, program.energy_start * 1e-9, program.energy_stop * 1e-9)
-        figures["e_access_pj"] = joules / 2 * 1e12
+        figures["e_access_pj"] = joules * 1e12
     return figures
 
 
@@ -79,10 +82,25 @@ def summarize(results):
     }
 
 
+def forced_code(environ):
+    """FESRAM_CODE holds the measuring transient at a code found elsewhere (the drift runs)."""
+    text = environ.get("FESRAM_CODE")
+    if text is None or text == "":
+        return None
+    if not text.isdigit() or not 0 <= int(text) <= 7:
+        raise BenchError(f"FESRAM_CODE={text!r}: not a code from 0 to 7")
+    return int(text)
+
+
 def main():
     corner = corner_from_env()
     first, timing = search(corner)
     code = kept_code(first)
+    forced = forced_code(os.environ)
+    if forced is not None:
+        figure("searched_code", code)
+        print(f"search: measuring at the forced code {forced}, not at {code}", file=sys.stderr)
+        code = forced
     figure("trim_code", code)
     if first is None:
         print("search: no code read both words right; measuring at code 7", file=sys.stderr)

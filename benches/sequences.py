@@ -1,25 +1,50 @@
 from macro import CHECKERBOARD, INVERSE, Op, Program
 
-SETUP = 0.3          # ns, address and data ahead of WE rising
+SETUP = 0.3          # ns, address and data ahead of WE rising in an ordinary write
 TRIM_LEAD = 0.5      # ns, a new trim code ahead of the next address edge
 SEARCH_WORDS = (0, 15)  # every address bit toggles between them
+READ_MARGIN = 0.7    # ns after the searched access before the next edge: one trim step and margin
+
+# PIN MINIMA (README pin table), applied exactly
+A_SETUP_MIN = 0.1    # ns, address and data ahead of WE rising
+WE_HIGH_MIN = 2.5    # ns
+CE_LOW_MIN = 0.3     # ns
 
 
 def cycle(vdd):
-    """Read cycle in ns: 4 ns at 1.2 V, stretched as the square of the supply falls."""
+    """Read cycle in ns when no access is known yet: 4 ns at 1.2 V, stretched as the square
+    of the supply falls."""
     return round(4.0 * (1.2 / vdd) ** 2, 1)
 
 
+def read_period(vdd, timing=None):
+    """Time from a read's starting edge to the next edge: the access the search saw at the
+    first passing code plus READ_MARGIN, or the default cycle when it had no timed read."""
+    if timing is None or timing.get("access") is None:
+        return cycle(vdd)
+    return round(timing["access"] + READ_MARGIN, 1)
+
+
 def write_width(vdd):
-    """WE high time in ns: 2 ns at 1.2 V, stretched like the cycle."""
-    return round(2.0 * (1.2 / vdd) ** 2, 1)
+    """WE high time in ns: the pin table's minimum over 1.08 to 1.32 V, stretched as the
+    square of the supply below that range."""
+    return round(WE_HIGH_MIN * max(1.0, (1.08 / vdd) ** 2), 2)
 
 
-def read(program, time, word, expected, label, skew=0.0, timed=True):
+def read(program, time, word, expected, label, skew=0.0):
     program.address(time, word, skew)
     pins = tuple(f"A{bit}" for bit in range(4)
                  if (word >> bit) & 1 != program.level(f"A{bit}", time - 1e-3))
-    return program.add(Op("read", time, word, expected, label, pins or ("A0",), timed=timed))
+    return program.add(Op("read", time, word, expected, label, pins or ("A0",)))
+
+
+def moved_read(program, time, word, new_word, expected, delay, label):
+    """A read of word whose address moves on to new_word after delay ns; it ends on new_word's
+    data and is timed from that second edge."""
+    program.address(time, word)
+    program.address(time + delay, new_word)
+    pins = tuple(f"A{bit}" for bit in range(4) if ((word ^ new_word) >> bit) & 1)
+    return program.add(Op("read", time, new_word, expected, label, pins))
 
 
 def write(program, time, word, data, width, label, setup=SETUP, next_word=None, next_data=None,
@@ -51,7 +76,7 @@ def search_program(vdd, codes=range(8)):
     width = write_width(vdd)
     program = Program()
     program.drive("CE", 1.0, 1)
-    program.add(Op("ce", 1.0, 0, 0, "enable", ("CE",), timed=False))
+    program.add(Op("ce", 1.0, 0, 0, "enable", ("CE",)))
     time = 1.0 + period
     write(program, time, SEARCH_WORDS[0], CHECKERBOARD, width, "write checkerboard")
     time += SETUP + width + period
@@ -68,91 +93,89 @@ def search_program(vdd, codes=range(8)):
     return program, pairs
 
 
-def measure_program(vdd, code, atr_fall, release, energy_spacing=None):
-    """Reads and writes at the kept code: four words written with a pattern and its inverse,
-    the mode-change cases, and a read-back of every word.
+# START STATE OF THE MEASURING TRANSIENT
+# Each written word starts holding data opposite to what is written into it, so every write
+# overturns every cell, and each word read after an address edge at the end of a write holds
+# data that differs from the word written.
+MEASURE_BACKGROUND = {0: INVERSE, 5: 0x3C3C, 10: 0x0FF0, 15: CHECKERBOARD}
+MEASURE_Q_START = 0xF00F   # opposite to word 10, so every Q bit moves on the first read
+
+
+def measure_background():
+    return [MEASURE_BACKGROUND.get(word, 0x0000) for word in range(16)]
+
+
+def measure_program(vdd, code, atr_fall, release, period=None, energy_spacing=None):
+    """Reads and writes at the kept code: four words overwritten with opposite data, the
+    mode-change cases, and one read of the checkerboard alternation for the energy.
 
     atr_fall and release are the delays in ns from an address edge to ATR falling and to
-    release, as the search saw them at this corner.
+    release, as the search saw them at this corner. period is the read cycle.
     """
-    period = cycle(vdd)
+    period = period or cycle(vdd)
     width = write_width(vdd)
-    write_period = SETUP + width + period
     program = Program()
     program.code(0.0, code)
 
     # CHIP ENABLE WITH AN ADDRESS EDGE
-    # The sense latches start at all ones and word 15 at zero, so every Q bit must move.
     time = 1.0
     program.drive("CE", time, 1)
-    program.address(time, 15)
-    program.add(Op("ce", time, 15, 0x0000, "CE rising with the address", ("CE", "A0", "A1", "A2", "A3")))
+    program.address(time, 10)
+    program.add(Op("ce", time, 10, MEASURE_BACKGROUND[10], "CE rising with the address",
+                   ("CE", "A1", "A3")))
     time += period
 
-    # FOUR WORDS, A PATTERN THEN ITS INVERSE
-    write(program, time, 0, INVERSE, width, "word 0 written, address 0.1 ns ahead of WE", setup=0.1)
-    time += write_period
-    write(program, time, 0, CHECKERBOARD, width, "word 0 overwritten with its inverse")
-    time += write_period
-    write(program, time, 15, CHECKERBOARD, width, "word 15 written, address with WE", setup=0.0)
-    time += write_period
-    write(program, time, 15, INVERSE, width, "word 15 overwritten, address moves as WE falls",
-          next_word=5, next_data=0x0000)
-    time += write_period
-    write(program, time, 5, 0xC3C3, width, "word 5 written")
-    time += write_period
-    write(program, time, 5, 0x3C3C, width, "word 5 overwritten, read 0.5 ns after WE falls",
-          next_word=10, next_data=0x0000, next_delay=0.5)
-    time += write_period + 0.5
-    write(program, time, 10, 0x3C3C, width, "word 10 written")
-    time += write_period
-    write(program, time, 10, 0xC3C3, width, "word 10 overwritten")
-    time += write_period
+    # WRITES
+    # Word 10 is the previous address of the first write, and is read back unchanged later.
+    write(program, time, 0, CHECKERBOARD, width, "word 0 written, address at its minimum set-up",
+          setup=A_SETUP_MIN)
+    time += A_SETUP_MIN + width + period
+    write(program, time, 15, INVERSE, width, "word 15 written, address with WE, moves to 5 as WE falls",
+          setup=0.0, next_word=5, next_data=MEASURE_BACKGROUND[5])
+    time += width + period
+    write(program, time, 5, 0xC3C3, width, "word 5 written, address moves to 10 0.5 ns after WE falls",
+          next_word=10, next_data=MEASURE_BACKGROUND[10], next_delay=0.5)
+    time += SETUP + width + 0.5 + period
+    write(program, time, 10, 0xF00F, width, "word 10 written")
+    time += SETUP + width + period
 
     # MODE CHANGES
-    read(program, time, 5, 0x3C3C, "address bits skewed by 0.4 ns", skew=0.4)
+    read(program, time, 5, 0xC3C3, "address bits skewed by 0.4 ns", skew=0.4)
     time += period + 0.4
-    read(program, time, 10, 0xC3C3, "first edge", timed=False)
-    program.address(time + atr_fall + 0.1, 0)
-    program.ops[-1].label = "edge just after ATR falls"
-    program.ops[-1].expected = CHECKERBOARD
-    program.ops[-1].timed = True
-    program.ops[-1].pins = ("A1", "A3")
+    moved_read(program, time, 10, 0, CHECKERBOARD, atr_fall + 0.1, "edge just after ATR falls")
     time += atr_fall + 0.1 + period
-    read(program, time, 15, INVERSE, "edge late in development", timed=False)
-    program.address(time + atr_fall + 0.6 * (release - atr_fall), 0)
-    program.ops[-1].expected = CHECKERBOARD
-    program.ops[-1].pins = ("A0", "A1", "A2", "A3")
+    moved_read(program, time, 15, 10, 0xF00F, atr_fall + 0.6 * (release - atr_fall),
+               "edge late in development")
     time += release + period
-    read(program, time, 15, INVERSE, "CE pulse during a read")
+    read(program, time, 15, INVERSE, "CE low pulse of minimum width during a read")
     program.drive("CE", time + atr_fall + 0.2, 0)
-    program.drive("CE", time + atr_fall + 0.5, 1)
+    program.drive("CE", time + atr_fall + 0.2 + CE_LOW_MIN, 1)
     program.ops[-1].pins = ("CE",)
-    time += atr_fall + 0.5 + period
+    time += atr_fall + 0.2 + CE_LOW_MIN + period
     program.drive("A0", time, 0)
     program.drive("A0", time + 0.3, 1)
     program.add(Op("read", time, 15, INVERSE, "repeated read of one word", ("A0",), glitch_free=True))
     time += 0.3 + period
 
-    # READ-BACK
+    # ENERGY
+    # One access of the alternation, word 15 then word 0, over one whole period.
     spacing = energy_spacing or period
     program.energy_start = time
-    read(program, time, 0, CHECKERBOARD, "read-back word 0")
-    time += spacing
-    read(program, time, 15, INVERSE, "read-back word 15")
+    read(program, time, 0, CHECKERBOARD, "read-back word 0, one period for the energy")
     time += spacing
     program.energy_stop = time
-    read(program, time, 5, 0x3C3C, "read-back word 5")
-    time += period
-    read(program, time, 10, 0xC3C3, "read-back word 10")
-    time += period
-    program.close(time)
+    program.close(time + 0.2)
     return program
 
 
 def checkerboard(word):
     """A true checkerboard over the array: neighbouring rows hold opposite words."""
     return CHECKERBOARD if word % 2 == 0 else INVERSE
+
+
+def pattern_background():
+    """The inverse pattern, so every write of both passes overturns every cell."""
+    return [checkerboard(word) ^ 0xFFFF for word in range(16)]
 
 
 def pattern_program(vdd, code, period=None):
@@ -162,17 +185,18 @@ def pattern_program(vdd, code, period=None):
     """
     period = period or cycle(vdd)
     width = write_width(vdd)
-    write_period = SETUP + width + period
+    write_period = A_SETUP_MIN + width + period
     program = Program()
     program.code(0.0, code)
     time = 1.0
     program.drive("CE", time, 1)
-    program.add(Op("ce", time, 0, 0x0000, "enable", ("CE",), timed=False))
+    program.add(Op("ce", time, 0, pattern_background()[0], "enable", ("CE",)))
     time += period
     for inverted in (False, True):
         for word in range(16):
             data = checkerboard(word) ^ (0xFFFF if inverted else 0)
-            write(program, time, word, data, width, f"word {word} written with {data:#06x}")
+            write(program, time, word, data, width, f"word {word} written with {data:#06x}",
+                  setup=A_SETUP_MIN)
             time += write_period
     program.close(time)
     return program

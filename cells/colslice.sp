@@ -29,8 +29,16 @@ xload BL BLB PRE_N OFQ VDD dbl_load
 xwrite BL BLB D WEN VDD VSS write_driver
 xsense BL BLB SEQ SAE VB Q VDD VSS sense_amp
 
-* WIRE
-xcbl BL VSS cparasitic c=10f      ; about 60 um of Metal2 over 16 cells and the periphery
-xcblb BLB VSS cparasitic c=10f
+* MATCHING DUMMIES
+* The drawn slice flanks the sense amplifier's input pairs and regeneration pairs with copies of
+* their devices. Every terminal of a copy is tied to its rail.
+xdummy1 VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=0.38u
+xdummy2 VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=0.38u
+xdummy3 VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=0.38u
+xdummy4 VSS VSS VSS VSS sg13_lv_nmos w=1.2u l=0.38u
+xdummy5 VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=0.5u
+xdummy6 VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=0.5u
+xdummy7 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=0.26u
+xdummy8 VDD VDD VDD VDD sg13_lv_pmos w=1.5u l=0.26u
 
 .ends colslice

@@ -46,28 +46,29 @@ xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N OFQ SEQ SAE VB WEN D15 Q15 VDD VDDA VSS colslice
 
 * WIRE
-* Each word line and each control line crosses the 16 columns, about 45 um of Metal1 or Metal2.
-xcwl0 WL0 VSS cparasitic c=7f
-xcwl1 WL1 VSS cparasitic c=7f
-xcwl2 WL2 VSS cparasitic c=7f
-xcwl3 WL3 VSS cparasitic c=7f
-xcwl4 WL4 VSS cparasitic c=7f
-xcwl5 WL5 VSS cparasitic c=7f
-xcwl6 WL6 VSS cparasitic c=7f
-xcwl7 WL7 VSS cparasitic c=7f
-xcwl8 WL8 VSS cparasitic c=7f
-xcwl9 WL9 VSS cparasitic c=7f
-xcwl10 WL10 VSS cparasitic c=7f
-xcwl11 WL11 VSS cparasitic c=7f
-xcwl12 WL12 VSS cparasitic c=7f
-xcwl13 WL13 VSS cparasitic c=7f
-xcwl14 WL14 VSS cparasitic c=7f
-xcwl15 WL15 VSS cparasitic c=7f
-xcpre_n PRE_N VSS cparasitic c=7f
-xcofq OFQ VSS cparasitic c=7f
-xcseq SEQ VSS cparasitic c=7f
-xcsae SAE VSS cparasitic c=7f
-xcwen WEN VSS cparasitic c=7f
-xcvb VB VSS cparasitic c=7f
+* Each slice carries its own share of the lines that cross the array. These loads are the
+* runs from the decoder and the control blocks to the first column, about 10 um each.
+xcwl0 WL0 VSS cparasitic c=2f
+xcwl1 WL1 VSS cparasitic c=2f
+xcwl2 WL2 VSS cparasitic c=2f
+xcwl3 WL3 VSS cparasitic c=2f
+xcwl4 WL4 VSS cparasitic c=2f
+xcwl5 WL5 VSS cparasitic c=2f
+xcwl6 WL6 VSS cparasitic c=2f
+xcwl7 WL7 VSS cparasitic c=2f
+xcwl8 WL8 VSS cparasitic c=2f
+xcwl9 WL9 VSS cparasitic c=2f
+xcwl10 WL10 VSS cparasitic c=2f
+xcwl11 WL11 VSS cparasitic c=2f
+xcwl12 WL12 VSS cparasitic c=2f
+xcwl13 WL13 VSS cparasitic c=2f
+xcwl14 WL14 VSS cparasitic c=2f
+xcwl15 WL15 VSS cparasitic c=2f
+xcpre_n PRE_N VSS cparasitic c=2f
+xcofq OFQ VSS cparasitic c=2f
+xcseq SEQ VSS cparasitic c=2f
+xcsae SAE VSS cparasitic c=2f
+xcwen WEN VSS cparasitic c=2f
+xcvb VB VSS cparasitic c=2f
 
 .ends fesram

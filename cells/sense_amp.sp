@@ -1,7 +1,7 @@
 .subckt sense_amp BL BLB SEQ SAE VB Q VDD VSS
 
 * EQUALIZATION
-xe1p seqn SEQ VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xe1p seqn SEQ VDD VDD sg13_lv_pmos w=0.4u l=0.2u    ; off in standby, and seqn only has to beat en
 xe1n seqn SEQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xe2 da seqn VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xe3 oa seqn VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -23,55 +23,61 @@ xb4 ob db VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 * SHARED TAIL
 * Both stages draw from one tail. With a tail each, tail mismatch made one stage's outputs fall
 * faster than the other's while the latch decided, which alone gave 10 mV of offset sigma.
-xt1 ta SAE tm VSS sg13_lv_nmos w=2u l=0.13u
+xt1 ta SAE tm VSS sg13_lv_nmos w=1u l=0.13u         ; wide enough for the tail current, narrow for the standby stack
 xt2 tm VB VSS VSS sg13_lv_nmos w=1.5u l=0.26u       ; ten times the bias diode
 
+* LINE FEEDBACK
+* The bit lines float while the amplifier decides, and at ss_cold the split lost 45% before
+* the decision. The tail turning on took 40% of that. The rest came from each input device
+* whose drain is an output, which couples that output's fall onto its gate, the higher line.
+* These caps put the same fall onto the lower line.
+xf1 oa BL cap_cmim w=1.4u l=1.14u
+xf2 ob BLB cap_cmim w=1.4u l=1.14u
+
 * REGENERATION DELAY
-xd1p enn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xd1p enn SAE VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xd1n enn SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xd2p en enn VDD VDD sg13_lv_pmos w=1u l=0.15u
+xd2p en enn VDD VDD sg13_lv_pmos w=1u l=0.2u
 xd2n en enn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * REGENERATION
 * The latch on the outputs starts one and two gate delays after SAE, once the amplifier has
-* begun to split them.
+* begun to split them. The NMOS foot is a stack whose lower device follows seqn, which is high
+* well before en rises. In standby the stack leaks 40% of what xk3 alone would.
 xk1 oa ob kn VSS sg13_lv_nmos w=1.5u l=0.5u         ; long: at l=0.26u this pair alone gave 9 mV sigma
 xk2 ob oa kn VSS sg13_lv_nmos w=1.5u l=0.5u
-xk3 kn en VSS VSS sg13_lv_nmos w=2u l=0.13u
+xk3 kn en kfoot VSS sg13_lv_nmos w=2u l=0.13u
+xk7 kfoot seqn VSS VSS sg13_lv_nmos w=4u l=0.13u
 xk4 oa ob kp VDD sg13_lv_pmos w=1.5u l=0.26u
 xk5 ob oa kp VDD sg13_lv_pmos w=1.5u l=0.26u
 xk6 kp enn VDD VDD sg13_lv_pmos w=2u l=0.15u
 
 * OUTPUT SENSING
-* PMOS that sit off in standby are 0.15 um long, for half the leakage at ff_hot.
+* PMOS that sit off in standby with the whole supply across them are 0.2 um long, for a
+* quarter of the leakage at ff_hot.
 * Equal inverters give both amplifier outputs the same load whatever the latch holds, so the
 * last bit does not bias the next decision. A latch driven from the outputs directly kept its
 * old bit for splits up to 16 mV.
-xi1p sdec ob VDD VDD sg13_lv_pmos w=2.4u l=0.15u
-xi1n sdec ob VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xi2p rdec oa VDD VDD sg13_lv_pmos w=2.4u l=0.15u
-xi2n rdec oa VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-
-* BALANCE
-* The output driver loads rdec more than the latch loads sdec, which lightens oa during the
-* decision. This gate cap on oa takes out the 7 mV of systematic offset that it caused.
-xbal VSS oa VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xi1p sdec ob VDD VDD sg13_lv_pmos w=2.4u l=0.2u
+xi1n sdec ob VSS VSS sg13_lv_nmos w=0.2u l=0.13u     ; narrow, so the inverter trips early as ob falls
+xi2p rdec oa VDD VDD sg13_lv_pmos w=2.4u l=0.2u
+xi2n rdec oa VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * SET-RESET LATCH
 xl1p lm1 rdec VDD VDD sg13_lv_pmos w=0.5u l=0.15u
-xl2p bit bitn lm1 VDD sg13_lv_pmos w=0.5u l=0.15u
-xl1n bit rdec VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xl2n bit bitn VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+xl2p bit bitn lm1 VDD sg13_lv_pmos w=0.5u l=0.2u
+xl1n bit rdec VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xl2n bit bitn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xl3p lm2 sdec VDD VDD sg13_lv_pmos w=0.5u l=0.15u
-xl4p bitn bit lm2 VDD sg13_lv_pmos w=0.5u l=0.15u
+xl4p bitn bit lm2 VDD sg13_lv_pmos w=0.5u l=0.2u
 xl3n bitn sdec VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xl4n bitn bit VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * OUTPUT DRIVER
 * A NOR of the latch and the reset request lets a 0 reach Q one stage before the latch turns.
 xo1p qm rdec VDD VDD sg13_lv_pmos w=2.4u l=0.15u
-xo2p Q bitn qm VDD sg13_lv_pmos w=2.4u l=0.15u
-xo1n Q bitn VSS VSS sg13_lv_nmos w=0.7u l=0.13u
+xo2p Q bitn qm VDD sg13_lv_pmos w=2.4u l=0.2u
+xo1n Q bitn VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; only holds a 0 that xo2n has already made
 xo2n Q rdec VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends sense_amp

@@ -3,18 +3,23 @@
 * INPUT INVERSIONS
 xa1p atrn ATR VDD VDD sg13_lv_pmos w=0.6u l=0.15u   ; PMOS here are 0.15 um long: half the leakage at ff_hot for 13% less drive
 xa1n atrn ATR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xc1p cen CE VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xc1n cen CE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* cen is slow to rise and quick to fall. Every CE low that moves it far also sets the hold latch
+* in atd, so ATR is already high and WLEN and the release latch are held by ATR. A raw CE here gave
+* WLEN a 0.5 ns dip to mid-rail on a 0.3 ns CE pulse. cen is still needed to stack off the WLEN and
+* release pull-ups in standby.
+xc1p cen CE VDD VDD sg13_lv_pmos w=0.15u l=1u
+xc1n cen CE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * PRECHARGE DRIVE
 xp1p pre1 atrn VDD VDD sg13_lv_pmos w=1u l=0.15u
 xp1n pre1 atrn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp2p PRE_N pre1 VDD VDD sg13_lv_pmos w=3u l=0.15u     ; 48 load gates and about 60 um of wire
+xp2p PRE_N pre1 VDD VDD sg13_lv_pmos w=3.8u l=0.2u     ; 48 load gates and about 60 um of wire
 xp2n PRE_N pre1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * WRITE QUALIFIER
 * The write is enabled from a copy of WE delayed past ATR's rise, so a write whose address
-* moves with WE rising never reaches the old word. WE falling ends it directly.
+* moves with WE rising never reaches the old word. WE falling ends it directly. CE is not needed
+* here, because ATR stays high while CE is low, and WEN and WLEN wait for ATR to fall.
 xw1p wd1 WE VDD VDD sg13_lv_pmos w=0.15u l=0.5u     ; long PMOS and stacked NMOS set the delay
 xw1n1 wd1 WE xw1nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xw1n2 xw1nm WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -27,14 +32,10 @@ xw3n2 xw3nm wd2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xw4p wed wd3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xw4n1 wed wd3 xw4nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xw4n2 xw4nm wd3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xw5p wrn CE VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xw6p wrn WE VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xw7p wrn wed VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xw5n wrn WE wm1 VSS sg13_lv_nmos w=0.45u l=0.13u
-xw6n wm1 CE wm2 VSS sg13_lv_nmos w=0.45u l=0.13u
-xw7n wm2 wed VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-xw8p wr wrn VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xw8n wr wrn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xw5p wrn WE VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xw6p wrn wed VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xw5n wrn WE wm1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xw6n wm1 wed VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * RELEASE LATCH
 * Set by DLY only while ATR is low; ATR or CE low resets it and wins.
@@ -52,21 +53,28 @@ xs2n sm2 atrn VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xs3n relb rel VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SENSE WINDOW
-xd1p rd1 rel VDD VDD sg13_lv_pmos w=0.15u l=0.35u      ; long PMOS and stacked NMOS set the sense window
+* Seven stages, so the window holds the drawn slices' slower decision at ss_cold.
+xd1p rd1 rel VDD VDD sg13_lv_pmos w=0.15u l=0.5u      ; long PMOS and stacked NMOS set the sense window
 xd1n1 rd1 rel xd1nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd1n2 xd1nm rel VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd2p rd2 rd1 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd2p rd2 rd1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xd2n1 rd2 rd1 xd2nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd2n2 xd2nm rd1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd3p rd3 rd2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd3p rd3 rd2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xd3n1 rd3 rd2 xd3nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd3n2 xd3nm rd2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd4p rd4 rd3 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd4p rd4 rd3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xd4n1 rd4 rd3 xd4nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd4n2 xd4nm rd3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd5p rd5 rd4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd5p rd5 rd4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xd5n1 rd5 rd4 xd5nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd5n2 xd5nm rd4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd6p rd6 rd5 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xd6n1 rd6 rd5 xd6nm VSS sg13_lv_nmos w=0.15u l=0.13u
+xd6n2 xd6nm rd5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd7p rd7 rd6 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xd7n1 rd7 rd6 xd7nm VSS sg13_lv_nmos w=0.15u l=0.13u
+xd7n2 xd7nm rd6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SENSE DRIVERS
 * SEQ also waits for WLEN to fall, so equalization lets go as the word line turns off
@@ -74,27 +82,29 @@ xd5n2 xd5nm rd4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xg1p wlenn WLEN VDD VDD sg13_lv_pmos w=1u l=0.15u
 xg1n wlenn WLEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xq1p sensen rel VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xq2p sensen rd5 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xq2p sensen rd7 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xq3p sensen wrn VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xq4p sensen wlenn VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xq1n sensen wlenn qm1 VSS sg13_lv_nmos w=1.2u l=0.13u
 xq2n qm1 rel qm2 VSS sg13_lv_nmos w=1.2u l=0.13u
-xq3n qm2 rd5 qm3 VSS sg13_lv_nmos w=1.2u l=0.13u
+xq3n qm2 rd7 qm3 VSS sg13_lv_nmos w=1.2u l=0.13u
 xq4n qm3 wrn VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xq5p sense sensen VDD VDD sg13_lv_pmos w=2u l=0.15u
+xq5p sense sensen VDD VDD sg13_lv_pmos w=2.5u l=0.2u
 xq5n sense sensen VSS VSS sg13_lv_nmos w=1u l=0.13u
-xq6p SEQ sense VDD VDD sg13_lv_pmos w=4u l=0.15u         ; 16 local inverters, the SAE driver and wire
-xq6n SEQ sense VSS VSS sg13_lv_nmos w=2u l=0.13u
-xq7p SAE SEQ VDD VDD sg13_lv_pmos w=3u l=0.15u           ; 32 tail switches and about 60 um of wire
-xq7n SAE SEQ VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xq6p SEQ sense VDD VDD sg13_lv_pmos w=6u l=0.15u         ; 16 local inverters, the SAE driver and wire
+xq6n SEQ sense VSS VSS sg13_lv_nmos w=3u l=0.13u
+* SAE carries about 190 fF in the drawn slices. At 3 um it reached 0.77 V at ss_cold only as the
+* window closed, so the regeneration never started.
+xq7p SAE SEQ VDD VDD sg13_lv_pmos w=10u l=0.2u
+xq7n SAE SEQ VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * LOAD CUT
 xf1p winn rel VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xf2p winn rd5 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xf1n winn rel fm1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xf2n fm1 rd5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xf3p OFQ winn VDD VDD sg13_lv_pmos w=3u l=0.15u         ; 32 long load gates, about 150 fF
-xf4p OFQ wrn VDD VDD sg13_lv_pmos w=3u l=0.15u
+xf3p OFQ winn VDD VDD sg13_lv_pmos w=3.8u l=0.2u         ; 32 long load gates, about 150 fF
+xf4p OFQ wrn VDD VDD sg13_lv_pmos w=1u l=0.2u
 xf3n OFQ winn fm2 VSS sg13_lv_nmos w=2u l=0.13u
 xf4n fm2 wrn VSS VSS sg13_lv_nmos w=2u l=0.13u
 
@@ -117,7 +127,7 @@ xn1n wen0 wrn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xn2n wen0 ATR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xn3p wen1 wen0 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xn3n wen1 wen0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xn4p WEN wen1 VDD VDD sg13_lv_pmos w=2u l=0.15u         ; 32 driver enables
+xn4p WEN wen1 VDD VDD sg13_lv_pmos w=2.5u l=0.2u         ; 32 driver enables
 xn4n WEN wen1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends timing

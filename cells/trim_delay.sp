@@ -9,7 +9,7 @@ xen3 en IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xen4 en cen VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * RAMP NODE
-xpre ramp en VDD VDD sg13_lv_pmos w=0.6u l=0.15u      ; resets the ramp well inside the shortest ATR
+xpre ramp en VDD VDD sg13_lv_pmos w=1.5u l=0.13u      ; recharges code 7 from 0 V inside a 1 ns ATR at ss_cold
 xrpg ramp en rmid VSS sg13_lv_nmos w=0.2u l=0.13u    ; cell access device, as drawn in the array
 xrpd rmid VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u    ; cell pull-down with its gate at the stored one
 
@@ -32,13 +32,18 @@ xs2p ramp t2n c2 VDD sg13_lv_pmos w=1.6u l=0.15u
 xh0 c0 T0 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh1 c1 T1 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh2 c2 T2 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
-xu0 c0 VSS cap_cmim w=1.9u l=1.9u                 ; 5.4 fF a unit, about a fifth of the bit line
-xu1 c1 VSS cap_cmim w=1.9u l=1.9u
-xu2 c1 VSS cap_cmim w=1.9u l=1.9u
-xu3 c2 VSS cap_cmim w=1.9u l=1.9u
-xu4 c2 VSS cap_cmim w=1.9u l=1.9u
-xu5 c2 VSS cap_cmim w=1.9u l=1.9u
-xu6 c2 VSS cap_cmim w=1.9u l=1.9u
+xu0 c0 VSS cap_cmim w=1.2u l=1.2u                 ; about 2.3 fF, for 100 to 120 mV of split a step
+xu1 c1 VSS cap_cmim w=1.2u l=1.2u
+xu2 c1 VSS cap_cmim w=1.2u l=1.2u
+xu3 c2 VSS cap_cmim w=1.2u l=1.2u
+xu4 c2 VSS cap_cmim w=1.2u l=1.2u
+xu5 c2 VSS cap_cmim w=1.2u l=1.2u
+xu6 c2 VSS cap_cmim w=1.2u l=1.2u
+
+* BASE LOAD
+* Always on, so that code 0 releases after WLEN has fully risen and the word line has started
+* a real split. Without it code 0 cut a word line that never rose at warm corners.
+xbase ramp VSS cap_cmim w=1.45u l=1.45u
 
 * OUTPUT
 xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.3u l=0.15u

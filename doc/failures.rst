@@ -118,3 +118,90 @@ Bias start boost kicked VB at the end of the pulse
 - Fix: the copied diode is split in two halves that stop one stage before and one stage
   after the feed, so the two kicks cancel. VB settles within 5% in 1.0 ns at ss_cold.
 - Run: scratch bias deck at ss_cold with 16 amplifiers.
+
+Code 0 failed with every bit wrong at warm corners
+--------------------------------------------------
+
+- Symptom: at tt, ff_hot and fs_hot the search failed code 0 with all sixteen bits wrong,
+  and Q glitched, while code 1 passed with 270 to 340 mV of split.
+- Cause: at code 0 DLY rose about 0.33 ns (tt) after ATR fell, while WLEN, which rises
+  through three PMOS in series, was still rising. WLEN peaked near 0.8 V, no word line rose,
+  and the sense amplifier decided on zero split.
+- Fix: an always-on base capacitor on the trim ramp (one 1.45 um cap_cmim) sets code 0 at
+  0.44 ns (tt), 0.75 ns (ss_cold) and 0.30 ns (ff_hot), after WLEN is fully up.
+- Run: search bench at tt (code 0 failed before, passes with 322 mV now); delay_code bench
+  at tt, ss_cold and ff_hot.
+
+Trim steps twice the planned split
+----------------------------------
+
+- Symptom: one code step gave 200 to 230 mV of split, against 110 mV in the plan.
+- Cause: the 5.4 fF unit capacitor was sized before the cell read current was known.
+- Fix: 1.2 um units of about 2.3 fF. A step is 49 ps at tt, 84 ps at ss_cold and 37 ps at
+  ff_hot.
+- Run: delay_code bench at tt, ss_cold and ff_hot.
+
+Trim delay shortened at the highest codes
+-----------------------------------------
+
+- Symptom: with a 1 ns ATR pulse the delay at ss_cold rose to 1.02 ns at code 4 and then
+  fell to 0.89 ns at code 7.
+- Cause: the 0.6 um precharge device could not recharge the full ramp capacitance from 0 V
+  inside the pulse, so the ramp started low and reached the inverter threshold early. At
+  code 7 after a write the ramp could stay below the threshold through ATR, so DLY was
+  already high when ATR fell and the read released with no development.
+- Fix: the precharge device is 1.5 um wide at minimum length. Delay now rises by equal
+  steps to 1.34 ns at code 7 at ss_cold.
+- Run: delay_code bench at ss_cold, before and after.
+
+Writes lost on the drawn slice at ss_cold
+-----------------------------------------
+
+- Symptom: on the extracted slice the search failed every code at ss_cold with all sixteen
+  bits wrong, while the same sequence read right at tt and on the schematic slice.
+- Cause: the write is enabled only after ATR from WE rising has ended, about 1.3 ns at
+  ss_cold, so a 1.4 ns WE pulse left 0.1 ns of write. The schematic lines (10 fF of wire)
+  flipped the cells in that time, and the drawn lines (20 fF) did not.
+- Fix: the pin table's WE high minimum is 2.5 ns, and every bench writes at exactly that
+  width. A longer sense window and a stronger SAE driver were tried first and did not help.
+- Run: search bench at ss_cold on the extracted slice, three times.
+
+SAE late on the drawn slices
+----------------------------
+
+- Symptom: with the extracted load on SAE (about 190 fF for 16 slices), SAE lagged SEQ by
+  0.5 ns at ss_cold inside a 0.86 ns window.
+- Cause: the SAE inverter was sized for the schematic's gate load and a 7 fF wire estimate.
+- Fix: SAE driver 8 um and 4 um, SEQ driver 6 um and 3 um, and a sense window of seven
+  stages of 0.5 um PMOS.
+- Run: timing block alone with 16 drawn slices as load, at ss_cold; search bench at ss_cold.
+
+Layout: wells, implants, vias and metal area
+--------------------------------------------
+
+- Symptom: LVS reported 28 PMOS bodies off VDD, and DRC reported pSD.b, M2.b, V2.a, V2.b,
+  M3.b and M2.d on the first drawings of the slice.
+- Cause: the well and substrate ties had no Metal1 to Metal2 via, the implants of mirrored
+  rows were 0.08 um apart, shared tracks put vias 0.38 um apart, two tracks of one net left a
+  notch, and the Metal2 drops were too short.
+- Fix: a via on every tie, one implant box per row pair, a track shared only by contacts in
+  one column or over 0.55 um apart, fill between tracks of one net, drops of at least 0.75 um.
+- Run: signoff run signoff/colslice.toml, --only drc,lvs, on each drawing.
+
+Slow first floorplan of the slice
+---------------------------------
+
+- Symptom: the extracted slice sensed in 0.87 ns against 0.40 ns on the schematic at tt.
+- Cause: the periphery was 86 um tall, and the sense outputs carried 38 fF and 34 fF.
+- Fix: tracks over the device rows and regrouped rows. The outputs now carry 17.7 fF and
+  17.2 fF, and the periphery is 63.7 um tall.
+- Run: colslice_read bench at tt.
+
+Estimated loads refused by LVS
+------------------------------
+
+- Symptom: LVS of the drawn slice refused the two cparasitic bit-line loads in colslice.sp.
+- Cause: the kit's wire load is an ideal element with no layout.
+- Fix: the loads are gone from colslice.sp, and the macro simulates the extracted slice,
+  whose bit lines carry 19.8 fF and 20.5 fF of wire against the 10 fF estimate.
+- Run: signoff run signoff/colslice.toml.

@@ -168,6 +168,28 @@ def test_release_before_the_last_atr_belongs_to_the_old_word():
     assert first["split"] == pytest.approx([0.150], abs=1e-6)
 
 
+def test_a_read_whose_bits_moved_before_its_edge_fails():
+    wave, ops = wave_of_two_reads("forward")
+    t = wave["time"]
+    wave["v(a1)"] = ramp(t, 0, [8.5])
+    ops[1].pins = ("A1",)                             # Q falls at 8.0 ns, before this edge
+    with pytest.raises(macro.BenchError):
+        macro.judge(wave, ops, VDD, previous=0x0000)
+
+
+def test_a_read_after_an_undecided_q_fails():
+    wave, ops = wave_of_two_reads("forward")
+    with pytest.raises(macro.BenchError):
+        macro.judge(wave, ops, VDD, previous=None)
+
+
+def test_moved_read_is_timed_from_the_second_address_edge():
+    program = macro.Program()
+    op = sequences.moved_read(program, 4.0, 15, 10, 0xC3C3, 0.7, "late")
+    assert (op.address, op.expected, op.pins) == (10, 0xC3C3, ("A0", "A2"))
+    assert program.word_at(4.5) == 15 and program.word_at(4.8) == 10
+
+
 def test_summary_refuses_a_bench_with_no_timed_read():
     with pytest.raises(ValueError):
         search.summarize([{"access": None, "split": [0.1], "errors": 0, "glitches": 0}])
@@ -197,6 +219,16 @@ def test_average_current_with_the_wrong_sign_fails():
 
 
 # CORNER AND SIMULATOR
+
+def test_kit_folder_needs_pdk_root(tmp_path):
+    with pytest.raises(macro.BenchError, match="PDK_ROOT"):
+        macro.kit_folder({})
+    with pytest.raises(macro.BenchError):
+        macro.kit_folder({"PDK_ROOT": str(tmp_path)})     # no ihp-sg13g2 under it
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    assert macro.kit_folder({"PDK_ROOT": str(tmp_path)}) == tmp_path / "ihp-sg13g2"
+
 
 def test_corner_outside_signoff_fails():
     with pytest.raises(macro.BenchError):
@@ -236,11 +268,85 @@ def test_session_with_a_broken_deck_fails(tmp_path, monkeypatch):
         run_session(tmp_path, "v1 in 0 pwl(0 0 1n 1)\nx1 in out nosuchcell")
 
 
-# PATTERN TIMING
+# CYCLES AND THE MEASURING SEQUENCE
 
-def test_pattern_read_period_follows_the_search_access():
-    import pattern
-    assert pattern.read_period({"access": 2.21}) == pytest.approx(2.9)
-    assert pattern.read_period({"access": 3.36}) == pytest.approx(4.1)
-    assert pattern.read_period({"access": None}) is None
-    assert pattern.read_period(None) is None
+def test_read_period_follows_the_search_access():
+    assert sequences.read_period(1.2, {"access": 2.21}) == pytest.approx(2.9)
+    assert sequences.read_period(1.2, {"access": 3.36}) == pytest.approx(4.1)
+    assert sequences.read_period(1.2, {"access": None}) == pytest.approx(4.0)
+    assert sequences.read_period(1.08, None) == pytest.approx(4.9)
+
+
+def test_write_width_is_the_minimum_in_range_and_stretches_below_it():
+    assert sequences.write_width(1.32) == pytest.approx(sequences.WE_HIGH_MIN)
+    assert sequences.write_width(1.08) == pytest.approx(sequences.WE_HIGH_MIN)
+    assert sequences.write_width(0.9) == pytest.approx(sequences.WE_HIGH_MIN * 1.44, abs=0.01)
+
+
+def test_measuring_writes_overturn_their_words():
+    program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
+    background = sequences.measure_background()
+    rises = [when for when, level in program.levels["WE"] if level == 1]
+    assert len(rises) == 4
+    for rise in rises:
+        word = program.word_at(rise + 0.01)
+        data = sum(program.level(f"D{bit}", rise + 0.01) << bit for bit in range(16))
+        assert background[word] ^ data == 0xFFFF, f"word {word}"
+
+
+def test_measuring_reads_change_q_each_time():
+    program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
+    previous = sequences.MEASURE_Q_START
+    for op in program.ops:
+        if op.glitch_free:
+            continue
+        assert op.expected != previous, op.label
+        previous = op.expected
+
+
+# FORCED CODE
+
+@pytest.mark.parametrize("text, code", [(None, None), ("", None), ("0", 0), ("7", 7)])
+def test_forced_code_reads_the_environment(text, code):
+    environ = {} if text is None else {"FESRAM_CODE": text}
+    assert search.forced_code(environ) == code
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "x", "1.5"])
+def test_forced_code_refuses_a_garbled_code(text):
+    with pytest.raises(macro.BenchError):
+        search.forced_code({"FESRAM_CODE": text})
+
+
+def test_pattern_writes_overturn_every_cell_in_both_passes():
+    program = sequences.pattern_program(1.2, 1, period=3.0)
+    held = sequences.pattern_background()
+    rises = [when for when, level in program.levels["WE"] if level == 1]
+    assert len(rises) == 32
+    for rise in rises:
+        word = program.word_at(rise + 0.01)
+        data = sum(program.level(f"D{bit}", rise + 0.01) << bit for bit in range(16))
+        assert held[word] ^ data == 0xFFFF, f"word {word}"
+        held[word] = data
+
+
+# NODES INSIDE THE SLICE
+
+def test_slice_nodes_follow_the_netlist_style(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt colslice WL0 Q\nxcell0 BL BLB WL0 VDDA VSS bitcell\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".SUBCKT colslice WL0 Q\nX0 xcell0_q xcell0_qb VSS VSS sg13_lv_nmos\n.ENDS\n")
+    assert not macro.slice_is_flat(schematic)
+    assert macro.slice_is_flat(extracted)
+    assert macro.slice_node(False, 3, "xcell7", "q") == "xdut.xcol3.xcell7.q"
+    assert macro.slice_node(True, 3, "xcell7", "q") == "xdut.xcol3.xcell7_q"
+
+
+def test_slice_style_of_a_missing_or_foreign_netlist_fails(tmp_path):
+    with pytest.raises(macro.BenchError):
+        macro.slice_is_flat(tmp_path / "none.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt rowdec A0\n.ends\n")
+    with pytest.raises(macro.BenchError):
+        macro.slice_is_flat(other)
