@@ -42,8 +42,10 @@ xu6 c2 VSS cap_cmim w=1.2u l=1.2u
 
 * BASE LOAD
 * Always on, so that code 0 releases after WLEN has fully risen and the word line has started
-* a real split. Without it code 0 cut a word line that never rose at warm corners.
-xbase ramp VSS cap_cmim w=1.45u l=1.45u
+* a real split. Without it code 0 cut a word line that never rose at warm corners. One unit gave
+* 29 mV at code 0 on the drawn slice at fs_hot, where the lines carry twice the estimated wire.
+xbase1 ramp VSS cap_cmim w=1.45u l=1.45u
+xbase2 ramp VSS cap_cmim w=1.45u l=1.45u
 
 * OUTPUT
 xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.3u l=0.15u

@@ -112,26 +112,99 @@ the search bench's errors or figures at every corner.
        while the lines still carried full swing, and wrote the old data into the new row.
      - The row decoder latches its address while WLEN is high, and WLEN falls directly when
        WE falls once the write has run its delay.
-     - search bench cases: word 15 overwritten with the address moving as WE falls (new word
-       holds opposite data), edge late in development, and the read-back of every word.
+     - search bench cases: word 15 written with the address moving to word 5 as WE falls, and
+       word 5 written with the address moving to word 10 0.5 ns after WE falls, each new word
+       holding data unlike the word written; the edge late in development, which is timed.
    * - 12
      - high
      - With A and WE rising together, CE = WE = 1 and ATR = 0 before ATR rose, so the write
        started on the old word.
      - The write is enabled from WE delayed past ATR's rise (four long stages in timing).
-     - search bench cases: word 15 written with the address moving with WE, word 0 with the
-       address 0.1 ns ahead; read-back of words 0 and 15.
+     - search bench cases: word 15 written with the address moving with WE (word 0, the
+       previous address, is read back later), and word 0 written with the address 0.1 ns ahead
+       (word 10, the previous address, is read back later).
    * - 13
      - medium
      - No corner bench overwrote a cell that holds the opposite value, so a write-margin
        failure at sf_cold would go unseen.
-     - Every corner writes four words with a pattern and then its inverse, reading back after
-       each write; the cells start from a known background.
-     - search bench: words 0, 15, 5 and 10 each written twice, counted in errors at every
-       corner.
+     - Every corner writes four words, each over a start state that holds the opposite of every
+       bit, and reads each back; the pattern bench starts from the inverse pattern, so both its
+       passes overturn every cell.
+     - search bench: words 0, 15, 5 and 10, counted in errors at every corner; tests in
+       tests/test_benches.py check that every write overturns its word.
    * - 14
      - medium
      - Access time and split were taken from one read, not from the hardest ones.
      - t_access_ns is the slowest and split_mv the smallest over every completed read of the
        second transient, including the first read after CE rises and reads after writes.
      - search bench; tests in tests/test_benches.py take the worst in both orders.
+
+Third round
+-----------
+
+A reading of the landed netlists and of an ss_cold measuring transient found eight more
+faults. The trim and window changes below add no block, port or signal between blocks, so
+none needed a review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - high
+     - CI on a clean clone timed out in the pattern bench; search took 22 CPU minutes a corner
+       on a busy machine.
+     - Reads follow the searched access plus 0.7 ns, four writes over an opposite start state
+       replace eight, one period carries the energy, and writes use the pin table's minimum
+       set-up. The pattern stays near its budget with the minimum WE width.
+     - Bench cost table in the README, from the clean-clone CI run; bench_cpu in
+       signoff/pending.
+   * - 16
+     - high
+     - Standby was 1.12 uA at ff_hot against 1.0 uA.
+     - Longer PMOS where they sit off in the sense amplifier, decoder and ATD, a stacked
+       regeneration foot, and stacks of short NMOS in place of long ones in the bias.
+     - standby bench at ff_hot (row standby_leakage).
+   * - 17
+     - high
+     - Code 0 failed with every bit wrong at warm corners, a step was twice the planned split,
+       code 7 at ss_cold had never run, and a read after a write at code 7 returned 0x0000.
+     - A base capacitor on the ramp, units of 2.3 fF, and a precharge device that recharges
+       the full ramp inside ATR.
+     - delay_code and trim_sweep benches (make trim-sweep), recorded in doc/records.rst; the
+       sweep includes a WE-falling read at every code.
+   * - 18
+     - medium
+     - The offset bench drove its lines through 5.5 kohm, which hid the kick of the amplifier
+       onto floating lines.
+     - The bench carries one slice's lines, preset and then floating; the amplifier puts the
+       same coupling onto the lower line through two small capacitors.
+     - sa_offset bench (row sa_offset_sigma) and its kick_mv figure.
+   * - 19
+     - medium
+     - A 0.3 ns CE low pulse gave a runt ATR and WLEN between the rails.
+     - The ATD holds its pulse once CE has moved far, and cen in timing is slow to rise.
+     - ce_pulse bench at ss_cold (make ce-pulse), recorded in doc/records.rst; the CE pulse of
+       minimum width in the search bench at every corner.
+   * - 20
+     - medium
+     - The read whose address moves late in development was left untimed.
+     - Every read that ends on a new word is timed from its last starting edge, and one that
+       can't be timed fails the bench.
+     - search bench; tests in tests/test_benches.py.
+   * - 21
+     - low
+     - The benches fell back to a fixed kit folder when PDK_ROOT was unset.
+     - benches/macro.py and .ci/run stop with a message.
+     - tests/test_benches.py.
+   * - 22
+     - low
+     - A plain deck at ss_cold stopped at the operating point.
+     - The operating point now solves with no .ic and the default solver; the README says what
+       a deck needs.
+     - make plain, recorded in doc/records.rst.

@@ -205,3 +205,16 @@ Estimated loads refused by LVS
 - Fix: the loads are gone from colslice.sp, and the macro simulates the extracted slice,
   whose bit lines carry 19.8 fF and 20.5 fF of wire against the 10 fF estimate.
 - Run: signoff run signoff/colslice.toml.
+
+Split under the limit at fs_hot on the drawn slice
+--------------------------------------------------
+
+- Symptom: the CI run on the drawn slice gave 29 mV of split at code 0 and 66 mV at the kept
+  code 1 at fs_hot, under the 90 mV limit.
+- Cause: the drawn bit lines carry twice the estimated wire, while the trim ramp's
+  capacitance did not change, so each code gives about half the split it gave on the
+  schematic.
+- Fix: a second base capacitor on the ramp. Code 1 now gives 147 mV at fs_hot, and access at
+  ss_cold is 4.10 ns. The unit capacitors were left as they are, because code 7 at ss_cold
+  is already near the 4.5 ns budget.
+- Run: CI search at fs_hot (before); search bench at fs_hot and ss_cold (after).

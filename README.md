@@ -8,9 +8,10 @@ carries the dynamic bit-line loads and address transition detection of Miyaji et
 and II.B), with a 6T cell, one sense stage per column and a sense delay trimmed by a
 power-up search.
 
-Everything is hand-written SPICE in `cells/`, one block a file. This is the first cut on
-schematic transistors; the model, the search logic and the drawn column slice come later
-(see `signoff/pending`).
+Everything is hand-written SPICE in `cells/`, one block a file. The column slice is drawn
+by `layout/colslice.py` from the kit's parametric cells, and the macro is simulated with
+the slice extracted from that layout. The model and the search logic come later (see
+`signoff/pending`).
 
 ```
   A[3:0] CE WE                                 T[2:0]
@@ -31,37 +32,96 @@ schematic transistors; the model, the search logic and the drawn column slice co
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) at the corner named. "Run"
-names the bench and corner of the `signoff run` in `.ci/run` that made it, on a clean clone;
-the same figures came out of the single-corner `signoff sim` runs made while designing.
+"Run" names the bench and corner of the `signoff run` in `.ci/run` on a clean clone that
+made the figure. "Extracted" means the macro with its sixteen column slices extracted from
+the drawn layout (capacitance only) and the rest on schematic transistors.
+
+Figures come from two kinds of run. "CI" is the `signoff run` in `.ci/run` on a clean clone
+of the commit before the last (one base capacitor on the trim ramp); it missed bl_split at
+fs_hot with 66 mV. The last commit adds a second base capacitor, and "fix" is the search
+bench run alone at fs_hot and ss_cold on it (`signoff sim signoff/fesram.toml search`). The
+whole run was not repeated on the last commit, so the CI figures at tt, ff_hot and sf_cold
+are from one base capacitor; the second adds split and about 0.1 ns of access there.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 3.36 ns | ss_cold (worst of five) | schematic | search at each corner |
-| bit-line split at release | at least 90 mV | 244 mV | ss_cold (worst of five) | schematic | search at each corner |
-| sense offset sigma | at most 12 mV | 9.69 mV | tt, 50 samples | schematic | sa_offset at tt |
-| read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
-| standby leakage | at most 1.0 uA | 1.12 uA, not met | ff_hot | schematic | standby at ff_hot |
-| read energy | at most 8 pJ | 4.69 pJ | tt | schematic | search at tt |
-| function, every corner | 0 wrong bits | 0 | all five | schematic | search at each corner |
-| function, typical | 0 wrong bits | 0 | tt | schematic | pattern at tt |
-| glitches on a repeated read | 0 | 0 | all five | schematic | search at each corner |
-| access time at typical (stretch) | at most 2.5 ns | 2.30 ns | tt | schematic | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 4.53 ns) | tt, 0.9 V | schematic | search at tt, 0.9 V |
+| access time | at most 4.5 ns | 4.10 ns | ss_cold (worst of five) | extracted | search at ss_cold, fix |
+| bit-line split at release | at least 90 mV | 99.6 mV | tt (worst of five in CI) | extracted | search at tt, CI |
+| bit-line split at release | at least 90 mV | 147 mV (66 mV in CI) | fs_hot | extracted | search at fs_hot, fix |
+| sense offset sigma | at most 12 mV | 8.9 mV | tt, 50 samples | schematic | sa_offset at tt, single run |
+| read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner, CI of the previous landing (the cell is unchanged) |
+| standby leakage | at most 1.0 uA | 0.87 uA | ff_hot | extracted | standby at ff_hot, single run |
+| read energy | at most 8 pJ | 7.83 pJ | tt | extracted | search at tt, CI |
+| function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner, CI and fix |
+| function, typical | 0 wrong bits | not known when this was written | tt | extracted | pattern at tt, CI (still running) |
+| glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner, CI |
+| access time at typical (stretch) | at most 2.5 ns | 2.73 ns, not met | tt | extracted | search at tt, CI |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.45 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V, CI |
 
 The search keeps the first passing code plus one step at each corner:
 
-| Corner | First code | Kept code | Split at first code | Access | Split at kept code |
-|---|---|---|---|---|---|
-| tt | 1 | 2 | 269 mV | 2.30 ns | 467 mV |
-| ss_cold | 0 | 1 | 15 mV | 3.36 ns | 244 mV |
-| ff_hot | 1 | 2 | 344 mV | 1.74 ns | 619 mV |
-| sf_cold | 0 | 1 | 53 mV | 2.71 ns | 276 mV |
-| fs_hot | 1 | 2 | 205 mV | 3.03 ns | 425 mV |
+| Corner | First code | Kept code | Split at first code | Access | Split at kept code | Run |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 54 mV | 2.73 ns | 100 mV | CI |
+| ss_cold | 0 | 1 | 210 mV | 4.10 ns | 245 mV | fix |
+| ff_hot | 0 | 1 | 66 mV | 2.14 ns | 140 mV | CI |
+| sf_cold | 0 | 1 | 121 mV | 3.27 ns | 160 mV | CI |
+| fs_hot | 0 | 1 | 103 mV | 3.60 ns | 147 mV | fix |
 
-Access is the slowest and split the smallest over every completed read of the measuring
-transient, which includes the first read after CE rises, reads right after writes and the
-mode-change cases of the search bench.
+Access is the slowest and split the smallest over every read of the measuring transient
+that ends on a new word, which includes the first read after CE rises, reads right after
+writes, reads whose address moves during development and the CE pulse. Delay, split and
+access against every code are in `doc/records.rst`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| A[3:0] | in | word address; any edge starts a read |
+| CE | in | chip enable, active high; rising starts a read, low holds every bias off |
+| WE | in | write enable, active high; D is written into the addressed word, and WE falling starts a read of it |
+| T[2:0] | in | trim code of the sense delay, from the power-up search |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held between reads, rated into 10 fF |
+| VDD, VDDA, VSS | supply | periphery, array (cells and their n-well) and ground |
+
+Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
+
+| Parameter | Minimum |
+|---|---|
+| CE low width | 0.3 ns |
+| WE high width | 2.5 ns |
+| address and data set-up to WE rising | 0.1 ns |
+| address hold after WE falling | 0 ns |
+
+A CE low pulse shorter than the minimum gives either no ATR pulse or a full one (0.1 ns
+gave none and 0.2 ns a full one at ss_cold, `doc/records.rst`). The WE minimum is set by the
+ATR pulse that WE rising starts, because the write is enabled only once it has ended. The
+least values that still work were not searched for, so these minima carry unknown margin.
+
+## The column slice
+
+| | Value |
+|---|---|
+| width (pitch) | 7.40 um |
+| height | 101.85 um (array 37.76 um, periphery 63.7 um) |
+| area per bit | 48.1 um2 (17.5 um2 for the cell alone) |
+| bit-line wiring, extracted | BL 19.8 fF, BLB 20.5 fF |
+
+The sense amplifier's input and regeneration pairs are flanked by dummy copies, which
+appear in `cells/colslice.sp` with every terminal on a rail. `signoff/colslice.toml` holds
+the slice alone to zero DRC errors, an LVS match and one read row on its extracted netlist.
+
+## Using the macro in a deck
+
+A deck around the macro needs the kit's corner libraries, the OSDI models (`pre_osdi` or a
+`.spiceinit`), every file of `cells/` that `cells/fesram.sp` uses, and 1.2 V (1.08 to 1.32 V)
+on VDD and VDDA. `benches/plain.sp` is such a deck, and `make plain` runs it at ss_cold with
+the default solver and no `.ic`: the operating point solves, and a word written then reads
+back right. Note that with no `.ic` every cell starts balanced and the array draws about
+240 uA until it is written, and the contents are undefined. Our benches set every cell and
+sense latch with `.ic` and use `method=gear reltol=1e-4` with KLU, which avoided
+"timestep too small" stops in the kit's MOS models.
 
 ## Set-up
 
@@ -87,27 +147,40 @@ matplotlib); `.ci/run` builds it.
 
 ## Bench cost
 
-CPU minutes of each bench in the whole run of `.ci/run` on a clean clone (8 cores, 25 minutes
-of wall time, 105 CPU minutes in all with the tests and the Python set-up). The command
-benches print their own `cpu_min` (the ngspice runs they start); the two decks are the rest
-of the run's CPU time.
+CPU minutes of each bench in the CI run on a clean clone (8 cores, shared with other
+simulations during the run). The command benches print their own `cpu_min`.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| search | tt | 12.9 |
-| search | tt at 0.9 V (stretch row) | 11.1 |
-| search | ss_cold | 11.8 |
-| search | ff_hot | 12.2 |
-| search | sf_cold | 12.4 |
-| search | fs_hot | 12.5 |
-| pattern | tt | 20.9 |
-| standby | ff_hot | 0.7 |
-| snm and sa_offset | every corner, 50 samples (snm); tt, 50 samples (sa_offset) | about 11 together |
+| search | tt | 11.8 |
+| search | tt at 0.9 V (stretch row) | 9.9 |
+| search | ss_cold | 10.6 |
+| search | ff_hot | 10.6 |
+| search | sf_cold | 11.4 |
+| search | fs_hot | 11.5 |
+| pattern | tt | over 20 (its transient was still running after 25 minutes) |
 
-The pattern is just over its 20-minute budget; it is listed in `signoff/pending`.
+The pattern is over its 20-minute budget, because every write now holds WE high for the
+2.5 ns minimum (signoff/pending, bench_cpu).
+
+## Records outside CI
+
+| Target | What it runs |
+|---|---|
+| `make trim-sweep` | delay, split and access against code at ss_cold and ff_hot |
+| `make ce-pulse` | CE low pulses of 0.1 to 0.3 ns at ss_cold, tt and fs_hot |
+| `make plain` | the macro in a plain deck at ss_cold, default solver, no `.ic` |
+| `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
+| `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
+| `make drift` | a search at -40 C then reads at 85 C with its code, and the reverse, at ss and ff |
+| `make loads` | the trim sweep at tt with the loads never cut, against the macro as it is |
+
+Their results are in `doc/records.rst`; the last four have not been run on the present
+design.
 
 ## Plots
 
 `doc/read_tt.png` is generated by `benches/plot_read.py` from the measuring transient of the
-search bench at tt (the read-back of word 15, which follows word 0); `make demo` makes the same plot of its
-own run.
+search bench at tt in an earlier design (schematic slice); `make demo` makes the same plot
+of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the drawn slice
+(`make layout-plot`).
