@@ -20,10 +20,10 @@ xd04n2 xd04nm d0_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd05p d0_5 d0_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
 xd05n1 d0_5 d0_4 xd05nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd05n2 xd05nm d0_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xx01 x0u AT0 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx02 x0u d0_4 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx03 p0 AF0 x0u VDD sg13_lv_pmos w=0.6u l=0.2u
-xx04 p0 d0_5 x0u VDD sg13_lv_pmos w=0.6u l=0.2u
+xx01 x0u AT0 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx02 x0u d0_4 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx03 p0 AF0 x0u VDD sg13_lv_pmos w=0.6u l=0.15u
+xx04 p0 d0_5 x0u VDD sg13_lv_pmos w=0.6u l=0.15u
 xx05 p0 AT0 x0a VSS sg13_lv_nmos w=0.3u l=0.13u
 xx06 x0a d0_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xx07 p0 AF0 x0b VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -49,10 +49,10 @@ xd14n2 xd14nm d1_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd15p d1_5 d1_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
 xd15n1 d1_5 d1_4 xd15nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd15n2 xd15nm d1_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xx11 x1u AT1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx12 x1u d1_4 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx13 p1 AF1 x1u VDD sg13_lv_pmos w=0.6u l=0.2u
-xx14 p1 d1_5 x1u VDD sg13_lv_pmos w=0.6u l=0.2u
+xx11 x1u AT1 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx12 x1u d1_4 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx13 p1 AF1 x1u VDD sg13_lv_pmos w=0.6u l=0.15u
+xx14 p1 d1_5 x1u VDD sg13_lv_pmos w=0.6u l=0.15u
 xx15 p1 AT1 x1a VSS sg13_lv_nmos w=0.3u l=0.13u
 xx16 x1a d1_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xx17 p1 AF1 x1b VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -78,10 +78,10 @@ xd24n2 xd24nm d2_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd25p d2_5 d2_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
 xd25n1 d2_5 d2_4 xd25nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd25n2 xd25nm d2_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xx21 x2u AT2 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx22 x2u d2_4 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx23 p2 AF2 x2u VDD sg13_lv_pmos w=0.6u l=0.2u
-xx24 p2 d2_5 x2u VDD sg13_lv_pmos w=0.6u l=0.2u
+xx21 x2u AT2 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx22 x2u d2_4 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx23 p2 AF2 x2u VDD sg13_lv_pmos w=0.6u l=0.15u
+xx24 p2 d2_5 x2u VDD sg13_lv_pmos w=0.6u l=0.15u
 xx25 p2 AT2 x2a VSS sg13_lv_nmos w=0.3u l=0.13u
 xx26 x2a d2_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xx27 p2 AF2 x2b VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -107,10 +107,10 @@ xd34n2 xd34nm d3_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd35p d3_5 d3_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
 xd35n1 d3_5 d3_4 xd35nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd35n2 xd35nm d3_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xx31 x3u AT3 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx32 x3u d3_4 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xx33 p3 AF3 x3u VDD sg13_lv_pmos w=0.6u l=0.2u
-xx34 p3 d3_5 x3u VDD sg13_lv_pmos w=0.6u l=0.2u
+xx31 x3u AT3 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx32 x3u d3_4 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
+xx33 p3 AF3 x3u VDD sg13_lv_pmos w=0.6u l=0.15u
+xx34 p3 d3_5 x3u VDD sg13_lv_pmos w=0.6u l=0.15u
 xx35 p3 AT3 x3a VSS sg13_lv_nmos w=0.3u l=0.13u
 xx36 x3a d3_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xx37 p3 AF3 x3b VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -123,7 +123,7 @@ xx38 x3b d3_5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * the latch set and resets in two fast edges otherwise, so it always starts from rest.
 xcenp cen CE VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xcenn cen CE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xcebp ceb cen VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xcebp ceb cen VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xcebn ceb cen VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * hold latch, set by cen and cleared by the end of the delay
@@ -135,15 +135,13 @@ xh2n holdn hold hn VSS sg13_lv_nmos w=0.3u l=0.13u
 xh3n hn donen VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xh4p hold holdn VDD VDD sg13_lv_pmos w=1.2u l=0.15u
 xh4n hold holdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xh5p holdb hold VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xh5n holdb hold VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * delay after CE rises
 xr1p runn hold VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xr2p runn ceb VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xr1n runn hold rm VSS sg13_lv_nmos w=0.3u l=0.13u
 xr2n rm ceb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdc1p dc_1 runn VDD VDD sg13_lv_pmos w=0.15u l=0.3u   ; slow devices on the running edges, fast ones on the reset edges
+xdc1p dc_1 runn VDD VDD sg13_lv_pmos w=0.15u l=0.35u   ; slow devices on the running edges, fast ones on the reset edges
 xdc1n dc_1 runn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdc2p donen dc_1 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xdc2n1 donen dc_1 xdc2nm VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -195,14 +193,13 @@ xtp5n sumy p5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xtp6n sumy p6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * ATR DRIVER
-* The hold latch reaches ATR twice, through sumy and through holdb. With CE low both are low,
-* so two devices of the pull-down stack are off.
+* sumx sits at the bottom of the stack. With CE low, sumy is low and the node between the two
+* rests at ground. With sumx on top, that node floated high in standby and its discharge at the
+* end of the CE hold pulled sumx down, delaying ATR by 30 ps when an address edge came with CE.
 xq1p ATR sumx VDD VDD sg13_lv_pmos w=1.6u l=0.15u   ; the trim delay, timing and about 60 um of wire
 xq2p ATR sumy VDD VDD sg13_lv_pmos w=1.6u l=0.15u
-xq3p ATR holdb VDD VDD sg13_lv_pmos w=1.6u l=0.15u
-xq1n ATR sumx atm1 VSS sg13_lv_nmos w=2u l=0.13u
-xq2n atm1 sumy atm2 VSS sg13_lv_nmos w=2u l=0.13u
-xq3n atm2 holdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xq2n ATR sumy atm VSS sg13_lv_nmos w=1.6u l=0.13u
+xq1n atm sumx VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 xcatr ATR VSS cparasitic c=8f   ; about 60 um of Metal2
 
 .ends atd

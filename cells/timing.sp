@@ -89,13 +89,13 @@ xq1n sensen wlenn qm1 VSS sg13_lv_nmos w=1.2u l=0.13u
 xq2n qm1 rel qm2 VSS sg13_lv_nmos w=1.2u l=0.13u
 xq3n qm2 rd7 qm3 VSS sg13_lv_nmos w=1.2u l=0.13u
 xq4n qm3 wrn VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xq5p sense sensen VDD VDD sg13_lv_pmos w=2.5u l=0.2u
+xq5p sense sensen VDD VDD sg13_lv_pmos w=2u l=0.15u
 xq5n sense sensen VSS VSS sg13_lv_nmos w=1u l=0.13u
 xq6p SEQ sense VDD VDD sg13_lv_pmos w=6u l=0.15u         ; 16 local inverters, the SAE driver and wire
 xq6n SEQ sense VSS VSS sg13_lv_nmos w=3u l=0.13u
 * SAE carries about 190 fF in the drawn slices. At 3 um it reached 0.77 V at ss_cold only as the
 * window closed, so the regeneration never started.
-xq7p SAE SEQ VDD VDD sg13_lv_pmos w=10u l=0.2u
+xq7p SAE SEQ VDD VDD sg13_lv_pmos w=8u l=0.15u
 xq7n SAE SEQ VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * LOAD CUT

@@ -53,7 +53,7 @@ are from one base capacitor; the second adds split and about 0.1 ns of access th
 | standby leakage | at most 1.0 uA | 0.87 uA | ff_hot | extracted | standby at ff_hot, single run |
 | read energy | at most 8 pJ | 7.83 pJ | tt | extracted | search at tt, CI |
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner, CI and fix |
-| function, typical | 0 wrong bits | not known when this was written | tt | extracted | pattern at tt, CI (still running) |
+| function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt, CI |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner, CI |
 | access time at typical (stretch) | at most 2.5 ns | 2.73 ns, not met | tt | extracted | search at tt, CI |
 | checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.45 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V, CI |
@@ -148,7 +148,8 @@ matplotlib); `.ci/run` builds it.
 ## Bench cost
 
 CPU minutes of each bench in the CI run on a clean clone (8 cores, shared with other
-simulations during the run). The command benches print their own `cpu_min`.
+simulations during the run; 44.6 minutes of wall time and 127 CPU minutes in all). The
+command benches print their own `cpu_min`.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
@@ -158,7 +159,7 @@ simulations during the run). The command benches print their own `cpu_min`.
 | search | ff_hot | 10.6 |
 | search | sf_cold | 11.4 |
 | search | fs_hot | 11.5 |
-| pattern | tt | over 20 (its transient was still running after 25 minutes) |
+| pattern | tt | 26.1 |
 
 The pattern is over its 20-minute budget, because every write now holds WE high for the
 2.5 ns minimum (signoff/pending, bench_cpu).
