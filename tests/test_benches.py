@@ -283,14 +283,20 @@ def test_write_width_is_the_minimum_in_range_and_stretches_below_it():
     assert sequences.write_width(0.9) == pytest.approx(sequences.WE_HIGH_MIN * 1.44, abs=0.01)
 
 
+def writes_of(program):
+    """(word, data) at each WE rising edge of a program, in time order."""
+    rises = sorted(when for when, level in program.levels["WE"] if level == 1)
+    return [(program.word_at(rise + 0.01),
+             sum(program.level(f"D{bit}", rise + 0.01) << bit for bit in range(16)))
+            for rise in rises]
+
+
 def test_measuring_writes_overturn_their_words():
     program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
     background = sequences.measure_background()
-    rises = [when for when, level in program.levels["WE"] if level == 1]
-    assert len(rises) == 4
-    for rise in rises:
-        word = program.word_at(rise + 0.01)
-        data = sum(program.level(f"D{bit}", rise + 0.01) << bit for bit in range(16))
+    writes = writes_of(program)
+    assert len(writes) == 4
+    for word, data in writes:
         assert background[word] ^ data == 0xFFFF, f"word {word}"
 
 
@@ -321,11 +327,9 @@ def test_forced_code_refuses_a_garbled_code(text):
 def test_pattern_writes_overturn_every_cell_in_both_passes():
     program = sequences.pattern_program(1.2, 1, period=3.0)
     held = sequences.pattern_background()
-    rises = [when for when, level in program.levels["WE"] if level == 1]
-    assert len(rises) == 32
-    for rise in rises:
-        word = program.word_at(rise + 0.01)
-        data = sum(program.level(f"D{bit}", rise + 0.01) << bit for bit in range(16))
+    writes = writes_of(program)
+    assert len(writes) == 32
+    for word, data in writes:
         assert held[word] ^ data == 0xFFFF, f"word {word}"
         held[word] = data
 
