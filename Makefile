@@ -3,9 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads plain ce-pulse clean
+.PHONY: check test signoff layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads plain ce-pulse we-pulse clean
 
-# TESTS AND SIGN-OFF, AS CI RUNS THEM
+# TESTS AND SIGN-OFF, AS CI RUNS THEM (make -j2 -O check)
+# The configurations are signed off side by side, each into its own log.
 check: test signoff
 
 test:
@@ -13,10 +14,15 @@ test:
 
 signoff: layout
 	@mkdir -p build
-	@status=0; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  cat build/$$name.signoff.log; \
 	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
@@ -50,6 +56,9 @@ SIM := signoff sim signoff/fesram.toml
 CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := ss_hot ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSS_BENCHES := search snm sa_offset standby
+# signoff sim exits 1 when any row misses at the corner, and the stretch rows and the energy
+# row (measured at tt alone) do away from tt; a record stands when its bench printed figures.
+KEEP = > $@ 2>&1 || grep -q "cpu_min=" $@ || (cat $@; exit 1)
 
 # delay, split and access against code (make -j4 trim-sweep)
 trim-sweep: $(foreach c,ss_cold ff_hot,build/trim/delay_$(c).log build/trim/sweep_$(c).log)
@@ -60,14 +69,14 @@ build/trim/delay_%.log: FORCE
 
 build/trim/sweep_%.log: FORCE
 	@mkdir -p build/trim
-	$(SIM) trim_sweep --corner $* --out build/trim/sweep_$* > $@ 2>&1 || (cat $@; exit 1)
+	$(SIM) trim_sweep --corner $* --out build/trim/sweep_$* $(KEEP)
 
 # the search with five fixed-seed mismatch samples (make -j2 mismatch-search)
 mismatch-search: build/mismatch/ss_cold.log build/mismatch/fs_hot.log
 
 build/mismatch/%.log: FORCE
 	@mkdir -p build/mismatch
-	$(SIM) search --corner $* --samples 5 --out build/mismatch/$* > $@ 2>&1 || (cat $@; exit 1)
+	$(SIM) search --corner $* --samples 5 --out build/mismatch/$* $(KEEP)
 
 # each block's bench at the crossings of the ranges (make -j8 crossings)
 crossings: $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).log))
@@ -75,7 +84,7 @@ crossings: $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/cross
 build/crossings/%.log: FORCE
 	@mkdir -p build/crossings
 	$(CROSS) $(basename $*) --corner $(subst .,,$(suffix $*)) \
-	  --out build/crossings/$* > $@ 2>&1 || (cat $@; exit 1)
+	  --out build/crossings/$* $(KEEP)
 
 # search cold and read hot with its code, and the reverse (make -j2 drift)
 drift: build/drift/ss.log build/drift/ff.log
@@ -90,14 +99,15 @@ loads: build/loads/as_is.log build/loads/never_cut.log
 
 build/loads/as_is.log: FORCE
 	@mkdir -p build/loads
-	$(SIM) trim_sweep --corner tt --schematic --out build/loads/as_is > $@ 2>&1 || (cat $@; exit 1)
+	$(SIM) trim_sweep --corner tt --schematic --out build/loads/as_is $(KEEP)
 
 build/loads/never_cut.log: FORCE
 	@rm -rf build/loads/copy && mkdir -p build/loads/copy
 	git ls-files | tar -cf - -T - | tar -xf - -C build/loads/copy
 	cd build/loads/copy && patch -p1 < benches/loads_never_cut.patch
 	cd build/loads/copy && signoff sim signoff/fesram.toml trim_sweep --corner tt --schematic \
-	  --out ../never_cut > ../never_cut.log 2>&1 || (cat ../never_cut.log; exit 1)
+	  --out ../never_cut > ../never_cut.log 2>&1 || grep -q "cpu_min=" ../never_cut.log \
+	  || (cat ../never_cut.log; exit 1)
 
 # the macro in a plain deck at ss_cold: default solver, no .ic (prints written and reread, 4660 each)
 plain:
@@ -111,6 +121,13 @@ ce-pulse: $(foreach c,ss_cold tt fs_hot,build/ce_pulse/$(c).log)
 build/ce_pulse/%.log: FORCE
 	@mkdir -p build/ce_pulse
 	$(SIM) ce_pulse --corner $* --out build/ce_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# writes with WE high from 1.0 to 2.5 ns, for the least that writes (make -j4 we-pulse)
+we-pulse: $(foreach c,ss_cold sf_cold tt fs_hot,build/we_pulse/$(c).log)
+
+build/we_pulse/%.log: FORCE
+	@mkdir -p build/we_pulse
+	$(SIM) we_pulse --corner $* --out build/we_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
 
 FORCE:
 

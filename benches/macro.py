@@ -174,6 +174,9 @@ def probes():
 def deck(corner, program, title, background=0, q_start=None):
     """The macro with its pins driven through kit buffers, Q loaded with 10 fF each.
 
+    reltol is 3e-4 here, over the header's 1e-4 for the block benches: at tt it cut a
+    transient's CPU time by a quarter and moved access by 20 ps and split by 3 mV.
+
     Every cell starts holding `background`, one word for the whole array or a list of
     sixteen, one a row, and each sense latch `q_start`.
     """
@@ -185,7 +188,7 @@ def deck(corner, program, title, background=0, q_start=None):
              f".include {corner.netlist}",
              f".include {ROOT / 'cells' / 'fesram.sp'}",
              f".include {kit_folder() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
-             ".options method=gear reltol=1e-4 klu",
+             ".options method=gear reltol=3e-4 klu",
              "",
              "* SUPPLIES",
              f"vdd vdd 0 {corner.vdd}",

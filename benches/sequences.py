@@ -7,7 +7,7 @@ READ_MARGIN = 0.7    # ns after the searched access before the next edge: one tr
 
 # PIN MINIMA (README pin table), applied exactly
 A_SETUP_MIN = 0.1    # ns, address and data ahead of WE rising
-WE_HIGH_MIN = 2.5    # ns
+WE_HIGH_MIN = 2.0    # ns; 1.75 ns was the least that wrote at ss_cold
 CE_LOW_MIN = 0.3     # ns
 
 
@@ -173,30 +173,32 @@ def checkerboard(word):
     return CHECKERBOARD if word % 2 == 0 else INVERSE
 
 
-def pattern_background():
-    """The inverse pattern, so every write of both passes overturns every cell."""
-    return [checkerboard(word) ^ 0xFFFF for word in range(16)]
+def pattern_background(inverted=False):
+    """The start of one pass: the opposite of what it writes, so every write overturns every
+    cell. The first pass writes the checkerboard over its inverse, the second the inverse over
+    the checkerboard that the first leaves."""
+    return [checkerboard(word) ^ (0 if inverted else 0xFFFF) for word in range(16)]
 
 
-def pattern_program(vdd, code, period=None):
-    """The checkerboard written into all sixteen words, then its inverse.
+def pattern_program(vdd, code, period=None, inverted=False):
+    """The checkerboard, or its inverse, written into all sixteen words.
 
     Each write is checked by the read of the same word that WE falling starts.
     """
     period = period or cycle(vdd)
     width = write_width(vdd)
     write_period = A_SETUP_MIN + width + period
+    background = pattern_background(inverted)
     program = Program()
     program.code(0.0, code)
     time = 1.0
     program.drive("CE", time, 1)
-    program.add(Op("ce", time, 0, pattern_background()[0], "enable", ("CE",)))
+    program.add(Op("ce", time, 0, background[0], "enable", ("CE",)))
     time += period
-    for inverted in (False, True):
-        for word in range(16):
-            data = checkerboard(word) ^ (0xFFFF if inverted else 0)
-            write(program, time, word, data, width, f"word {word} written with {data:#06x}",
-                  setup=A_SETUP_MIN)
-            time += write_period
+    for word in range(16):
+        data = background[word] ^ 0xFFFF
+        write(program, time, word, data, width, f"word {word} written with {data:#06x}",
+              setup=A_SETUP_MIN)
+        time += write_period
     program.close(time)
     return program

@@ -33,7 +33,8 @@ def sweep_program(vdd, codes=CODES):
         group.append(read(program, time, far, data ^ 0xFFFF, f"code {code}: word {far} read"))
         time += period + CODE_LEAD
         groups[code] = group
-    program.close(time)
+    # The transient runs on past the last read, so a window that ends with it stays inside the data.
+    program.close(time + 0.2)
     return program, groups
 
 

@@ -163,3 +163,54 @@ Not run
 The targets mismatch-search (five fixed-seed mismatch samples at ss_cold and fs_hot),
 crossings, drift and loads exist, but were not run on the present design, so they have no
 record yet (signoff/pending, records).
+
+WE high width
+-------------
+
+``make we-pulse`` runs the we_pulse bench: one write for each WE high width, each into its
+own word over opposite data and checked by the read that WE falling starts, at code 4 on
+the extracted slice, with reltol at 1e-4 (before the macro benches moved to 3e-4). A write
+either overturned all sixteen bits or none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.0 ns
+     - 1.25 ns
+     - 1.5 ns
+     - 1.75 ns
+     - 2.0 ns
+     - 2.5 ns
+   * - ss_cold
+     - fail
+     - fail
+     - fail
+     - pass
+     - pass
+     - pass
+   * - sf_cold
+     - fail
+     - fail
+     - pass
+     - pass
+     - pass
+     - pass
+   * - tt
+     - fail
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - fs_hot
+     - fail
+     - fail
+     - pass
+     - pass
+     - pass
+     - pass
+
+The least width that wrote was 1.75 ns at ss_cold, so the pin table's minimum went from
+2.5 to 2.0 ns, which every corner bench now applies. The bench took 4.1 to 4.8 CPU minutes
+a corner.

@@ -325,13 +325,15 @@ def test_forced_code_refuses_a_garbled_code(text):
 
 
 def test_pattern_writes_overturn_every_cell_in_both_passes():
-    program = sequences.pattern_program(1.2, 1, period=3.0)
-    held = sequences.pattern_background()
-    writes = writes_of(program)
-    assert len(writes) == 32
-    for word, data in writes:
-        assert held[word] ^ data == 0xFFFF, f"word {word}"
-        held[word] = data
+    held = sequences.pattern_background(inverted=False)
+    for inverted in (False, True):
+        assert sequences.pattern_background(inverted) == held
+        writes = writes_of(sequences.pattern_program(1.2, 1, period=3.0, inverted=inverted))
+        assert len(writes) == 16
+        for word, data in writes:
+            assert held[word] ^ data == 0xFFFF, f"word {word}"
+            held[word] = data
+    assert held == [sequences.checkerboard(word) ^ 0xFFFF for word in range(16)]
 
 
 # NODES INSIDE THE SLICE

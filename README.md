@@ -90,14 +90,16 @@ Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
 | Parameter | Minimum |
 |---|---|
 | CE low width | 0.3 ns |
-| WE high width | 2.5 ns |
+| WE high width | 2.0 ns |
 | address and data set-up to WE rising | 0.1 ns |
 | address hold after WE falling | 0 ns |
 
 A CE low pulse shorter than the minimum gives either no ATR pulse or a full one (0.1 ns
 gave none and 0.2 ns a full one at ss_cold, `doc/records.rst`). The WE minimum is set by the
 ATR pulse that WE rising starts, because the write is enabled only once it has ended. The
-least values that still work were not searched for, so these minima carry unknown margin.
+least WE high that wrote was 1.75 ns at ss_cold, 1.5 ns at sf_cold and fs_hot and 1.25 ns
+at tt (`make we-pulse`, `doc/records.rst`). The address set-up is specified at 0.1 ns,
+although every corner bench also writes one word whose address moves with WE rising.
 
 ## The column slice
 
@@ -129,15 +131,16 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit in
 `$PDK_ROOT` and `signoff` on the path):
 
     make demo     # writes and reads the macro at tt, prints access time, split and code, and plots the reads
-    make check    # the tests and the sign-off, as CI runs them (.ci/run sets up the Python first)
+    make -j2 -O check   # the tests and the sign-off, as CI runs them (.ci/run sets up the Python first)
 
 `make demo` leaves `build/demo/read.png`. `make bench BENCH=standby CORNER=ff_hot` runs one
 bench at one corner.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. `make check`
-runs the tests in `tests/` and then `signoff run` on each configuration in `signoff/`, prints
+The project needs `signoff`, the sign-off command installed on the machine. `make -j2 -O check`
+runs the tests in `tests/` beside `signoff run` on each configuration in `signoff/` (the
+configurations side by side, each into `build/NAME.signoff.log`), prints
 `signoff/pending`, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Only
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
@@ -170,6 +173,7 @@ The pattern is over its 20-minute budget, because every write now holds WE high 
 |---|---|
 | `make trim-sweep` | delay, split and access against code at ss_cold and ff_hot |
 | `make ce-pulse` | CE low pulses of 0.1 to 0.3 ns at ss_cold, tt and fs_hot |
+| `make we-pulse` | writes with WE high from 1.0 to 2.5 ns at ss_cold, sf_cold, tt and fs_hot |
 | `make plain` | the macro in a plain deck at ss_cold, default solver, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
 | `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
