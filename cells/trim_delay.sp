@@ -32,20 +32,21 @@ xs2p ramp t2n c2 VDD sg13_lv_pmos w=1.6u l=0.15u
 xh0 c0 T0 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh1 c1 T1 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh2 c2 T2 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
-xu0 c0 VSS cap_cmim w=1.2u l=1.2u                 ; about 2.3 fF, for 100 to 120 mV of split a step
-xu1 c1 VSS cap_cmim w=1.2u l=1.2u
-xu2 c1 VSS cap_cmim w=1.2u l=1.2u
-xu3 c2 VSS cap_cmim w=1.2u l=1.2u
-xu4 c2 VSS cap_cmim w=1.2u l=1.2u
-xu5 c2 VSS cap_cmim w=1.2u l=1.2u
-xu6 c2 VSS cap_cmim w=1.2u l=1.2u
+xu0 c0 VSS cap_cmim w=0.9u l=0.9u                 ; a step of 0.06 ns at ss_cold, so code 7 still reads inside 4.5 ns
+xu1 c1 VSS cap_cmim w=0.9u l=0.9u
+xu2 c1 VSS cap_cmim w=0.9u l=0.9u
+xu3 c2 VSS cap_cmim w=0.9u l=0.9u
+xu4 c2 VSS cap_cmim w=0.9u l=0.9u
+xu5 c2 VSS cap_cmim w=0.9u l=0.9u
+xu6 c2 VSS cap_cmim w=0.9u l=0.9u
 
 * BASE LOAD
 * Always on, so that code 0 releases after WLEN has fully risen and the word line has started
-* a real split. Without it code 0 cut a word line that never rose at warm corners. One unit gave
-* 29 mV at code 0 on the drawn slice at fs_hot, where the lines carry twice the estimated wire.
+* a real split. Without it code 0 cut a word line that never rose at warm corners. Two units
+* left fs_hot under 90 mV of split in three of five mismatch samples; the third lifts them.
 xbase1 ramp VSS cap_cmim w=1.45u l=1.45u
 xbase2 ramp VSS cap_cmim w=1.45u l=1.45u
+xbase3 ramp VSS cap_cmim w=1.45u l=1.45u
 
 * OUTPUT
 xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.3u l=0.15u

@@ -143,8 +143,8 @@ Third round
 -----------
 
 A reading of the landed netlists and of an ss_cold measuring transient found eight more
-faults. The trim and window changes below add no block, port or signal between blocks, so
-none needed a review of the architecture.
+faults, and the mismatch records a ninth (row 23). The trim and window changes below add no
+block, port or signal between blocks, so none needed a review of the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +161,11 @@ none needed a review of the architecture.
        on a busy machine.
      - Reads follow the searched access plus 0.7 ns, four writes over an opposite start state
        replace eight, one period carries the energy, and writes use the pin table's minimum
-       set-up. The pattern stays near its budget with the minimum WE width.
-     - Bench cost table in the README, from the clean-clone CI run; bench_cpu in
-       signoff/pending.
+       set-up. Then the WE high minimum went from 2.5 to 2.0 ns after a sweep of widths, the
+       macro transients to reltol 3e-4, the pattern's two passes to two transients side by
+       side, and the two configurations are signed off side by side.
+     - Bench cost table in the README, from the clean-clone CI run; make we-pulse, recorded
+       in doc/records.rst.
    * - 16
      - high
      - Standby was 1.12 uA at ff_hot against 1.0 uA.
@@ -208,3 +210,9 @@ none needed a review of the architecture.
      - The operating point now solves with no .ic and the default solver; the README says what
        a deck needs.
      - make plain, recorded in doc/records.rst.
+   * - 23
+     - high
+     - The search with five mismatch samples at fs_hot gave under 90 mV of split in three of
+       them, and code 7 at ss_cold read in 4.51 ns.
+     - A third base capacitor on the ramp, and units of 0.9 um for a smaller step.
+     - make mismatch-search and make trim-sweep, recorded in doc/records.rst.

@@ -218,3 +218,23 @@ Split under the limit at fs_hot on the drawn slice
   ss_cold is 4.10 ns. The unit capacitors were left as they are, because code 7 at ss_cold
   is already near the 4.5 ns budget.
 - Run: CI search at fs_hot (before); search bench at fs_hot and ss_cold (after).
+
+Split under the limit at fs_hot with mismatch
+---------------------------------------------
+
+- Symptom: the search with five fixed-seed mismatch samples at fs_hot kept code 1 in every
+  sample and read right, but gave 74.5, 81.9 and 83.2 mV of split in three of them, under
+  the 90 mV of bl_split. The trim sweep at ss_cold on the same design read code 7 in
+  4.51 ns, just over the 4.5 ns budget.
+- Cause: the trim delay's own mismatch. Within a sample the split moved together over every
+  read, and ten samples of delay_code at fs_hot spread code 0 over 0.61 to 0.68 ns, about
+  one step. Two base capacitors left too little split at fs_hot to absorb that.
+- Tried: four replica cells into four times the capacitance, with a four times wider
+  output inverter. The spread of code 0 fell to 16 ps over ten samples, but the units came
+  out 17% short of four times, split at fs_hot fell to 105 mV without mismatch and to 76 mV
+  with it, and two of five samples left Q undecided after the repeated read. Not kept.
+- Tried: a third base capacitor. Every fs_hot sample then gave 149 to 254 mV, but code 7 at
+  ss_cold read in 4.61 ns.
+- Fix: the third base capacitor, with units of 0.9 um in place of 1.2 um, so that a step is
+  0.060 ns at ss_cold instead of 0.080 ns and code 7 stays inside the budget.
+- Run: make mismatch-search and make trim-sweep, before and after (doc/records.rst).

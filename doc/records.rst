@@ -214,3 +214,121 @@ either overturned all sixteen bits or none.
 The least width that wrote was 1.75 ns at ss_cold, so the pin table's minimum went from
 2.5 to 2.0 ns, which every corner bench now applies. The bench took 4.1 to 4.8 CPU minutes
 a corner.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs search, snm, sa_offset and standby at four crossings of the
+specification's ranges: ss at 1.08 V and 85 C with wcs passives (ss_hot), ff at 1.08 V and
+85 C with bcs passives (ff_hot_low), ss_cold with bcs passives (ss_cold_bcs) and ff_hot with
+wcs passives (ff_hot_wcs). These ran on the circuits of this release with the benches of the
+commit before it (reltol 1e-4, WE high 2.5 ns), on the extracted slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Kept code
+     - Access (ns)
+     - Split (mV)
+     - Errors
+     - SNM, 3 sigma (mV)
+     - Offset sigma (mV)
+     - Standby (uA)
+   * - ss_hot
+     - 1
+     - 4.29
+     - 204
+     - 0
+     - 193
+     - 8.35
+     - 0.020
+   * - ff_hot_low
+     - 1
+     - 2.81
+     - 146
+     - 0
+     - 140
+     - 10.4
+     - 0.711
+   * - ss_cold_bcs
+     - 1
+     - 3.94
+     - 207
+     - 0
+     - 218
+     - 7.91
+     - 0.0014
+   * - ff_hot_wcs
+     - 1
+     - 2.05
+     - 227
+     - 0
+     - 156
+     - 11.4
+     - 0.827
+
+Every row held at every crossing, and no block stopped working. The closest are the
+offset at ff_hot_wcs (11.4 mV against 12) and access at ss_hot (4.29 ns against 4.5).
+Code 0 passed at each crossing, so each kept code 1.
+
+The search bench also runs its 0.9 V stretch case at whatever corner it is given. At 0.9 V
+the macro read right at ff_hot_low and ff_hot_wcs (access 4.05 and 4.09 ns) and failed at
+both ss crossings: at ss_hot no code read both words right and a read of the measuring
+transient was still undecided at its end, and at ss_cold_bcs the read whose address moves
+late in development never settled. The 0.9 V row is specified at tt alone, so this is a
+record of where the stretch ends, not a miss.
+
+Search with mismatch
+--------------------
+
+``make mismatch-search`` runs the search bench with five fixed-seed mismatch samples at
+ss_cold and at fs_hot (seed of the signoff default), on the circuits of this release, with
+the benches of the commit before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Kept code
+     - Access (ns)
+     - Split (mV)
+     - Errors
+   * - fs_hot
+     - 1
+     - 1
+     - 3.54
+     - 83.2
+     - 0
+   * - fs_hot
+     - 2
+     - 1
+     - 3.50
+     - 74.5
+     - 0
+   * - fs_hot
+     - 3
+     - 1
+     - 3.52
+     - 195
+     - 0
+   * - fs_hot
+     - 4
+     - 1
+     - 3.50
+     - 81.9
+     - 0
+   * - fs_hot
+     - 5
+     - 1
+     - 3.51
+     - 125
+     - 0
+
+At ss_cold every sample kept code 1 and read right, with access from 3.99 to 4.17 ns and
+split from 173 to 343 mV. At fs_hot every sample read right at the kept code, but three of
+the five gave less than the 90 mV of bl_split, which is therefore open over mismatch at
+fs_hot (signoff/pending, doc/failures.rst). Within a sample the split moves together over
+every read, which points at the trim delay rather than at the cells. Ten samples of the
+delay_code bench at fs_hot put code 0 anywhere from 0.61 to 0.68 ns, about one step.
