@@ -36,37 +36,32 @@ the slice extracted from that layout. The model and the search logic come later 
 made the figure. "Extracted" means the macro with its sixteen column slices extracted from
 the drawn layout (capacitance only) and the rest on schematic transistors.
 
-Figures come from two kinds of run. "CI" is the `signoff run` in `.ci/run` on a clean clone
-of the commit before the last (one base capacitor on the trim ramp); it missed bl_split at
-fs_hot with 66 mV. The last commit adds a second base capacitor, and "fix" is the search
-bench run alone at fs_hot and ss_cold on it (`signoff sim signoff/fesram.toml search`). The
-whole run was not repeated on the last commit, so the CI figures at tt, ff_hot and sf_cold
-are from one base capacitor; the second adds split and about 0.1 ns of access there.
+Every figure below comes from the clean-clone CI run of commit def5ab5 (three base
+capacitors on the trim ramp, units of 0.9 um).
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 4.10 ns | ss_cold (worst of five) | extracted | search at ss_cold, fix |
-| bit-line split at release | at least 90 mV | 99.6 mV | tt (worst of five in CI) | extracted | search at tt, CI |
-| bit-line split at release | at least 90 mV | 147 mV (66 mV in CI) | fs_hot | extracted | search at fs_hot, fix |
-| sense offset sigma | at most 12 mV | 8.9 mV | tt, 50 samples | schematic | sa_offset at tt, single run |
-| read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner, CI of the previous landing (the cell is unchanged) |
-| standby leakage | at most 1.0 uA | 0.87 uA | ff_hot | extracted | standby at ff_hot, single run |
-| read energy | at most 8 pJ | 7.83 pJ | tt | extracted | search at tt, CI |
-| function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner, CI and fix |
-| function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt, CI |
-| glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner, CI |
-| access time at typical (stretch) | at most 2.5 ns | 2.73 ns, not met | tt | extracted | search at tt, CI |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.45 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V, CI |
+| access time | at most 4.5 ns | 4.11 ns | ss_cold (worst of five) | extracted | search at each corner |
+| bit-line split at release | at least 90 mV | 184 mV | fs_hot (worst of five) | extracted | search at each corner |
+| sense offset sigma | at most 12 mV | 8.9 mV | tt, 50 samples | schematic | sa_offset at tt |
+| read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
+| standby leakage | at most 1.0 uA | 0.83 uA | ff_hot | extracted | standby at ff_hot |
+| read energy | at most 8 pJ | 7.77 pJ | tt | extracted | search at tt |
+| function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
+| function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
+| glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
+| access time at typical (stretch) | at most 2.5 ns | 2.70 ns, not met | tt | extracted | search at tt |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.49 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
 
 The search keeps the first passing code plus one step at each corner:
 
-| Corner | First code | Kept code | Split at first code | Access | Split at kept code | Run |
-|---|---|---|---|---|---|---|
-| tt | 0 | 1 | 54 mV | 2.73 ns | 100 mV | CI |
-| ss_cold | 0 | 1 | 210 mV | 4.10 ns | 245 mV | fix |
-| ff_hot | 0 | 1 | 66 mV | 2.14 ns | 140 mV | CI |
-| sf_cold | 0 | 1 | 121 mV | 3.27 ns | 160 mV | CI |
-| fs_hot | 0 | 1 | 103 mV | 3.60 ns | 147 mV | fix |
+| Corner | First code | Kept code | Split at first code | Access | Split at kept code |
+|---|---|---|---|---|---|
+| tt | 0 | 1 | 201 mV | 2.70 ns | 228 mV |
+| ss_cold | 0 | 1 | 291 mV | 4.11 ns | 309 mV |
+| ff_hot | 0 | 1 | 203 mV | 2.05 ns | 253 mV |
+| sf_cold | 0 | 1 | 259 mV | 3.30 ns | 277 mV |
+| fs_hot | 0 | 1 | 157 mV | 3.53 ns | 184 mV |
 
 Access is the slowest and split the smallest over every read of the measuring transient
 that ends on a new word, which includes the first read after CE rises, reads right after
@@ -122,8 +117,8 @@ on VDD and VDDA. `benches/plain.sp` is such a deck, and `make plain` runs it at 
 the default solver and no `.ic`: the operating point solves, and a word written then reads
 back right. Note that with no `.ic` every cell starts balanced and the array draws about
 240 uA until it is written, and the contents are undefined. Our benches set every cell and
-sense latch with `.ic` and use `method=gear reltol=1e-4` with KLU, which avoided
-"timestep too small" stops in the kit's MOS models.
+sense latch with `.ic` and use `method=gear` with KLU, which avoided "timestep too small"
+stops in the kit's MOS models, at reltol 3e-4 for the macro and 1e-4 for the block benches.
 
 ## Set-up
 
@@ -150,22 +145,24 @@ matplotlib); `.ci/run` builds it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run on a clean clone (8 cores, shared with other
-simulations during the run; 44.6 minutes of wall time and 127 CPU minutes in all). The
-command benches print their own `cpu_min`.
+CPU minutes of each bench in the CI run of def5ab5 on a clean clone with an empty HOME
+(8 cores, with record runs at the lowest priority beside it). The whole run took 18.8
+minutes of wall time and 85 CPU minutes. The tests run beside the sign-off, and the two
+configurations are signed off side by side. The command benches print their own `cpu_min`.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| search | tt | 11.8 |
-| search | tt at 0.9 V (stretch row) | 9.9 |
-| search | ss_cold | 10.6 |
-| search | ff_hot | 10.6 |
-| search | sf_cold | 11.4 |
-| search | fs_hot | 11.5 |
-| pattern | tt | 26.1 |
+| search | tt | 6.8 |
+| search | tt at 0.9 V (stretch row) | 6.1 |
+| search | ss_cold | 6.4 |
+| search | ff_hot | 6.8 |
+| search | sf_cold | 7.0 |
+| search | fs_hot | 6.7 |
+| pattern | tt (its own search, then two passes side by side) | 17.6 |
+| standby | ff_hot | 0.8 |
 
-The pattern is over its 20-minute budget, because every write now holds WE high for the
-2.5 ns minimum (signoff/pending, bench_cpu).
+The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
+1e-4 and moved access by 20 ps and split by 3 mV.
 
 ## Records outside CI
 
