@@ -94,26 +94,28 @@ build/drift/%.log: FORCE
 	benches/drift.sh $*_cold $*_hot build/drift/$* > $@ 2>&1 || (cat $@; exit 1)
 
 # split per step and access with the loads never cut, against the macro as it is, at tt,
-# both on the schematic slice (make -j2 loads)
+# both on the extracted slice (make -j2 loads)
 loads: build/loads/as_is.log build/loads/never_cut.log
 
-build/loads/as_is.log: FORCE
+build/loads/as_is.log: layout FORCE
 	@mkdir -p build/loads
-	$(SIM) trim_sweep --corner tt --schematic --out build/loads/as_is $(KEEP)
+	$(SIM) trim_sweep --corner tt --out build/loads/as_is $(KEEP)
 
-build/loads/never_cut.log: FORCE
-	@rm -rf build/loads/copy && mkdir -p build/loads/copy
+build/loads/never_cut.log: layout FORCE
+	@rm -rf build/loads/copy && mkdir -p build/loads/copy/build
 	git ls-files | tar -cf - -T - | tar -xf - -C build/loads/copy
+	cp build/colslice.gds build/loads/copy/build/
 	cd build/loads/copy && patch -p1 < benches/loads_never_cut.patch
-	cd build/loads/copy && signoff sim signoff/fesram.toml trim_sweep --corner tt --schematic \
+	cd build/loads/copy && $(SIM) trim_sweep --corner tt \
 	  --out ../never_cut > ../never_cut.log 2>&1 || grep -q "cpu_min=" ../never_cut.log \
 	  || (cat ../never_cut.log; exit 1)
 
-# the macro in a plain deck at ss_cold: default solver, no .ic (prints written and reread, 4660 each)
+# the macro in a plain deck at ss_cold: KLU and otherwise default options, no .ic
+# (prints written and reread, 4660 each, and the array current before the first access)
 plain:
 	@mkdir -p build/plain
 	ngspice -b benches/plain.sp > build/plain/plain.log 2>&1
-	@grep -E "^(written|reread) = " build/plain/plain.log
+	@grep -E "^(written|reread|i_vdda_ua) = " build/plain/plain.log
 
 # CE low pulses of several widths, for runts on ATR and WLEN (make -j3 ce-pulse)
 ce-pulse: $(foreach c,ss_cold tt fs_hot,build/ce_pulse/$(c).log)

@@ -22,7 +22,7 @@ search() {
 }
 
 code_of() {
-    code=$(sed -n "s/^search [a-z_]*: .*[ ,]$2=\([0-7]\)\b.*/\1/p" "$1" | head -n 1)
+    code=$(sed -n "s/^search [a-z_]*:.*[ ,]$2=\([0-7]\)\b.*/\1/p" "$1" | head -n 1)
     if [ -z "$code" ]; then
         echo "drift: no $2 in $1" >&2
         exit 1

@@ -141,9 +141,9 @@ class Program:
         self.ops.append(op)
         return op
 
-    def close(self, time):
+    def close(self, time, tail=0.0):
         self.ops[-1].end = time
-        self.stop = time
+        self.stop = time + tail
 
     def pwl(self, pin, vdd):
         points = sorted(self.levels[pin], key=lambda point: point[0])

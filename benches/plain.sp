@@ -73,11 +73,15 @@ xcq13 Q13 0 cparasitic c=10f
 xcq14 Q14 0 cparasitic c=10f
 xcq15 Q15 0 cparasitic c=10f
 
+* The default solver's operating point is fragile on this macro: it failed at ss_cold after a
+* change of trim capacitors alone, where KLU solves it with no .ic.
+.options klu
 .tran 50p 24n
 
 * WORD ON Q AFTER EACH READ
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+set num_threads=1
 run
 let half = v(vdd)[0] / 2
 let written = 0
@@ -147,6 +151,11 @@ meas tran q15_r find v(Q15) at=23.9n
 let written = written + (q15_w gt half) * 32768
 let reread = reread + (q15_r gt half) * 32768
 print written reread
+
+* ARRAY CURRENT BEFORE THE FIRST ACCESS
+meas tran i_vdda_ua avg i(vdda) from=0.2n to=0.9n
+let i_vdda_ua = -i_vdda_ua * 1e6
+print i_vdda_ua
 .endc
 
 .end

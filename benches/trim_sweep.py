@@ -34,7 +34,7 @@ def sweep_program(vdd, codes=CODES):
         time += period + CODE_LEAD
         groups[code] = group
     # The transient runs on past the last read, so a window that ends with it stays inside the data.
-    program.close(time + 0.2)
+    program.close(time, tail=0.2)
     return program, groups
 
 

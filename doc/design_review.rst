@@ -207,8 +207,9 @@ block, port or signal between blocks, so none needed a review of the architectur
    * - 22
      - low
      - A plain deck at ss_cold stopped at the operating point.
-     - The operating point now solves with no .ic and the default solver; the README says what
-       a deck needs.
+     - The operating point solves with no .ic. It solved with the default solver until the
+       third base capacitor, and now needs KLU, which the README states with the rest of what a
+       deck needs.
      - make plain, recorded in doc/records.rst.
    * - 23
      - high

@@ -236,5 +236,21 @@ Split under the limit at fs_hot with mismatch
 - Tried: a third base capacitor. Every fs_hot sample then gave 149 to 254 mV, but code 7 at
   ss_cold read in 4.61 ns.
 - Fix: the third base capacitor, with units of 0.9 um in place of 1.2 um, so that a step is
-  0.060 ns at ss_cold instead of 0.080 ns and code 7 stays inside the budget.
+  0.060 ns at ss_cold instead of 0.080 ns and code 7 stays inside the budget. The five fs_hot
+  samples now give 133 to 234 mV, and code 7 at ss_cold reads in 4.46 ns.
 - Run: make mismatch-search and make trim-sweep, before and after (doc/records.rst).
+
+Plain deck's operating point failed again
+-----------------------------------------
+
+- Symptom: the plain deck at ss_cold, default solver and no .ic, stopped at the operating
+  point ("Transient op failed, timestep too small", every node NaN) on the design with three
+  base capacitors, where it had solved on the design with one.
+- Cause: not one block. The default solver solved the same deck with the earlier trim delay,
+  with two base capacitors, at code 0 and at tt, and failed with method=gear. The trim
+  delay's variants differ in DC only through the kit's capacitor model, whose 55 mOhm series
+  resistor adds a node for each capacitor, so the default solver's operating point on this
+  macro is fragile.
+- Fix: a deck around the macro uses KLU, which solves the present design with no .ic. The
+  plain deck carries ``.options klu``, and the README says so.
+- Run: make plain with each variant of the deck, then with KLU (doc/records.rst).

@@ -10,8 +10,10 @@ Trim delay against code
 
 ``make trim-sweep`` runs the delay_code bench (the trim delay with the timing block as its
 load, ATR falling to DLY rising) and the trim_sweep bench (the whole macro on the extracted
-slice, with one base capacitor on the ramp; at each code both search words are written, each checked by the read that WE falling
-starts, and then read by address edges). Delay in ns, from delay_code on the present design:
+slice; at each code both search words are written, each checked by the read that WE falling
+starts, and then read by address edges). Both ran on the present design (three base
+capacitors, 0.9 um units). Delay in ns from delay_code; the rows for tt and fs_hot come from the
+same bench run outside the target (``signoff sim signoff/fesram.toml delay_code --corner tt``).
 
 .. list-table::
    :header-rows: 1
@@ -27,39 +29,48 @@ starts, and then read by address edges). Delay in ns, from delay_code on the pre
      - 7
      - Step
    * - tt
-     - 0.442
-     - 0.492
-     - 0.541
-     - 0.591
-     - 0.640
-     - 0.688
-     - 0.735
-     - 0.783
-     - 0.049
-   * - ss_cold
+     - 0.550
+     - 0.586
+     - 0.621
+     - 0.656
+     - 0.689
+     - 0.725
      - 0.758
-     - 0.842
-     - 0.930
-     - 1.012
-     - 1.107
-     - 1.186
-     - 1.270
-     - 1.348
-     - 0.084
+     - 0.793
+     - 0.035
+   * - ss_cold
+     - 0.975
+     - 1.035
+     - 1.097
+     - 1.157
+     - 1.220
+     - 1.279
+     - 1.339
+     - 1.398
+     - 0.060
    * - ff_hot
-     - 0.306
-     - 0.344
-     - 0.382
-     - 0.420
-     - 0.455
-     - 0.492
-     - 0.527
-     - 0.563
-     - 0.037
+     - 0.379
+     - 0.407
+     - 0.434
+     - 0.461
+     - 0.486
+     - 0.513
+     - 0.539
+     - 0.565
+     - 0.027
+   * - fs_hot
+     - 0.699
+     - 0.746
+     - 0.790
+     - 0.835
+     - 0.876
+     - 0.921
+     - 0.963
+     - 1.007
+     - 0.044
 
 Split at release (smallest of the two address reads) and access (slowest), from
-trim_sweep on the extracted slice. These two sweeps ran before the decoder's standby PMOS
-went from 0.15 um to 0.2 um long, which slows the decoder a little.
+trim_sweep on the extracted slice:
 
 .. list-table::
    :header-rows: 1
@@ -70,56 +81,59 @@ went from 0.15 um to 0.2 um long, which slows the decoder a little.
      - ff_hot split (mV)
      - ff_hot access (ns)
    * - 0
-     - 113
-     - 3.89
-     - 85
-     - 2.06
+     - 291
+     - 4.05
+     - 204
+     - 2.05
    * - 1
-     - 193
-     - 3.92
-     - 188
-     - 2.03
+     - 345
+     - 4.11
+     - 267
+     - 2.05
    * - 2
-     - 271
-     - 4.00
-     - 287
-     - 2.02
+     - 390
+     - 4.16
+     - 329
+     - 2.06
    * - 3
-     - 337
-     - 4.08
-     - 381
-     - 2.04
+     - 437
+     - 4.23
+     - 399
+     - 2.08
    * - 4
-     - 412
-     - 4.17
-     - 462
-     - 2.07
-   * - 5
-     - 474
-     - 4.25
-     - 543
+     - 487
+     - 4.29
+     - 446
      - 2.10
+   * - 5
+     - 532
+     - 4.36
+     - 510
+     - 2.12
    * - 6
-     - 538
-     - 4.33
-     - 615
-     - 2.13
-   * - 7
-     - 597
+     - 577
      - 4.41
-     - 689
+     - 561
+     - 2.14
+   * - 7
+     - 620
+     - 4.46
+     - 615
      - 2.17
 
 Every code read every bit right at both corners, including the reads that WE falling starts
 after a write to the same word, so pass and fail are monotonic in code (figure monotonic = 1).
-A step is 70 to 80 mV of split at ss_cold and 75 to 100 mV at ff_hot. Code 7 at ss_cold
-reads in 4.41 ns, inside the 4.5 ns budget with little margin, before the second base capacitor, which adds about 0.1 ns. Each sweep took about 18 CPU
+Code 7 at ss_cold reads in 4.46 ns, inside the 4.5 ns budget. A step is 43 to 54 mV of
+split at ss_cold and 47 to 69 mV at ff_hot, under the plan's 110 mV. The 90 mV of bl_split
+is held by the base delay instead: code 0 alone gives 291 mV at ss_cold and 204 mV at
+ff_hot, and the search keeps code 1. The sweeps took 13.1 (ss_cold) and 14.9 (ff_hot) CPU
 minutes.
 
 CE pulse
 --------
 
-``make ce-pulse`` runs the ce_pulse bench. At ss_cold, code 4, extracted slice:
+``make ce-pulse`` runs the ce_pulse bench at ss_cold, tt and fs_hot, code 4, extracted slice,
+on the present design. At ss_cold:
 
 .. list-table::
    :header-rows: 1
@@ -133,44 +147,50 @@ CE pulse
      - 0
      - 0.000
    * - 0.2 ns
-     - 1.105
-     - 0.87
-     - 1.135
+     - 1.104
+     - 0.80
+     - 1.134
    * - 0.3 ns
-     - 1.117
-     - 0.97
-     - 1.137
+     - 1.107
+     - 0.91
+     - 1.125
    * - 0.3 ns, address moved while CE is low
-     - 1.126
-     - 1.03
-     - 1.138
+     - 1.119
+     - 1.01
+     - 1.136
 
-A pulse gives either no ATR at all or a full one, with no runt (figure runts = 0), and the
-read after the 0.3 ns pulse with the address moved read right in 3.94 ns.
+At every corner a pulse gave either no ATR at all or a full one, with no runt (figure
+runts = 0), and the read after the 0.3 ns pulse with the address moved read right, in
+4.04 ns at ss_cold, 2.56 ns at tt and 3.35 ns at fs_hot. At fs_hot the 0.1 ns pulse gave no
+ATR either; at tt it gave a full one (1.22 V, 0.45 ns). The bench took 1.9 to 2.4 CPU
+minutes a corner. Its tt run first stopped because the last window ended exactly at the end
+of the transient and fell outside the data by rounding; the transient now runs 0.2 ns past
+it.
 
 Plain deck
 ----------
 
 ``make plain`` runs benches/plain.sp, the macro as a new user would simulate it: ss_cold,
-the default solver and options, no .ic, kit buffers on the pins. The operating point
-solved, with the cells balanced and drawing 239 uA from VDDA until the first accesses. Word
-3 written with 0x1234 (4660) read back as 4660 both after WE fell and after an address
-edge. The run took 224 CPU seconds, on the schematic slice.
+KLU and otherwise default options, no .ic, kit buffers on the pins, the schematic slice, one
+thread. The operating point solved, with the cells balanced and drawing 239 uA from VDDA
+before the first access. Word 3 written with 0x1234 (4660) read back as 4660 both after WE
+fell and after an address edge. The run took 56 CPU seconds.
 
-Not run
--------
-
-The targets mismatch-search (five fixed-seed mismatch samples at ss_cold and fs_hot),
-crossings, drift and loads exist, but were not run on the present design, so they have no
-record yet (signoff/pending, records).
+With the default solver in place of KLU the operating point failed on the present design
+("Transient op failed, timestep too small", every node NaN), also with method=gear. With the
+default solver it solved on the earlier trim delay (one base capacitor, 1.2 um units), with
+two base capacitors in place of three, at code 0, and at tt, and on the present design with
+KLU. The trim delay's variants differ in DC only through the kit's capacitor model, whose
+55 mOhm series resistor adds a node for each capacitor, so the default solver's operating
+point is fragile rather than broken by one block (doc/failures.rst).
 
 WE high width
 -------------
 
 ``make we-pulse`` runs the we_pulse bench: one write for each WE high width, each into its
 own word over opposite data and checked by the read that WE falling starts, at code 4 on
-the extracted slice, with reltol at 1e-4 (before the macro benches moved to 3e-4). A write
-either overturned all sixteen bits or none.
+the extracted slice, on the present design. A write either overturned all sixteen bits or
+none.
 
 .. list-table::
    :header-rows: 1
@@ -206,14 +226,15 @@ either overturned all sixteen bits or none.
    * - fs_hot
      - fail
      - fail
-     - pass
+     - fail
      - pass
      - pass
      - pass
 
-The least width that wrote was 1.75 ns at ss_cold, so the pin table's minimum went from
-2.5 to 2.0 ns, which every corner bench now applies. The bench took 4.1 to 4.8 CPU minutes
-a corner.
+The least width that wrote was 1.75 ns at ss_cold and fs_hot, so the pin table's minimum
+of 2.0 ns, which every corner bench applies, has 0.25 ns of margin. An earlier run at reltol
+1e-4, before the third base capacitor, gave 1.5 ns at fs_hot and the same elsewhere. The
+bench took 3.0 to 3.4 CPU minutes a corner.
 
 Crossings of the ranges
 -----------------------
@@ -221,8 +242,8 @@ Crossings of the ranges
 ``make crossings`` runs search, snm, sa_offset and standby at four crossings of the
 specification's ranges: ss at 1.08 V and 85 C with wcs passives (ss_hot), ff at 1.08 V and
 85 C with bcs passives (ff_hot_low), ss_cold with bcs passives (ss_cold_bcs) and ff_hot with
-wcs passives (ff_hot_wcs). These ran on the circuits of this release with the benches of the
-commit before it (reltol 1e-4, WE high 2.5 ns), on the extracted slice.
+wcs passives (ff_hot_wcs). All sixteen runs are of the present design, with the slice
+extracted in search and standby.
 
 .. list-table::
    :header-rows: 1
@@ -237,98 +258,274 @@ commit before it (reltol 1e-4, WE high 2.5 ns), on the extracted slice.
      - Standby (uA)
    * - ss_hot
      - 1
-     - 4.29
-     - 204
+     - 4.38
+     - 269
      - 0
-     - 193
+     - 192.6
      - 8.35
      - 0.020
    * - ff_hot_low
      - 1
-     - 2.81
-     - 146
+     - 2.85
+     - 196
      - 0
-     - 140
+     - 139.8
      - 10.4
      - 0.711
    * - ss_cold_bcs
      - 1
-     - 3.94
-     - 207
+     - 4.03
+     - 268
      - 0
-     - 218
+     - 217.9
      - 7.91
      - 0.0014
    * - ff_hot_wcs
      - 1
-     - 2.05
-     - 227
+     - 2.07
+     - 297
      - 0
-     - 156
+     - 155.7
      - 11.4
      - 0.827
 
 Every row held at every crossing, and no block stopped working. The closest are the
-offset at ff_hot_wcs (11.4 mV against 12) and access at ss_hot (4.29 ns against 4.5).
-Code 0 passed at each crossing, so each kept code 1.
+offset at ff_hot_wcs (11.4 mV against 12) and access at ss_hot (4.38 ns against 4.5).
+Code 0 passed at each crossing, so each kept code 1. Each search took 6.3 to 7.1 CPU
+minutes.
 
 The search bench also runs its 0.9 V stretch case at whatever corner it is given. At 0.9 V
-the macro read right at ff_hot_low and ff_hot_wcs (access 4.05 and 4.09 ns) and failed at
-both ss crossings: at ss_hot no code read both words right and a read of the measuring
-transient was still undecided at its end, and at ss_cold_bcs the read whose address moves
-late in development never settled. The 0.9 V row is specified at tt alone, so this is a
-record of where the stretch ends, not a miss.
+the macro read right at ff_hot_low and ff_hot_wcs (access 4.10 and 4.16 ns) and failed at
+both ss crossings: at ss_cold_bcs no code read both search words right and the measuring
+transient at code 7 gave 96 wrong bits and 8 glitches, and at ss_hot the bench stopped
+because Q0 was not at its start level before a read. The 0.9 V row is specified at tt
+alone, so this is a record of where the stretch ends, not a miss.
+
+Temperature drift of the code
+-----------------------------
+
+``make drift`` runs a search at -40 C and then the measuring transient at 85 C with the
+code it kept, and the reverse, at ss (1.08 V) and at ff (1.32 V), all on the extracted
+slice. The corners are ss_cold and ss_hot (wcs passives) and ff_cold and ff_hot (bcs
+passives) of benches/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Searched at
+     - Kept code
+     - Read at
+     - Code the search there keeps
+     - Access (ns)
+     - Split (mV)
+     - Errors
+   * - ss, -40 C
+     - 1
+     - ss, 85 C
+     - 1
+     - 4.38
+     - 269
+     - 0
+   * - ss, 85 C
+     - 1
+     - ss, -40 C
+     - 1
+     - 4.11
+     - 309
+     - 0
+   * - ff, -40 C
+     - 1
+     - ff, 85 C
+     - 1
+     - 2.05
+     - 253
+     - 0
+   * - ff, 85 C
+     - 1
+     - ff, -40 C
+     - 1
+     - 1.78
+     - 230
+     - 0
+
+The search keeps code 1 at both ends of the range, so a code found at power-up cold still
+holds hot and the reverse, with at least 230 mV of split. The replica in the trim delay
+tracks the cell current over temperature; the split moves by 40 mV at ss and 23 mV at ff
+over 125 C.
+
+Worth of the dynamic loads
+--------------------------
+
+``make loads`` runs the trim sweep at tt on the macro as it is and on a copy patched by
+benches/loads_never_cut.patch, whose slices have OFQ tied to VSS so their loads stay on
+through the whole read, as in a static-load column. Both run on the extracted slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Split, as is (mV)
+     - Split, never cut (mV)
+     - Access, as is (ns)
+     - Access, never cut (ns)
+   * - 0
+     - 201.3
+     - 201.9
+     - 2.679
+     - 2.682
+   * - 1
+     - 257.6
+     - 261.0
+     - 2.699
+     - 2.704
+   * - 2
+     - 314.8
+     - 315.2
+     - 2.725
+     - 2.729
+   * - 3
+     - 368.3
+     - 368.8
+     - 2.756
+     - 2.760
+   * - 4
+     - 421.6
+     - 421.9
+     - 2.788
+     - 2.792
+   * - 5
+     - 472.1
+     - 473.4
+     - 2.824
+     - 2.829
+   * - 6
+     - 521.0
+     - 521.3
+     - 2.853
+     - 2.858
+   * - 7
+     - 570.4
+     - 568.6
+     - 2.888
+     - 2.894
+
+Never cut against as is, the split per step over codes 0 to 7 is 52.4 against 52.7 mV
+(ratio 0.99), and access at the kept code 1 is 2.704 against 2.699 ns (ratio 1.002). The
+loads are 0.15 um by 3 um and return under 1 uA, against a cell read current of 15 uA or
+more, and the word line turns off at the same release that cuts them, so on this macro their
+cut is worth about 1% of split and of access. Their own worth is in holding idle lines at
+VDD, which no bench here isolates. An earlier form of the patch tied the load gates to a
+VSS node inside dbl_load, which has no VSS pin, so the gates floated; that run was
+discarded.
 
 Search with mismatch
 --------------------
 
 ``make mismatch-search`` runs the search bench with five fixed-seed mismatch samples at
-ss_cold and at fs_hot (seed of the signoff default), on the circuits of this release, with
-the benches of the commit before it.
+ss_cold and at fs_hot (signoff's default seed) on the present design, extracted slice. The
+row "none" is the same bench without mismatch, from the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Sample
+     - First pass
      - Kept code
      - Access (ns)
      - Split (mV)
      - Errors
    * - fs_hot
+     - none
+     - 0
      - 1
+     - 3.53
+     - 183.6
+     - 0
+   * - fs_hot
      - 1
-     - 3.54
-     - 83.2
+     - 0
+     - 1
+     - 3.52
+     - 137.1
      - 0
    * - fs_hot
      - 2
+     - 0
      - 1
-     - 3.50
-     - 74.5
+     - 3.58
+     - 147.8
      - 0
    * - fs_hot
      - 3
+     - 0
      - 1
-     - 3.52
-     - 195
+     - 3.60
+     - 234.0
      - 0
    * - fs_hot
      - 4
+     - 0
      - 1
-     - 3.50
-     - 81.9
+     - 3.54
+     - 133.5
      - 0
    * - fs_hot
      - 5
+     - 0
      - 1
-     - 3.51
-     - 125
+     - 3.56
+     - 177.7
+     - 0
+   * - ss_cold
+     - none
+     - 0
+     - 1
+     - 4.11
+     - 308.6
+     - 0
+   * - ss_cold
+     - 1
+     - 0
+     - 1
+     - 4.10
+     - 242.3
+     - 0
+   * - ss_cold
+     - 2
+     - 0
+     - 1
+     - 4.13
+     - 243.9
+     - 0
+   * - ss_cold
+     - 3
+     - 0
+     - 1
+     - 4.32
+     - 391.0
+     - 0
+   * - ss_cold
+     - 4
+     - 0
+     - 1
+     - 4.08
+     - 234.9
+     - 0
+   * - ss_cold
+     - 5
+     - 0
+     - 1
+     - 4.16
+     - 284.0
      - 0
 
-At ss_cold every sample kept code 1 and read right, with access from 3.99 to 4.17 ns and
-split from 173 to 343 mV. At fs_hot every sample read right at the kept code, but three of
-the five gave less than the 90 mV of bl_split, which is therefore open over mismatch at
-fs_hot (signoff/pending, doc/failures.rst). Within a sample the split moves together over
-every read, which points at the trim delay rather than at the cells. Ten samples of the
-delay_code bench at fs_hot put code 0 anywhere from 0.61 to 0.68 ns, about one step.
+Every sample passed code 0, kept code 1, read every bit right with no glitch, and held both
+rows: the least split is 133.5 mV (fs_hot, sample 4) and the slowest access 4.32 ns
+(ss_cold, sample 3). The same target on the design before the third base capacitor gave
+74.5 to 195 mV at fs_hot (doc/failures.rst). Each sample took 7.4 to 8.7 CPU minutes.
+
+The bench also ran its 0.9 V case at each corner. At fs_hot it read right (access 5.40 ns,
+split 171 mV). At ss_cold at 0.9 V no code read both search words right (32 wrong bits at
+code 7) and a read of the measuring transient never settled. The 0.9 V row is specified at
+tt alone, so this records where the stretch ends.

@@ -10,6 +10,7 @@ import macro  # noqa: E402
 import search  # noqa: E402
 import sequences  # noqa: E402
 import standby  # noqa: E402
+import trim_sweep  # noqa: E402
 
 VDD = 1.2
 NS = 1e-9
@@ -281,6 +282,13 @@ def test_write_width_is_the_minimum_in_range_and_stretches_below_it():
     assert sequences.write_width(1.32) == pytest.approx(sequences.WE_HIGH_MIN)
     assert sequences.write_width(1.08) == pytest.approx(sequences.WE_HIGH_MIN)
     assert sequences.write_width(0.9) == pytest.approx(sequences.WE_HIGH_MIN * 1.44, abs=0.01)
+
+
+def test_trim_sweep_runs_past_its_last_read():
+    program, groups = trim_sweep.sweep_program(1.2)
+    last = groups[7][-1]
+    assert last.end == program.ops[-1].end
+    assert program.stop >= last.end + 0.1
 
 
 def writes_of(program):

@@ -124,3 +124,9 @@ def test_program_pulses_ce_for_each_width_then_moves_the_address_inside_the_mini
     last = program.ops[-1]
     assert (last.address, last.expected, last.pins) == (15, 0xAAAA, ("CE",))
     assert all(op.expected == 0x5555 for op in program.ops[:-1])
+
+
+def test_program_runs_past_its_last_window():
+    program, windows = ce_pulse.program_for(1.2)
+    assert program.ops[-1].end == windows[-1][2]
+    assert program.stop >= windows[-1][2] + 0.1

@@ -92,7 +92,7 @@ Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
 A CE low pulse shorter than the minimum gives either no ATR pulse or a full one (0.1 ns
 gave none and 0.2 ns a full one at ss_cold, `doc/records.rst`). The WE minimum is set by the
 ATR pulse that WE rising starts, because the write is enabled only once it has ended. The
-least WE high that wrote was 1.75 ns at ss_cold, 1.5 ns at sf_cold and fs_hot and 1.25 ns
+least WE high that wrote was 1.75 ns at ss_cold and fs_hot, 1.5 ns at sf_cold and 1.25 ns
 at tt (`make we-pulse`, `doc/records.rst`). The address set-up is specified at 0.1 ns,
 although every corner bench also writes one word whose address moves with WE rising.
 
@@ -113,12 +113,15 @@ the slice alone to zero DRC errors, an LVS match and one read row on its extract
 
 A deck around the macro needs the kit's corner libraries, the OSDI models (`pre_osdi` or a
 `.spiceinit`), every file of `cells/` that `cells/fesram.sp` uses, and 1.2 V (1.08 to 1.32 V)
-on VDD and VDDA. `benches/plain.sp` is such a deck, and `make plain` runs it at ss_cold with
-the default solver and no `.ic`: the operating point solves, and a word written then reads
-back right. Note that with no `.ic` every cell starts balanced and the array draws about
-240 uA until it is written, and the contents are undefined. Our benches set every cell and
-sense latch with `.ic` and use `method=gear` with KLU, which avoided "timestep too small"
-stops in the kit's MOS models, at reltol 3e-4 for the macro and 1e-4 for the block benches.
+on VDD and VDDA. Use KLU (`.options klu`). With the default solver (SPARSE) the operating
+point at ss_cold is fragile: it solved on an earlier form of the macro and failed on this
+one, after a change of trim capacitors alone, while KLU solves it with no `.ic`.
+`benches/plain.sp` is such a deck, and `make plain` runs it at ss_cold with KLU, no `.ic`
+and otherwise default options: a word written then reads back right. Note that with no
+`.ic` every cell starts balanced and the array draws about 240 uA until it is written, and
+the contents are undefined. Our benches set every cell and sense latch with `.ic` and use
+`method=gear` with KLU, which avoided "timestep too small" stops in the kit's MOS models, at
+reltol 3e-4 for the macro and 1e-4 for the block benches.
 
 ## Set-up
 
@@ -171,14 +174,16 @@ The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter les
 | `make trim-sweep` | delay, split and access against code at ss_cold and ff_hot |
 | `make ce-pulse` | CE low pulses of 0.1 to 0.3 ns at ss_cold, tt and fs_hot |
 | `make we-pulse` | writes with WE high from 1.0 to 2.5 ns at ss_cold, sf_cold, tt and fs_hot |
-| `make plain` | the macro in a plain deck at ss_cold, default solver, no `.ic` |
+| `make plain` | the macro in a plain deck at ss_cold, KLU, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
 | `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
 | `make drift` | a search at -40 C then reads at 85 C with its code, and the reverse, at ss and ff |
 | `make loads` | the trim sweep at tt with the loads never cut, against the macro as it is |
 
-Their results are in `doc/records.rst`; the last four have not been run on the present
-design.
+Their results are in `doc/records.rst`, all of them on the present design. With mismatch (five
+samples at ss_cold and at fs_hot) every sample kept code 1 and read right, with at least
+133 mV of split and at most 4.32 ns of access. At the four crossings every row held, and the
+code kept cold also holds hot and the reverse.
 
 ## Plots
 
