@@ -94,8 +94,7 @@ def program_for(vdd, widths=WIDTHS, minimum=MINIMUM, code=CODE):
                    ("CE",), after=time + minimum / 2))
     windows.append(("minimum", time, time + period))
     time += period
-    # The transient runs on past the last window, so a window that ends with it stays inside the data.
-    program.close(time, tail=0.2)
+    program.close(time)
     return program, windows
 
 

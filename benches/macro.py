@@ -15,6 +15,7 @@ ADDRESS_BITS = 4
 INPUTS = ([f"A{i}" for i in range(ADDRESS_BITS)] + ["CE", "WE", "T0", "T1", "T2"]
           + [f"D{i}" for i in range(WORD_BITS)])
 EDGE_NS = 0.05           # source edge ahead of the kit buffer that drives each pin
+TAIL_NS = 0.2            # transient past the last operation, so a window ending with it stays in the data
 CHECKERBOARD = 0x5555
 INVERSE = 0xAAAA
 
@@ -141,9 +142,9 @@ class Program:
         self.ops.append(op)
         return op
 
-    def close(self, time, tail=0.0):
+    def close(self, time):
         self.ops[-1].end = time
-        self.stop = time + tail
+        self.stop = time + TAIL_NS
 
     def pwl(self, pin, vdd):
         points = sorted(self.levels[pin], key=lambda point: point[0])

@@ -33,8 +33,7 @@ def sweep_program(vdd, codes=CODES):
         group.append(read(program, time, far, data ^ 0xFFFF, f"code {code}: word {far} read"))
         time += period + CODE_LEAD
         groups[code] = group
-    # The transient runs on past the last read, so a window that ends with it stays inside the data.
-    program.close(time, tail=0.2)
+    program.close(time)
     return program, groups
 
 
