@@ -36,9 +36,9 @@ the slice extracted from that layout. The model and the search logic come later 
 made the figure. "Extracted" means the macro with its sixteen column slices extracted from
 the drawn layout (capacitance only) and the rest on schematic transistors.
 
-Every figure below comes from the clean-clone CI run of commit 7e65a98 (three base
-capacitors on the trim ramp, units of 0.9 um); the run of def5ab5, with the same circuits,
-gave the same figures.
+Every figure below comes from the clean-clone CI run of commit 1c3f2f3 (three base
+capacitors on the trim ramp, units of 0.9 um); the runs of def5ab5 and 7e65a98, with the
+same circuits, gave the same figures.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -149,24 +149,25 @@ matplotlib); `.ci/run` builds it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 7e65a98 on a clean clone with an empty HOME
-(8 cores, nothing else running). The whole run took 20.1 minutes of wall time and 98 CPU
-minutes. The tests run beside the sign-off, and the two configurations are signed off side
-by side. The command benches print their own `cpu_min`.
+CPU minutes of each bench in the CI run of 1c3f2f3 on a clean clone with an empty HOME
+(8 cores, nothing else running). The whole run took 18.5 minutes of wall time and 89 CPU
+minutes, and the macro's benches 18.0 minutes of wall time, against time-outs of 40 minutes
+a search and 60 for the pattern. The tests run beside the sign-off, and the two
+configurations are signed off side by side. The command benches print their own `cpu_min`.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| search | tt | 8.1 |
-| search | tt at 0.9 V (stretch row) | 6.8 |
-| search | ss_cold | 7.4 |
-| search | ff_hot | 8.1 |
-| search | sf_cold | 7.7 |
-| search | fs_hot | 7.8 |
-| pattern | tt (its own search, then two passes side by side) | 18.2 |
-| standby | ff_hot | 0.9 |
+| search | tt | 7.2 |
+| search | tt at 0.9 V (stretch row) | 6.2 |
+| search | ss_cold | 6.7 |
+| search | ff_hot | 6.9 |
+| search | sf_cold | 7.0 |
+| search | fs_hot | 6.8 |
+| pattern | tt (its own search, then two passes side by side) | 17.4 |
+| standby | ff_hot | 0.8 |
 
-The same benches took 6.1 to 7.0 CPU minutes a search and 17.6 for the pattern in the run of
-def5ab5 (18.8 minutes of wall time, 85 CPU minutes), so a bench's CPU minutes move by about
+The same benches took up to 8.1 CPU minutes a search and 18.2 for the pattern in the run of
+7e65a98 (20.1 minutes of wall time, 98 CPU minutes), so a bench's CPU minutes move by about
 15% from run to run with the same circuits.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
