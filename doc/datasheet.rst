@@ -1,0 +1,382 @@
+fesram datasheet
+================
+
+fesram is a 16-word by 16-bit asynchronous SRAM macro for IHP SG13G2, built on the kit's
+sg13_lv devices for the always-on domain of a low-power microcontroller. It runs from 1.08
+to 1.32 V and -40 to 85 C. A read starts at any address edge, a rising chip enable or either
+edge of write enable, with no clock, and Q holds the word until the next read decides.
+
+The column follows the dynamic bit-line loads and address transition detection of Miyaji et
+al., "A 25-ns 4-Mbit CMOS SRAM with Dynamic Bit-Line Loads" (IEEE JSSC, October 1989,
+sections II.A and II.B). We use a 6T cell, one sense stage a column and a sense delay that
+is trimmed by a 3-bit code. The code comes from a search that runs at power-up in a small
+logic block beside the macro.
+
+Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
+commit 1c3f2f3, on the macro with its sixteen column slices extracted from the drawn layout
+(capacitance only) and the other blocks on schematic transistors. We call that source
+"extracted" below.
+
+Read
+----
+
+Every read runs the same sequence, whatever edge started it.
+
+- Address transition detection. An edge on any of A[3:0] fires that bit's own pulse, and a
+  rising CE and both edges of WE fire pulses of their own. The NOR of the seven pulses is
+  ATR. ATR is also held high while CE is low.
+- Precharge under ATR. While ATR is high the bit lines are precharged and equalized to VDD,
+  the sense amplifiers are equalized with their tails off, every word line is held low and
+  the trim delay rests. The row decoder settles under this cover.
+- Development. When ATR falls, the word-line enable rises and the addressed row pulls one
+  line of each pair down against the two weak loads. The same edge starts the trim delay, a
+  ramp that a replica of the cell's read path discharges. The ramp carries an always-on base
+  capacitance and the capacitor units that T switches in (groups of 1, 2 and 4), so the
+  development time follows the cell current over process, supply and temperature, and each
+  code adds one equal step.
+- Release. The delay's edge turns the word line off in one stage and sets the release latch
+  (OFQ), which can set only while ATR is low and cuts the loads. Sense equalization (SEQ)
+  lets go as the word line falls, and the sense enable follows one stage later. The split is
+  frozen at this instant, which is where the specification measures it.
+- Sense and latch. The current-mirror amplifier, with a regeneration pair behind it, drives
+  a set-reset latch from both of its outputs, so equal outputs keep the old bit and a
+  repeated read of one word does not glitch Q. After the sense window the tail turns off,
+  OFQ resets and the loads hold the bit lines at VDD until the next ATR.
+
+An edge that arrives during a read starts a new one, and Q then settles to the new word
+within the access time counted from that last edge. The row address is latched while the
+word line may be on, so a late edge never reaches the decoder while the lines carry a split.
+
+.. figure:: read_ss_cold.png
+
+   The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
+   0x5555, every address bit falling), code 1, extracted. Access is 4.11 ns, the slowest
+   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 1c3f2f3.
+
+Write
+-----
+
+- WE rising fires ATR, which precharges the columns. The write itself is enabled by a copy
+  of WE delayed past the rise of ATR and gated by ATR low, so a write whose address moves
+  together with WE never reaches the old row.
+- Once ATR has fallen, with CE and WE high, the word line of A is on, OFQ is held set (loads
+  cut), precharge is off, and each column's driver pulls BL or BLB low from its D bit.
+- WE falling ends the write at once and fires ATR again. The columns are precharged and the
+  word just written is read back onto Q (write recovery), with the timing of an ordinary
+  read.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - A[3:0]
+     - in
+     - word address, any edge starts a read
+   * - CE
+     - in
+     - chip enable, active high. Rising starts a read, and low holds every bias off
+   * - WE
+     - in
+     - write enable, active high. D is written into the word at A, and WE falling starts a
+       read of it
+   * - D[15:0]
+     - in
+     - write data
+   * - T[2:0]
+     - in
+     - trim code of the sense delay, static, from the power-up search
+   * - Q[15:0]
+     - out
+     - read data, held between reads, rated into 10 fF
+   * - VDD
+     - supply
+     - periphery, 1.08 to 1.32 V
+   * - VDDA
+     - supply
+     - array (cells and their n-well), equal to VDD
+   * - VSS
+     - supply
+     - ground
+
+Every transistor bench applies these limits exactly, at every corner from 1.08 to 1.32 V
+and -40 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Evidence
+   * - CE low width
+     - at least 0.3 ns
+     - 0.1 ns gave no ATR pulse and 0.2 ns a full one at ss_cold (``make ce-pulse``)
+   * - WE high width
+     - at least 2.0 ns
+     - the least that wrote was 1.75 ns at ss_cold and fs_hot (``make we-pulse``)
+   * - A and D set-up to WE rising
+     - at least 0.1 ns
+     - the search bench writes word 0 at this set-up and word 15 with A moving together
+       with WE, at every corner
+   * - A and D hold after WE falling
+     - at least 0 ns
+     - the search bench moves A as WE falls, and 0.5 ns after it, at every corner. No bench
+       moves D as WE falls
+   * - T ahead of an address edge
+     - at least 0.5 ns, and never moved during a read
+     - the search bench steps T 0.5 ns ahead of each read pair
+   * - Q load
+     - 10 fF
+     - every bench loads each Q with 10 fF of the kit's wire capacitor
+   * - access time, address edge to the last Q bit
+     - at most 4.5 ns
+     - 4.11 ns at ss_cold, the slowest corner (rows below)
+
+The WE minimum is set by the ATR pulse that WE rising starts, because the write is enabled
+only once that pulse has ended. Note that a CE low pulse shorter than 0.3 ns gives either no
+ATR pulse or a full one, never a runt, in the ``make ce-pulse`` record.
+
+.. figure:: timing.png
+
+   A read started by CE, a read started by A, and a write with its read-back, with the pin
+   limits. Drawn by ``doc/plots.py timing``, not simulated and not to scale.
+
+Power-up search
+---------------
+
+The trim code comes from ``rtl/trim_search.sv`` (module ``trim_search``), which sits between
+the system and the macro's pins. It runs on an always-on 200 MHz clock and starts when reset
+is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - always-on clock, 200 MHz (5 ns)
+   * - rst_n
+     - in
+     - 1
+     - reset, asserted asynchronously, active low. The search starts when it is released
+   * - sys_a, sys_d, sys_ce, sys_we
+     - in
+     - 4, 16, 1, 1
+     - the system's macro pins, passed through once the search is done
+   * - mem_a, mem_d, mem_ce, mem_we
+     - out
+     - 4, 16, 1, 1
+     - to the macro's A, D, CE and WE
+   * - mem_t
+     - out
+     - 3
+     - to the macro's T[2:0]
+   * - mem_q
+     - in
+     - 16
+     - from the macro's Q
+   * - busy
+     - out
+     - 1
+     - high from reset until the search ends. The macro's pins belong to the search while
+       it is high
+   * - fail
+     - out
+     - 1
+     - high after a search in which no code read both words right (the code is then 7)
+   * - code
+     - out
+     - 3
+     - the kept code, also driven on mem_t
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - WaitCycles
+     - 2
+     - clock cycles from an address edge to sampling Q. Two cycles at 5 ns cover the 4.5 ns
+       access plus the clock-to-pin and Q-to-flop allowance
+   * - FirstWord
+     - 4'd0
+     - the row farthest from the sense amplifiers
+   * - SecondWord
+     - 4'd15
+     - every address bit toggles from word 0, the slowest case for the edge detectors
+
+The search writes 16'h5555 into FirstWord and 16'hAAAA into SecondWord, then reads the two
+words back at each code from 0 upwards. T is set at least one cycle before the next address
+edge. The first code that reads both words right is the first pass, and the search keeps
+the first pass plus one step, saturating at 7. The transistor benches apply the same rule
+(``benches/macro.py``, ``kept_code()``).
+
+To integrate it:
+
+- Connect mem_t to T[2:0]. The code holds on mem_t after the search, and the code output is
+  there for status only.
+- Hold the system's accesses until busy falls. The sys_* pins are not passed through while
+  busy is high.
+- Treat fail as a macro that failed its own test. The code is then 7, the longest
+  development, but no code read the two words right, so the contents can't be trusted.
+- Expect words 0 and 15 to hold 16'h5555 and 16'hAAAA after the search. Every other word is
+  undefined after power-up.
+- With a clock other than 200 MHz, set WaitCycles so that it still covers the 4.5 ns access
+  plus the allowance.
+
+The search does not need to be repeated after a supply or temperature change. In the drift
+record (``make drift``, ``doc/records.rst``) a search at -40 C followed by reads at 85 C with
+its code, and the reverse, read right at ss (1.08 V) and ff (1.32 V) with at least 230 mV of
+split, and the search kept code 1 at both ends. Every corner from 1.08 to 1.32 V, the four
+crossings of the ranges and all ten mismatch samples kept code 1 as well. We have not run a
+search at one supply followed by reads at another.
+
+The logic, its cocotb bench around the model and its pass through the stock OpenROAD flow
+are not built yet (``signoff/pending``), so the search's length in cycles, its area and its
+slack are not measured. The search on the transistors, which the corner benches run, is
+measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First pass
+     - Kept code
+     - Split at the first pass
+     - Split at the kept code
+     - Access at the kept code
+   * - tt
+     - 0
+     - 1
+     - 201 mV
+     - 228 mV
+     - 2.70 ns
+   * - ss_cold
+     - 0
+     - 1
+     - 291 mV
+     - 309 mV
+     - 4.11 ns
+   * - ff_hot
+     - 0
+     - 1
+     - 203 mV
+     - 253 mV
+     - 2.05 ns
+   * - sf_cold
+     - 0
+     - 1
+     - 259 mV
+     - 277 mV
+     - 3.30 ns
+   * - fs_hot
+     - 0
+     - 1
+     - 157 mV
+     - 184 mV
+     - 3.53 ns
+
+Search bench at each corner, extracted, clean-clone CI of 1c3f2f3. Split is the smallest
+over every column, polarity and read of the bench, and access the slowest.
+
+Results
+-------
+
+The table below holds every row of the specification with its value at each corner.
+Against a lower limit it gives the least value at a corner, and against an upper limit the
+greatest. "n/a" marks a corner at which the row is not specified, and "not run" a row that
+no bench has measured yet. Source follows the bench: rows on the macro's benches are
+extracted, the cell's noise margin and the amplifier's offset are schematic with mismatch,
+and the model's rows are the model. Note that the run's own table words the macro rows as
+"met on the schematic", although the slice in those benches is the extracted one.
+
+.. include:: rows.rst
+
+The run met every binding row that it ran, and its verdict was SIGNOFF OPEN because the
+rows of the parts not built yet stand in ``signoff/pending``. The access time at typical
+(2.70 ns against the 2.5 ns stretch) is not met. At 0.9 V and tt the macro read every bit right, with an access of
+5.49 ns.
+
+.. figure:: butterfly_fs_hot.png
+
+   Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
+   samples of the snm bench in the clean-clone CI run of 1c3f2f3, and the red pair is the
+   sample with the smallest margin (157 mV). The black pair is the same bench with no
+   mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
+   Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
+   sigma, is 144.7 mV.
+
+Trim code
+---------
+
+Access and split against code will be plotted from the model's curves at each corner, with
+the points of the trim sweep on the extracted macro, and the failure probability of a word
+against code from the model. The model is not built yet, so neither plot exists. The
+trim sweep's own figures at ss_cold and ff_hot are in ``doc/records.rst``. One code step
+adds 43 to 69 mV of split there and 0.05 to 0.07 ns of access at ss_cold, and code 7 reads
+in 4.46 ns at ss_cold.
+
+The column slice
+----------------
+
+.. figure:: colslice.png
+
+   The drawn column slice, turned on its side with the array on the right. Made by
+   ``layout/plot.py`` from the slice that ``layout/colslice.py`` draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - width (pitch)
+     - 7.40 um
+   * - height
+     - 101.85 um (array 37.76 um, periphery 63.7 um)
+   * - area per bit
+     - 48.1 um2 (17.5 um2 for the cell alone)
+   * - bit-line wire, extracted
+     - BL 19.8 fF, BLB 20.5 fF
+
+The slice is clean in DRC and matches in LVS (``signoff/colslice.toml``). The row decoder,
+the edge detectors, the trim delay, the timing block and the bias are not drawn yet, so the
+macro's outline and area are not known. Sixteen slices side by side take 118.4 um by
+101.85 um.
+
+Using the macro in a deck
+-------------------------
+
+- Include the kit's corner libraries, the OSDI models (``pre_osdi`` or a ``.spiceinit``)
+  and every file of ``cells/`` that ``cells/fesram.sp`` uses, and supply 1.08 to 1.32 V on
+  VDD and VDDA.
+- Use KLU (``.options klu``). With the default solver the operating point at ss_cold is
+  fragile. It failed on the present macro after a change of trim capacitors alone, while KLU
+  solves it with no ``.ic``.
+- With no ``.ic`` every cell starts balanced, the array draws about 240 uA until it is
+  written, and the contents are undefined. Our benches set every cell and sense latch with
+  ``.ic`` and run ``method=gear`` with KLU, which avoided "timestep too small" stops in the
+  kit's MOS models, at reltol 3e-4 for the macro.
+- Drive T with a code. The benches use the code that the search keeps at their corner, code
+  1 at every corner so far.
+
+``benches/plain.sp`` is such a deck on the schematic slice, and ``make plain`` runs it at
+ss_cold with KLU, no ``.ic`` and otherwise default options. A word written there reads back
+right.
+
+Not characterised yet
+---------------------
+
+- Q into loads other than 10 fF, and the input capacitance of every pin.
+- Write energy, and read energy away from tt.
+- Standby current away from ff_hot, where the row is specified.
+- The macro's area and outline, and the slice's resistance (extraction is capacitance only).
+- The model's curves, the search logic's cycle count, area and slack.
