@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads plain ce-pulse we-pulse clean
+.PHONY: check test signoff layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads plain ce-pulse we-pulse logic flow model-records datasheet clean
 
 # TESTS AND SIGN-OFF, AS CI RUNS THEM (make -j2 -O check)
 # The configurations are signed off side by side, each into its own log.
@@ -50,6 +50,13 @@ demo: layout
 # ONE BENCH AT ONE CORNER (make bench BENCH=standby CORNER=ff_hot)
 bench: layout
 	signoff sim signoff/fesram.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
+
+# THE SEARCH LOGIC: ITS BENCH IN ICARUS, AND THE STOCK FLOW (files in a new folder in /tmp)
+logic:
+	$(PYTHON) tb/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 # RECORDS OUTSIDE CI (results in doc/records.rst)
 SIM := signoff sim signoff/fesram.toml
@@ -130,6 +137,40 @@ we-pulse: $(foreach c,ss_cold sf_cold tt fs_hot,build/we_pulse/$(c).log)
 build/we_pulse/%.log: FORCE
 	@mkdir -p build/we_pulse
 	$(SIM) we_pulse --corner $* --out build/we_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# the model bench at every corner, with the macro read at codes 0, 3 and 7 too; its curves,
+# transistor points and the logic bench's tables are collected into committed files
+# (make -j5 model-records)
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+model-records: $(foreach c,$(MODEL_CORNERS),build/model/$(c).log)
+	$(PYTHON) model/collect.py build/model doc/model_curves.csv doc/model_points.csv tb/model_tables.csv
+
+build/model/%.log: layout FORCE
+	@mkdir -p build/model
+	FESRAM_CODES=0,3,7 $(SIM) model --corner $* --out build/model/$* $(KEEP)
+
+# THE DATASHEET'S TABLE AND PLOTS, from a sign-off run of this configuration
+# (make datasheet RUN=build/signoff/fesram LABEL="clean-clone CI of <commit>")
+RUN ?= build/signoff/fesram
+LABEL ?= local run of $(shell git rev-parse --short HEAD)
+SNM_SAMPLES = $(wildcard $(RUN)/spec/snm/fs_hot_sample_*/snm_sweep.txt)
+
+datasheet:
+	@mkdir -p build/doc
+	$(PYTHON) doc/rows.py --spec signoff/fesram.toml --values $(RUN)/spec/values.csv \
+	  --run "$(LABEL)" --out doc/rows.rst
+	$(PYTHON) doc/plots.py read $(RUN)/spec/search/ss_cold/measure.raw doc/read_ss_cold.png \
+	  --run "search bench at ss_cold, $(LABEL)"
+	signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0 --out build/doc/snm_fs_hot \
+	  > build/doc/snm_fs_hot.log 2>&1 || (cat build/doc/snm_fs_hot.log; exit 1)
+	$(PYTHON) doc/plots.py butterfly doc/butterfly_fs_hot.png \
+	  --run "snm bench at fs_hot: samples from the $(LABEL), nominal from signoff sim" \
+	  --nominal build/doc/snm_fs_hot/spec/snm/fs_hot/snm_sweep.txt $(SNM_SAMPLES)
+	$(PYTHON) doc/plots.py timing doc/timing.png
+	$(PYTHON) doc/plots.py code doc/model_curves.csv doc/model_points.csv doc/code.png \
+	  --run "make model-records"
+	$(PYTHON) doc/plots.py failure doc/model_curves.csv doc/failure.png --run "make model-records"
 
 FORCE:
 

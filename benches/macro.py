@@ -9,6 +9,8 @@ from pathlib import Path
 import waves
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.search import kept_code  # noqa: E402  the rule that the search logic applies too
 KIT = "ihp-sg13g2"
 WORD_BITS = 16
 ADDRESS_BITS = 4
@@ -437,16 +439,7 @@ def judge(wave, ops, vdd, previous, strict=True):
     return results
 
 
-# SEARCH RULE
-
-def kept_code(first_pass):
-    """The power-up search keeps the first passing code plus one step, saturating at 7."""
-    if first_pass is None:
-        return 7
-    if not 0 <= first_pass <= 7:
-        raise ValueError(f"code {first_pass} out of range")
-    return min(first_pass + 1, 7)
-
+# FIGURES
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)

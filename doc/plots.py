@@ -23,6 +23,7 @@ MODEL_COLUMNS = ["corner", "code", "split_mv", "access_ns", "p_fail_word"]
 TRANSISTOR_COLUMNS = ["corner", "code", "split_mv", "access_ns"]
 CODES = range(8)
 P_FLOOR = 1e-12
+P_BOTTOM = 1e-300
 
 
 class PlotError(Exception):
@@ -176,7 +177,7 @@ def read_table(path, columns):
     """Rows of a model or trim-sweep CSV by corner, sorted by code.
 
     Returns {corner: {column: array}} with corners in the order of first appearance.
-    The header must hold exactly the given columns. A code outside 0 to 7, a repeated
+    Lines that begin with # are notes. The header must hold exactly the given columns. A code outside 0 to 7, a repeated
     corner and code, a value that is not a finite number, a negative split, an access
     that is not positive and a probability outside 0 to 1 fail.
     """
@@ -186,6 +187,7 @@ def read_table(path, columns):
             lines = list(csv.reader(handle))
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error}") from error
+    lines = [line for line in lines if not (line and line[0].startswith("#"))]
     if not lines or sorted(lines[0]) != sorted(columns):
         raise PlotError(f"{path}: the header is not {','.join(columns)}")
     header = lines[0]
@@ -255,12 +257,14 @@ def plot_failure(model_csv, png, run):
     model = read_table(model_csv, MODEL_COLUMNS)
     shape, axis = figure(run)
     for corner, curve in model.items():
-        # A probability under the floor is drawn on it, so the log axis keeps every code
-        axis.semilogy(curve["code"], np.maximum(curve["p_fail_word"], P_FLOOR), "o-",
+        # A probability that underflowed to 0 is drawn on the bottom line
+        axis.semilogy(curve["code"], np.maximum(curve["p_fail_word"], P_BOTTOM), "o-",
                       markersize=3, linewidth=1, label=corner)
     axis.axhline(P_FLOOR, color="0.5", linewidth=0.6, linestyle="--")
-    axis.text(7.2, P_FLOOR * 1.5, "values under 1e-12 are drawn on it", ha="right", fontsize=7, color="0.35")
-    axis.set_ylim(P_FLOOR / 2, 2)
+    axis.text(7.2, P_FLOOR * 1e6, "1e-12", ha="right", fontsize=7, color="0.35")
+    axis.text(7.2, P_BOTTOM * 1e6, "under 1e-300 (0 in the model's table) drawn here", ha="right",
+              fontsize=7, color="0.35")
+    axis.set_ylim(P_BOTTOM / 1e3, 1e3)
     axis.set_xlim(-0.3, 7.3)
     axis.set_xticks(list(CODES))
     axis.set_xlabel("trim code", fontsize=8)

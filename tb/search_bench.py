@@ -17,7 +17,7 @@ SEARCH_CYCLES_MAX = 64   # two writes and sixteen reads at WaitCycles = 2 take 5
 SYS_IDLE = {"sys_a": 5, "sys_d": 0x1234, "sys_ce": 0, "sys_we": 0}
 OUTPUTS = ("mem_a", "mem_d", "mem_ce", "mem_we", "mem_t", "busy", "fail", "code")
 MEM_PINS = {"a": "mem_a", "d": "mem_d", "ce": "mem_ce", "we": "mem_we", "t": "mem_t"}
-RESET_TABLE = "provisional_first_pass_3"   # long enough to reset inside the code loop
+RESET_TABLE = "synthetic_first_pass_3"   # long enough to reset inside the code loop
 
 # Writes and reads through the system pins once the search is done, each row one cycle.
 PASS_THROUGH = [

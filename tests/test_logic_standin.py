@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "benches")]
 
-from corners import check_table, corner_tables, first_pass  # noqa: E402
+from corners import model_tables, check_table, corner_tables, first_pass  # noqa: E402
 from standin import CHECKERBOARD, Macro  # noqa: E402
 
 ACCESS = [2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 4.2, 4.4]
@@ -159,12 +159,31 @@ def test_trim_with_an_address_edge_is_counted_both_ways():
 
 # TABLES
 
-def test_provisional_tables_cover_the_search_branches():
+def test_tables_cover_the_search_branches():
     tables = corner_tables()
-    assert all(name.startswith("provisional_") for name in tables)
-    assert sorted(first_pass(table) for table in tables.values() if first_pass(table) is not None) == [0, 2, 3, 7]
-    assert any(first_pass(table) is None for table in tables.values())
-    assert all(2.0 <= access <= 4.5 for table in tables.values() for access in table["access_ns"])
+    synthetic = {name: table for name, table in tables.items() if name.startswith("synthetic_")}
+    model = {name: table for name, table in tables.items() if name.startswith("model_")}
+    assert len(synthetic) + len(model) == len(tables)
+    assert sorted(first_pass(table) for table in synthetic.values() if first_pass(table) is not None) == [0, 2, 3, 7]
+    assert any(first_pass(table) is None for table in synthetic.values())
+    assert sorted(model) == ["model_ff_hot", "model_fs_hot", "model_sf_cold", "model_ss_cold", "model_tt"]
+    assert all(1.0 <= access <= 6.0 for table in tables.values() for access in table["access_ns"])
+
+
+@pytest.mark.parametrize("text", [
+    "corner,code,passes,access_ns\ntt,0,1,2.7\n",
+    "corner,code,passes,access_ns\n" + "".join(f"{c},{k},1,2.7\n" for c in
+        ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot") for k in (0, 2, 1, 3, 4, 5, 6, 7)),
+    "corner,code,passes,access_ns\n" + "".join(f"{c},{k},yes,2.7\n" for c in
+        ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot") for k in range(8)),
+])
+def test_garbled_model_tables_raise(tmp_path, text):
+    path = tmp_path / "tables.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model_tables(path)
+    with pytest.raises(ValueError):
+        model_tables(tmp_path / "missing.csv")
 
 
 @pytest.mark.parametrize("table", [

@@ -1,0 +1,308 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from macro import (CHECKERBOARD, INVERSE, ROOT, SPICEINIT, BenchError, Op, Program, corner_from_env,
+                   figure, figure_cpu, judge, kit_folder, run_bench, simulate)
+from sequences import SEARCH_WORDS, cycle, read
+
+from model import blocks, predict
+from model import read as equations
+from model.blocks import ModelError
+
+DECKS = ROOT / "benches" / "model"
+# Every block deck solves with KLU, because with the default solver the periphery's operating
+# point failed at ss_cold. The timing decks run at the macro transient's reltol, which moved
+# access by 20 ps at tt and cut a quarter of the CPU time.
+TIMING_RELTOL = "3e-4"
+SLICES = 16
+WIRE_FF = 2.0            # the top's run from each block to the first column
+OFFSET_SEEDS = range(1, 6)
+PINS = ("wl", "pre", "ofq", "seq", "sae", "vb", "wen")
+
+
+# DECKS
+
+def prepare(template, corner, header=None, params=None, control=None, reltol=None):
+    """A block deck at the corner: title, header and configured netlist first, so that the
+    configured cells win over the deck's own .include of them; .param values and control
+    variables (set NAME = ..., foreach NAME ...) replaced where given."""
+    lines = Path(template).read_text().splitlines()
+    params = dict(params or {})
+    control = dict(control or {})
+    text = [f"{lines[0]} ({corner.name})", f".include {header or corner.header}",
+            f".include {corner.netlist}"]
+    text.append(f".options klu reltol={reltol}" if reltol else ".options klu")
+    for line in lines[1:]:
+        if line.startswith(".include cells/"):
+            line = f".include {ROOT / line.split()[1]}"
+        line = line.replace("$PDK_ROOT", str(kit_folder().parent))
+        if line.startswith(".param"):
+            line = _set_params(line, params)
+        words = line.split()
+        if len(words) >= 2 and words[0] in ("set", "foreach") and words[1] in control:
+            value = control.pop(words[1])
+            indent = line[:len(line) - len(line.lstrip())]
+            line = (f"{indent}set {words[1]} = {value}" if words[0] == "set"
+                    else f"{indent}foreach {words[1]} {value}")
+        text.append(line)
+    if params or control:
+        raise BenchError(f"{Path(template).name}: no place for {sorted(params) + sorted(control)}")
+    return "\n".join(text) + "\n"
+
+
+def _set_params(line, params):
+    def replace(match):
+        name = match.group(1)
+        if name in params:
+            return f"{name}={params.pop(name)}"
+        return match.group(0)
+    return re.sub(r"(\w+)=(\S+)", replace, line)
+
+
+def simulate_block(folder, name, text, may_fail=()):
+    """Run one block deck in batch mode; its log, or BenchError on an ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=kit_folder() / "libs.tech/ngspice/osdi"))
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")
+    for line in result.stdout.splitlines():
+        lowered = line.lower()
+        failed = lowered.startswith("error") or "timestep too small" in lowered or "failed!" in lowered
+        if failed and not any(re.search(pattern, line) for pattern in may_fail):
+            raise BenchError(f"{name}: {line.strip()}")
+    return result.stdout
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the MOS mismatch sections and its own seed."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"(cornerMOS[lh]v\.lib\s+mos_\w+?)(\s*)$", r"\1_mismatch\2", text,
+                          flags=re.MULTILINE)
+    if count != 2:
+        raise BenchError(f"{header}: {count} MOS corner lines, not 2")
+    text, count = re.subn(r"\bseed=\d+", f"seed={seed}", text)
+    if count != 1:
+        raise BenchError(f"{header}: no seed option")
+    return text
+
+
+# BLOCK SIMULATIONS
+
+def cell_currents(corner, folder):
+    simulate_block(folder, "cell", prepare(DECKS / "cell.sp", corner))
+    return blocks.currents(folder / "cell_currents.txt", folder / "load_currents.txt")
+
+
+def bitline(corner, folder, currents):
+    """Capacitance and coupling of each line, BL (a cell holding 0) and BLB (holding 1)."""
+    simulate_block(folder, "bitline", prepare(DECKS / "bitline.sp", corner))
+    time, _, *lines = blocks.read_columns(folder / "bitline.txt", 5)
+    polarities = []
+    for falling, other in (lines[0:2], lines[2:4]):
+        level = corner.vdd - falling
+        polarities.append((equations.bitline_capacitance(time, level, currents),
+                           equations.coupling(level, corner.vdd - other)))
+    return polarities
+
+
+def pins(corner, folder):
+    log = simulate_block(folder, "pins", prepare(DECKS / "pins.sp", corner))
+    values = blocks.printed(log, [f"c_{pin}_ff" for pin in PINS], "pins")
+    return {pin: values[f"c_{pin}_ff"] for pin in PINS}
+
+
+def loads(pin_ff, slices):
+    """cparasitic values for `slices` slices on each pin, with the top's wire."""
+    return {pin: f"{slices * value + WIRE_FF:.3f}f" for pin, value in pin_ff.items()}
+
+
+def periphery(corner, folder, pin_ff):
+    full = loads(pin_ff, SLICES)
+    params = {"cwl": full["wl"], "cpre": full["pre"], "cofq": full["ofq"], "cseq": full["seq"],
+              "csae": full["sae"], "cvb": full["vb"], "cwen": full["wen"]}
+    log = simulate_block(folder, "periphery", prepare(DECKS / "periphery.sp", corner, params=params,
+                                                          reltol=TIMING_RELTOL))
+    values = blocks.printed(log, ["fall_ns", "atd_ns", "atr_ns", "wl_ns", "dly_ns", "ofq_ns", "seq_ns"],
+                            "periphery")
+    time, wordline, precharge = blocks.read_columns(folder / "wordline.txt", 2)
+    after = time * 1e9 >= values["fall_ns"]
+    edges = predict.Edges(time[after] * 1e9 - values["fall_ns"], wordline[after], precharge[after])
+    return values, edges
+
+
+def trim_delays(corner, folder):
+    log = simulate_block(folder, "delay", prepare(ROOT / "benches" / "delay_code.sp", corner,
+                                                      reltol=TIMING_RELTOL))
+    values = blocks.printed(log, [f"delay_ns_c{code}" for code in range(8)], "delay")
+    return [values[f"delay_ns_c{code}"] for code in range(8)]
+
+
+def sense(corner, folder, pin_ff, delays):
+    """Sense points at release times spanning the codes, and one short of code 0."""
+    others = loads(pin_ff, SLICES - 2)
+    params = {"cwl16": loads(pin_ff, SLICES)["wl"], "cwl14": others["wl"], "cpre": others["pre"],
+              "cofq": others["ofq"], "cseq": others["seq"], "csae": others["sae"],
+              "cvb": others["vb"], "cwen": others["wen"]}
+    times = [delays[0] - 0.15, delays[0], delays[3], delays[7]]
+    control = {"delay": " ".join(f"{value:.4f}n" for value in times),
+               "stop": f"{1 + max(times) + 2:.3f}n", "ending": f"{1 + max(times) + 1.95:.3f}n"}
+    log = simulate_block(folder, "sense", prepare(DECKS / "sense.sp", corner, params=params,
+                                                  control=control, reltol=TIMING_RELTOL),
+                         may_fail=(r"\bt_q[ab]\b",))
+    points = blocks.sense_points(log, corner.vdd)
+    if len(points) != len(times):
+        raise BenchError(f"sense: {len(points)} points for {len(times)} release times")
+    return points
+
+
+def offset_samples(corner, folder, lines):
+    capacitance = np.mean([line[0] for line in lines])
+    logs = []
+    for seed in OFFSET_SEEDS:
+        header = folder / f"header_seed{seed}.spice"
+        header.write_text(mismatch_header(corner.header, seed))
+        text = prepare(DECKS / "offset.sp", corner, header=header,
+                       params={"cbl": f"{capacitance * 1e15:.3f}f"})
+        logs.append(simulate_block(folder, f"offset_seed{seed}", text))
+    return blocks.offsets(logs)
+
+
+# ONE READ OF THE MACRO
+
+def read_program(period, code):
+    """CE rises and reads word 15; then word 0 is read, which is timed."""
+    first, second = SEARCH_WORDS
+    program = Program()
+    program.code(0.0, code)
+    program.address(0.0, second)
+    program.drive("CE", 0.5, 1)
+    program.add(Op("ce", 0.5, second, INVERSE, "enable", ("CE",)))
+    time = 0.5 + period
+    read(program, time, first, CHECKERBOARD, "read checkerboard")
+    program.close(time + period)
+    return program
+
+
+def macro_read(corner, code, predicted_ns):
+    """One read of the macro at a code, given a cycle of the model's access plus 1 ns, or the
+    benches' default cycle if that is longer."""
+    program = read_program(max(cycle(corner.vdd), round(predicted_ns + 1.0, 1)), code)
+    background = [0] * SLICES
+    background[SEARCH_WORDS[0]] = CHECKERBOARD
+    background[SEARCH_WORDS[1]] = INVERSE
+    wave = simulate(corner, program, f"read_code{code}", background=background, q_start=CHECKERBOARD)
+    results = judge(wave, program.ops, corner.vdd, previous=CHECKERBOARD)
+    timed = results[-1]
+    if timed["errors"] or timed["access"] is None or not timed["split"]:
+        raise BenchError(f"code {code}: the macro read {timed['errors']} wrong bits or was not timed")
+    return timed["access"] * 1e9, min(timed["split"]) * 1e3
+
+
+# MODEL
+
+def parameters(corner, folder):
+    currents = cell_currents(corner, folder)
+    lines = bitline(corner, folder, currents)
+    pin_ff = pins(corner, folder)
+    times, edges = periphery(corner, folder, pin_ff)
+    delays = trim_delays(corner, folder)
+    points = sense(corner, folder, pin_ff, delays)
+    offsets = offset_samples(corner, folder, lines)
+    params = predict.Parameters(
+        currents=currents, lines=lines, edges=edges,
+        atd_ns=times["atd_ns"], atr_ns=times["atr_ns"], release_ns=times["seq_ns"],
+        delays_ns=delays, sense=equations.sense_fit(points),
+        offset_mean_mv=float(np.mean(offsets)), offset_sigma_mv=float(np.std(offsets, ddof=1)))
+    return params, points
+
+
+def split_check(params, points):
+    """Largest gap between the model's split and the sense bench's, at the bench's releases."""
+    gaps = []
+    for point in points:
+        if point.right:
+            early = predict.release_at(params, 7) - point.release_ns
+            model = equations.split(point.release_ns, early, params.edges, params.currents,
+                                    params.lines)
+            gaps.append(abs(1e3 * model - point.split_mv))
+    if not gaps:
+        raise BenchError("sense: no point read right, so the split can't be checked")
+    return max(gaps)
+
+
+def write_table(path, corner, rows):
+    lines = ["corner,code,split_mv,access_ns,p_fail_word,passes"]
+    lines += [f"{corner},{entry.code},{entry.split_mv:.4f},{entry.access_ns:.5f},{entry.p_fail_word:.6e},"
+              f"{int(entry.passes)}" for entry in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def extra_codes(environ):
+    """FESRAM_CODES, e.g. '0,3,7': codes read on the macro besides the kept one (records)."""
+    text = environ.get("FESRAM_CODES", "")
+    if not text:
+        return []
+    codes = []
+    for word in text.split(","):
+        if not word.strip().isdigit() or not 0 <= int(word) <= 7:
+            raise BenchError(f"FESRAM_CODES={text!r}: not a list of codes from 0 to 7")
+        codes.append(int(word))
+    return codes
+
+
+def main():
+    corner = corner_from_env()
+    folder = corner.folder / "blocks"
+    try:
+        params, points = parameters(corner, folder)
+        first, kept, rows = predict.prediction(params)
+    except ModelError as error:
+        raise BenchError(str(error)) from error
+    write_table(corner.folder / "model_table.csv", corner.name, rows)
+
+    access, split = macro_read(corner, kept, rows[kept].access_ns)
+    model = rows[kept]
+    figure("trim_code", kept)
+    figure("first_code", -1 if first is None else first)
+    figure("split_model_mv", model.split_mv)
+    figure("access_model_ns", model.access_ns)
+    figure("t_access_ns", access)
+    figure("split_mv", split)
+    figure("error_pct", 100 * abs(model.access_ns - access) / access)
+    figure("p_fail_kept", model.p_fail_word)
+    figure("p_fail_lower", rows[kept - 1].p_fail_word)
+    figure("offset_mean_mv", params.offset_mean_mv)
+    figure("offset_sigma_mv", params.offset_sigma_mv)
+    figure("c_bl_ff", max(line[0] for line in params.lines) * 1e15)
+    figure("coupling_pct", 100 * max(line[1] for line in params.lines))
+    figure("atd_ns", params.atd_ns)
+    figure("atr_ns", params.atr_ns)
+    figure("i_cell_ua", 1e6 * params.currents.cell_at(0.0, params.currents.wordlines[-1]))
+    figure("step_ns", (params.delays_ns[-1] - params.delays_ns[0]) / 7)
+    figure("split_check_mv", split_check(params, points))
+
+    points_csv = ["corner,code,split_mv,access_ns", f"{corner.name},{kept},{split:.4f},{access:.5f}"]
+    for code in extra_codes(os.environ):
+        if code == kept:
+            continue
+        access, split = macro_read(corner, code, rows[code].access_ns)
+        figure(f"t_access_ns_c{code}", access)
+        figure(f"access_model_ns_c{code}", rows[code].access_ns)
+        points_csv.append(f"{corner.name},{code},{split:.4f},{access:.5f}")
+    (corner.folder / "transistor_points.csv").write_text("\n".join(points_csv) + "\n")
+    figure_cpu()
+
+
+if __name__ == "__main__":
+    run_bench(main, "model")
