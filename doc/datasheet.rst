@@ -240,10 +240,19 @@ split, and the search kept code 1 at both ends. Every corner from 1.08 to 1.32 V
 crossings of the ranges and all ten mismatch samples kept code 1 as well. We have not run a
 search at one supply followed by reads at another.
 
-The logic, its cocotb bench around the model and its pass through the stock OpenROAD flow
-are not built yet (``signoff/pending``), so the search's length in cycles, its area and its
-slack are not measured. The search on the transistors, which the corner benches run, is
-measured:
+The search takes at most 52 clock cycles after rst_n rises (260 ns at 200 MHz): 17 when
+code 0 passes, as at every corner, and 52 when it runs through all eight codes. Reset is
+asserted asynchronously and released through a two-flop synchronizer. Through the kit's
+stock OpenROAD flow (``flow/run.py``) it is 199 cells, 25 of them flip-flops, routed with no
+violation, and its worst slack over the slow and fast corners with a 5% derate is 0.42 ns
+for setup and 0.06 ns for hold. Q is constrained as an input that arrives 4.5 ns after the
+address that the logic drives, sampled two cycles later. Its testbench (``tb/``, cocotb in
+Icarus) runs the search around a stand-in of the macro built from the model's pass and
+access against code at every corner, and from typed-in tables for the branches that no
+corner reaches (first pass at 2, 3 and 7, no pass, a pass that comes and goes). The bench and
+a reset test that counts any unknown output are the logic rows in the table below.
+
+The search on the transistors, which the corner benches run, gives:
 
 .. list-table::
    :header-rows: 1
@@ -301,9 +310,8 @@ and the model's rows are the model. Note that the run's own table words the macr
 
 .. include:: rows.rst
 
-The run met every binding row that it ran, and its verdict was SIGNOFF OPEN because the
-rows of the parts not built yet stand in ``signoff/pending``. The access time at typical
-(2.70 ns against the 2.5 ns stretch) is not met. At 0.9 V and tt the macro read every bit right, with an access of
+The run met every row that gates. The access time at typical (2.70 ns against the 2.5 ns
+stretch) is not met. At 0.9 V and tt the macro read every bit right, with an access of
 5.49 ns.
 
 .. figure:: butterfly_fs_hot.png
@@ -318,12 +326,27 @@ rows of the parts not built yet stand in ``signoff/pending``. The access time at
 Trim code
 ---------
 
-Access and split against code will be plotted from the model's curves at each corner, with
-the points of the trim sweep on the extracted macro, and the failure probability of a word
-against code from the model. The model is not built yet, so neither plot exists. The
-trim sweep's own figures at ss_cold and ff_hot are in ``doc/records.rst``. One code step
-adds 43 to 69 mV of split there and 0.05 to 0.07 ns of access at ss_cold, and code 7 reads
-in 4.46 ns at ss_cold.
+The model (``model/``) predicts split, access and the failure probability of a word against
+code from block simulations at each corner: cell and load currents, bit-line capacitance and
+coupling, the periphery's edges (address to ATR, ATR width, word line and PRE_N), the trim
+delay against code, the sense delay against split and five mismatch samples of the
+amplifier's offset. Access is the sum of address to ATR, ATR width, ATR falling to release
+at the code, and the sense delay at the predicted split.
+
+.. figure:: code.png
+
+   Access and split against code at every corner. Lines are the model, points one read of
+   the extracted macro at codes 0, 1, 3 and 7. ``make model-records``.
+
+Access from the model agrees with the macro within 2.4% at every corner and code. The
+model's split agrees within 12% at tt, ss_cold and sf_cold and runs up to 31% high at the
+hot corners (``doc/records.rst``). One code step adds 0.027 ns of delay at ff_hot and
+0.060 ns at ss_cold, and code 7 reads in 4.49 ns at ss_cold on the macro.
+
+.. figure:: failure.png
+
+   Failure probability of a word (sixteen columns, each at its worse polarity) against code,
+   model. Every value lies far under 1e-12. ``make model-records``.
 
 The column slice
 ----------------
@@ -379,4 +402,4 @@ Not characterised yet
 - Write energy, and read energy away from tt.
 - Standby current away from ff_hot, where the row is specified.
 - The macro's area and outline, and the slice's resistance (extraction is capacitance only).
-- The model's curves, the search logic's cycle count, area and slack.
+- The search logic's area after the flow, and its power.

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it. The table
 keeps each fault found, the fix now in the design, and the bench case or run that covers
-it. "Pending" names the part that will bring the cover; those parts are listed in
-signoff/pending.
+it.
 
 First round
 -----------
@@ -49,15 +48,17 @@ First round
      - Binary groups of equal capacitor units (1, 2 and 4) on one ramp give eight equal
        steps.
      - scratch trim_delay run of delay against code at tt and ss_cold (doc/failures.rst);
-       pending: the same run as a make target at ss_cold and ff_hot, and the search bench at
-       code 7.
+       make trim-sweep (delay, split and access at every code, code 7 included, at ss_cold
+       and ff_hot); the model bench's delay against code at every corner.
    * - 5
      - high
      - A poly-resistor bias did not follow the cells over corners and temperature, and a
        search that runs out wrapped to code 0.
      - The ramp current is a replica of the cell's read path; the kept code saturates at 7.
      - search bench at every corner (first_code); kept_code tests in tests/test_benches.py;
-       pending: the crossing make targets and the search logic's fail flag.
+       make crossings and make drift (doc/records.rst); the logic bench's cases with a pass
+       only at code 7 and with no pass (fail flag), the rule test over all 256 pass and
+       fail sequences, and the planted fault kept_code_wraps.
    * - 6
      - high
      - With A and WE moving together, the drivers wrote the new word's data into the old
@@ -76,7 +77,8 @@ First round
      - medium
      - The model left out 1.4 ns of the access time.
      - The model takes ATD to ATR, ATR width and word-line rise from block runs.
-     - pending: the model and its bench.
+     - model bench at every corner (model_agreement, within 1.6% in the runs of
+       doc/records.rst).
    * - 9
      - medium
      - The first read after CE rose ran on a bias still settling, and no bench raised CE.

@@ -254,3 +254,29 @@ Plain deck's operating point failed again
 - Fix: a deck around the macro uses KLU, which solves the present design with no .ic. The
   plain deck carries ``.options klu``, and the README says so.
 - Run: make plain with each variant of the deck, then with KLU (doc/records.rst).
+
+Model's split twice the transistors'
+------------------------------------
+
+- Symptom: the model bench's first run at tt predicted 480 mV of split at code 1, where the
+  macro read on the extracted slice gave 258 mV (split_check 264 mV against the sense
+  bench's own splits). Access still agreed within 0.4%, because the sense delay moves little
+  with split.
+- Cause: the model held the word line up from its rise until release. The word line turns
+  off when DLY rises, one stage after the trim delay ends, and SEQ lets go only after it has
+  fallen, so the cells develop for about 0.3 ns at tt code 0, not until release.
+- Fix: the periphery bench records the word line at code 7, and at a lower code the model
+  starts the recorded fall sooner by the trim delay's difference, from wherever the rise has
+  reached. The model also takes the worse of the two polarities, each line with its own
+  capacitance and coupling, and the precharge devices' current while PRE_N rises. The split
+  at code 1 is now 278 mV against 260 mV at tt.
+- Run: signoff sim signoff/fesram.toml model --corner tt, before and after.
+
+Periphery's operating point at ss_cold
+--------------------------------------
+
+- Symptom: the model bench's periphery deck stopped at ss_cold with "Transient op failed,
+  timestep too small" (gmin and source stepping failed), at tt it solved.
+- Cause: the same fragile operating point as the plain deck's, with the default solver.
+- Fix: every block deck of the model bench runs with KLU, which solves it.
+- Run: signoff sim signoff/fesram.toml model --corner ss_cold, before and after.

@@ -10,8 +10,12 @@ power-up search.
 
 Everything is hand-written SPICE in `cells/`, one block a file. The column slice is drawn
 by `layout/colslice.py` from the kit's parametric cells, and the macro is simulated with
-the slice extracted from that layout. The model and the search logic come later (see
-`signoff/pending`).
+the slice extracted from that layout. `model/` is a Python model of the read (split, access
+and read-failure probability against trim code) whose parameters come from block
+simulations at each corner. `rtl/trim_search.sv` is the power-up search that finds the trim
+code, with its cocotb testbench in `tb/` and its pass through the kit's stock OpenROAD flow
+in `flow/`. The datasheet for a chip team that integrates the macro is
+`doc/datasheet.rst`.
 
 ```
   A[3:0] CE WE                                 T[2:0]
@@ -133,7 +137,21 @@ On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit in
     make -j2 -O check   # the tests and the sign-off, as CI runs them (.ci/run sets up the Python first)
 
 `make demo` leaves `build/demo/read.png`. `make bench BENCH=standby CORNER=ff_hot` runs one
-bench at one corner.
+bench at one corner. `make logic` runs the search logic's testbench in Icarus and `make flow`
+its pass through the stock OpenROAD flow (in `$FLOW_HOME`, work files in a new folder under
+`/tmp`). `make datasheet RUN=build/signoff/fesram LABEL="..."` remakes the datasheet's table
+and plots from a sign-off run and the model's records.
+
+## Power-up search
+
+`rtl/trim_search.sv` sits between the system and the macro's pins. After reset it writes the
+checkerboard into word 0 and its inverse into word 15, reads both at each code from 0, and
+keeps the first code that reads both right plus one step, saturating at 7 (`fail` is raised
+when no code passes). Then it hands the pins back and holds the code on T. It runs on the
+always-on clock of 200 MHz, and its wait from an address edge to sampling Q is
+`WaitCycles = 2`: 10 ns covers the 4.5 ns access plus 1 ns for the clock-to-pin and
+Q-to-flop paths, where one cycle would not. Set it again for another clock. The ports and
+the integration notes are in `doc/datasheet.rst`.
 
 ## Sign-off
 
@@ -145,7 +163,8 @@ SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on
 list, which also holds every part not built yet.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
-matplotlib); `.ci/run` builds it.
+matplotlib, cocotb); `.ci/run` builds it. The logic bench needs Icarus Verilog and the flow
+bench OpenROAD-flow-scripts in `$FLOW_HOME`, both on the machine.
 
 ## Bench cost
 
@@ -185,11 +204,13 @@ The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter les
 | `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
 | `make drift` | a search at -40 C then reads at 85 C with its code, and the reverse, at ss and ff |
 | `make loads` | the trim sweep at tt with the loads never cut, against the macro as it is |
+| `make model-records` | the model bench at every corner, with the macro read at codes 0, 3 and 7 too; writes `doc/model_curves.csv`, `doc/model_points.csv` and `tb/model_tables.csv` |
 
 Their results are in `doc/records.rst`, all of them on the present design. With mismatch (five
 samples at ss_cold and at fs_hot) every sample kept code 1 and read right, with at least
 133 mV of split and at most 4.32 ns of access. At the four crossings every row held, and the
-code kept cold also holds hot and the reverse.
+code kept cold also holds hot and the reverse. The model's access agrees with the macro's
+within 2.4% at every corner at codes 0, 1, 3 and 7.
 
 ## Plots
 
