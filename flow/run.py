@@ -37,6 +37,16 @@ def work_area(flow_home):
     return work
 
 
+def flow_environment(environ):
+    """The flow's environment: abc's temporary files in /tmp, and no job server or flags
+    inherited from a make that called this script, since ORFS's own targets broke under the
+    -j2 -O of make check ('No rule to make target 2_1_floorplan.sdc')."""
+    env = {key: value for key, value in environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["TMPDIR"] = "/tmp"
+    return env
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "trim_search.sv"))
@@ -59,7 +69,7 @@ def main():
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                f"FLOW_HOME={flow_home}", f"WORK_HOME={work}", f"VERILOG_FILES={rtl}",
                f"NUM_CORES={CORES}", "finish"]
-    env = dict(os.environ, TMPDIR="/tmp")
+    env = flow_environment(os.environ)
     log = work / "flow.log"
     start = time.monotonic()
     with open(log, "w") as stream:

@@ -149,3 +149,13 @@ def test_script_without_rtl_fails_and_prints_no_figure(tmp_path):
                             capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_flow_runs_without_the_calling_make_s_flags():
+    sys.path.insert(0, str(ROOT / "flow"))
+    run_spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+    run = importlib.util.module_from_spec(run_spec)
+    run_spec.loader.exec_module(run)
+    env = run.flow_environment({"MAKEFLAGS": "-j2 -O --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j2",
+                                "MAKELEVEL": "1", "PATH": "/bin", "TMPDIR": "/var/tmp"})
+    assert env == {"PATH": "/bin", "TMPDIR": "/tmp"}
