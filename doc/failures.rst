@@ -280,3 +280,15 @@ Periphery's operating point at ss_cold
 - Cause: the same fragile operating point as the plain deck's, with the default solver.
 - Fix: every block deck of the model bench runs with KLU, which solves it.
 - Run: signoff sim signoff/fesram.toml model --corner ss_cold, before and after.
+
+Flow stopped under make check
+-----------------------------
+
+- Symptom: in the clean-clone CI run of 074a45d the flow bench exited 1 ("No rule to make
+  target ... 2_1_floorplan.sdc"), so the three flow rows gave no value. The same script had
+  run clean from a shell and under signoff sim.
+- Cause: the flow's make inherited MAKEFLAGS (-j2 -O and the job server) from the make check
+  that runs the sign-off, and ORFS's targets broke under it.
+- Fix: flow/run.py starts the flow with MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES
+  removed; a test holds it, and the script ran clean under make -j2 -O.
+- Run: .ci/run on a clean clone of 074a45d, then of the fix.
