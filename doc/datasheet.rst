@@ -13,7 +13,7 @@ is trimmed by a 3-bit code. The code comes from a search that runs at power-up i
 logic block beside the macro.
 
 Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
-commit 1c3f2f3, on the macro with its sixteen column slices extracted from the drawn layout
+commit 28fa6e3, on the macro with its sixteen column slices extracted from the drawn layout
 (capacitance only) and the other blocks on schematic transistors. We call that source
 "extracted" below.
 
@@ -51,7 +51,7 @@ word line may be on, so a late edge never reaches the decoder while the lines ca
 
    The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
    0x5555, every address bit falling), code 1, extracted. Access is 4.11 ns, the slowest
-   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 1c3f2f3.
+   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 28fa6e3.
 
 Write
 -----
@@ -243,9 +243,10 @@ search at one supply followed by reads at another.
 The search takes at most 52 clock cycles after rst_n rises (260 ns at 200 MHz): 17 when
 code 0 passes, as at every corner, and 52 when it runs through all eight codes. Reset is
 asserted asynchronously and released through a two-flop synchronizer. Through the kit's
-stock OpenROAD flow (``flow/run.py``) it is 199 cells, 25 of them flip-flops, routed with no
-violation, and its worst slack over the slow and fast corners with a 5% derate is 0.42 ns
-for setup and 0.06 ns for hold. Q is constrained as an input that arrives 4.5 ns after the
+stock OpenROAD flow (``flow/run.py``) it synthesizes to 122 cells, 25 of them flip-flops,
+and is placed and routed as 200 cells with 2,834 um2 of cell area and no violation. Its
+worst slack over the slow and fast corners with a 5% derate is 0.42 ns for setup and
+0.06 ns for hold (flow bench, clean-clone CI of 28fa6e3). Q is constrained as an input that arrives 4.5 ns after the
 address that the logic drives, sampled two cycles later. Its testbench (``tb/``, cocotb in
 Icarus) runs the search around a stand-in of the macro built from the model's pass and
 access against code at every corner, and from typed-in tables for the branches that no
@@ -294,7 +295,7 @@ The search on the transistors, which the corner benches run, gives:
      - 184 mV
      - 3.53 ns
 
-Search bench at each corner, extracted, clean-clone CI of 1c3f2f3. Split is the smallest
+Search bench at each corner, extracted, clean-clone CI of 28fa6e3. Split is the smallest
 over every column, polarity and read of the bench, and access the slowest.
 
 Results
@@ -317,7 +318,7 @@ stretch) is not met. At 0.9 V and tt the macro read every bit right, with an acc
 .. figure:: butterfly_fs_hot.png
 
    Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
-   samples of the snm bench in the clean-clone CI run of 1c3f2f3, and the red pair is the
+   samples of the snm bench in the clean-clone CI run of 28fa6e3, and the red pair is the
    sample with the smallest margin (157 mV). The black pair is the same bench with no
    mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
    Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
@@ -402,4 +403,4 @@ Not characterised yet
 - Write energy, and read energy away from tt.
 - Standby current away from ff_hot, where the row is specified.
 - The macro's area and outline, and the slice's resistance (extraction is capacitance only).
-- The search logic's area after the flow, and its power.
+- The search logic's power.

@@ -77,8 +77,8 @@ First round
      - medium
      - The model left out 1.4 ns of the access time.
      - The model takes ATD to ATR, ATR width and word-line rise from block runs.
-     - model bench at every corner (model_agreement, within 1.6% in the runs of
-       doc/records.rst).
+     - model bench at every corner (model_agreement); within 2.4% at codes 0, 1, 3 and 7
+       at every corner in make model-records (doc/records.rst).
    * - 9
      - medium
      - The first read after CE rose ran on a bias still settling, and no bench raised CE.

@@ -40,9 +40,10 @@ in `flow/`. The datasheet for a chip team that integrates the macro is
 made the figure. "Extracted" means the macro with its sixteen column slices extracted from
 the drawn layout (capacitance only) and the rest on schematic transistors.
 
-Every figure below comes from the clean-clone CI run of commit 1c3f2f3 (three base
-capacitors on the trim ramp, units of 0.9 um); the runs of def5ab5 and 7e65a98, with the
-same circuits, gave the same figures.
+Every figure below comes from the clean-clone CI run of commit 28fa6e3 (three base
+capacitors on the trim ramp, units of 0.9 um); the runs of 1c3f2f3, def5ab5 and 7e65a98,
+with the same circuits, gave the same transistor figures. The full table at every corner is
+in `doc/datasheet.rst`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -55,6 +56,13 @@ same circuits, gave the same figures.
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
 | function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
+| model's access against the macro's | at most 10% | 1.5% | ff_hot (worst of five) | model against extracted | model at each corner |
+| model's access (project row) | at most 4.5 ns | 4.18 ns | ss_cold | model | model at ss_cold |
+| search logic's bench | 0 failed checks | 0 | one run | RTL in Icarus | logic |
+| search logic after reset | 0 unknown outputs | 0 | one run | RTL in Icarus | logic |
+| flow violations | 0 | 0 | routed | stock OpenROAD flow | flow |
+| flow setup slack | at least 0 | 0.42 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
+| flow hold slack | at least 0 | 0.06 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
 | access time at typical (stretch) | at most 2.5 ns | 2.70 ns, not met | tt | extracted | search at tt |
 | checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.49 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
 
@@ -162,35 +170,53 @@ configurations side by side, each into `build/NAME.signoff.log`), prints
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
 
+`signoff run signoff/fesram.toml --release` on commit 28fa6e3, from this working tree beside
+the locked limits in `../shared/lock` (so its lock check compared them), ended SIGNOFF PASS:
+the lock, all sixteen rows at their corners and the three planted faults passed, in 20.9
+minutes of wall time and 107 CPU minutes. `signoff run signoff/colslice.toml --release` on
+the same commit ended SIGNOFF PASS too. `signoff/pending` is empty. The CI run on a clean
+clone has no `../shared/lock` beside it, so there the lock check is not applicable.
+
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb); `.ci/run` builds it. The logic bench needs Icarus Verilog and the flow
 bench OpenROAD-flow-scripts in `$FLOW_HOME`, both on the machine.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 1c3f2f3 on a clean clone with an empty HOME
-(8 cores, nothing else running). The whole run took 18.5 minutes of wall time and 89 CPU
-minutes, and the macro's benches 18.0 minutes of wall time, against time-outs of 40 minutes
-a search and 60 for the pattern. The tests run beside the sign-off, and the two
-configurations are signed off side by side. The command benches print their own `cpu_min`.
+CPU minutes of each bench in the CI run of 28fa6e3 on a clean clone with an empty HOME
+(8 cores, nothing else running). The whole run took 20.4 minutes of wall time and 104 CPU
+minutes; the sign-off of fesram took 16.5 minutes for its rows and 3.7 for its three faults,
+against time-outs of 40 minutes a search, 60 for the pattern, 20 for the model and 10 for
+the flow. The tests run beside the sign-off, and the two configurations are signed off side
+by side. The command benches print their own `cpu_min`, except the logic bench.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| search | tt | 7.2 |
-| search | tt at 0.9 V (stretch row) | 6.2 |
-| search | ss_cold | 6.7 |
-| search | ff_hot | 6.9 |
-| search | sf_cold | 7.0 |
-| search | fs_hot | 6.8 |
-| pattern | tt (its own search, then two passes side by side) | 17.4 |
+| search | tt | 6.8 |
+| search | tt at 0.9 V (stretch row) | 5.7 |
+| search | ss_cold | 6.3 |
+| search | ff_hot | 6.6 |
+| search | sf_cold | 6.5 |
+| search | fs_hot | 6.5 |
+| pattern | tt (its own search, then two passes side by side) | 15.6 |
 | standby | ff_hot | 0.8 |
+| model | tt | 3.1 |
+| model | ss_cold | 3.2 |
+| model | ff_hot | 3.2 |
+| model | sf_cold | 3.3 |
+| model | fs_hot | 3.3 |
+| logic | one run | under 0.1 (1.9 s of CPU when run alone) |
+| flow | one run | 1.1 (1.0 minute of wall time, two cores) |
 
-The same benches took up to 8.1 CPU minutes a search and 18.2 for the pattern in the run of
-7e65a98 (20.1 minutes of wall time, 98 CPU minutes), so a bench's CPU minutes move by about
-15% from run to run with the same circuits.
+The planted faults rerun their rows: the cell fault the snm bench at five corners, the
+circuit fault of the model the model bench at ss_cold, and the logic fault the logic bench.
+In the run of 074a45d, on the same circuits, the same benches took up to 8.3 CPU minutes a
+search, 16.9 for the pattern and 3.8 for the model, and the whole run 120 CPU minutes, so a
+bench's CPU minutes move by up to 25% from run to run.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
-1e-4 and moved access by 20 ps and split by 3 mV.
+1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
+reltol, its other block decks at the kit's 1e-4, all with KLU.
 
 ## Records outside CI
 
@@ -217,4 +243,7 @@ within 2.4% at every corner at codes 0, 1, 3 and 7.
 `doc/read_tt.png` is generated by `benches/plot_read.py` from the measuring transient of the
 search bench at tt in an earlier design (schematic slice); `make demo` makes the same plot
 of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the drawn slice
-(`make layout-plot`).
+(`make layout-plot`). The datasheet's plots (`doc/read_ss_cold.png`,
+`doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`, `doc/failure.png`) and its
+table of rows (`doc/rows.rst`) are generated by `doc/plots.py` and `doc/rows.py` through
+`make datasheet`, from the CI run of 28fa6e3 and from `make model-records`.
