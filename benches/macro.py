@@ -238,6 +238,12 @@ osdi '{osdi}/mosvar.osdi'
 """
 
 
+def write_spiceinit(folder):
+    """The .spiceinit that every ngspice run in folder reads: one thread and the kit's OSDI models."""
+    (Path(folder) / ".spiceinit").write_text(
+        SPICEINIT.format(osdi=kit_folder() / "libs.tech/ngspice/osdi"))
+
+
 # SESSION
 
 class Session:
@@ -246,8 +252,7 @@ class Session:
     def __init__(self, folder, name, text, stop_ns, step_ps=50):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        osdi = kit_folder() / "libs.tech/ngspice/osdi"
-        (self.folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+        write_spiceinit(self.folder)
         (self.folder / f"{name}.sp").write_text(text)
         self.name = name
         self.stop_ns = stop_ns

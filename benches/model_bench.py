@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from macro import (CHECKERBOARD, INVERSE, ROOT, SPICEINIT, BenchError, Op, Program, corner_from_env,
-                   figure, figure_cpu, judge, kit_folder, run_bench, simulate)
+from macro import (CHECKERBOARD, INVERSE, KIT, ROOT, BenchError, Op, Program, corner_from_env, figure,
+                   figure_cpu, judge, kit_folder, run_bench, simulate, write_spiceinit)
 from sequences import SEARCH_WORDS, cycle, read
 
 from model import blocks, predict
@@ -68,11 +68,11 @@ def simulate_block(folder, name, text, may_fail=()):
     """Run one block deck in batch mode; its log, or BenchError on an ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=kit_folder() / "libs.tech/ngspice/osdi"))
+    write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
+                            env=dict(os.environ, PDK=KIT))
     (folder / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")

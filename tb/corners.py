@@ -1,6 +1,10 @@
 import csv
 import math
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.search import first_pass as first_passing_code  # noqa: E402
 
 CODES = 8
 MODEL_TABLES = Path(__file__).resolve().parent / "model_tables.csv"
@@ -91,4 +95,4 @@ def corner_tables():
 
 def first_pass(table):
     """The first code whose reads pass, or None."""
-    return next((code for code, passed in enumerate(table["passes"]) if passed), None)
+    return first_passing_code(table["passes"])
