@@ -42,7 +42,7 @@ the drawn layout (capacitance only) and the rest on schematic transistors.
 
 Every figure below comes from the clean-clone CI run of commit 28fa6e3 (three base
 capacitors on the trim ramp, units of 0.9 um); the runs of 1c3f2f3, def5ab5 and 7e65a98,
-with the same circuits, gave the same transistor figures. The full table at every corner is
+with the same circuits, gave the same transistor figures, as did the run of 2dfc855. The full table at every corner is
 in `doc/datasheet.rst`.
 
 | Row | Limit | Value | Corner | Source | Run |
@@ -183,36 +183,39 @@ bench OpenROAD-flow-scripts in `$FLOW_HOME`, both on the machine.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 28fa6e3 on a clean clone with an empty HOME
-(8 cores, nothing else running). The whole run took 20.4 minutes of wall time and 104 CPU
-minutes; the sign-off of fesram took 16.5 minutes for its rows and 3.7 for its three faults,
-against time-outs of 40 minutes a search, 60 for the pattern, 20 for the model and 10 for
-the flow. The tests run beside the sign-off, and the two configurations are signed off side
-by side. The command benches print their own `cpu_min`, except the logic bench.
+CPU minutes of each bench in the CI run of 2dfc855 on a clean clone with an empty HOME
+(8 cores, nothing else running). The whole run took 23.3 minutes of wall time and 122 CPU
+minutes; the sign-off of fesram took 19.3 minutes for its rows and 3.6 for its three faults.
+From the times its logs were written, each bench ended well inside its time-out: a search in
+about 8 minutes of wall time (time-out 40), the pattern in at most 19.3 (60), a model bench
+in about 5 (20) and the flow in 1.2 (10). The tests run beside the sign-off, and the two
+configurations are signed off side by side. The command benches print their own `cpu_min`,
+except the logic bench.
 
 | Bench | Corner | CPU minutes |
 |---|---|---|
-| search | tt | 6.8 |
-| search | tt at 0.9 V (stretch row) | 5.7 |
-| search | ss_cold | 6.3 |
-| search | ff_hot | 6.6 |
-| search | sf_cold | 6.5 |
-| search | fs_hot | 6.5 |
-| pattern | tt (its own search, then two passes side by side) | 15.6 |
-| standby | ff_hot | 0.8 |
-| model | tt | 3.1 |
-| model | ss_cold | 3.2 |
-| model | ff_hot | 3.2 |
-| model | sf_cold | 3.3 |
-| model | fs_hot | 3.3 |
+| search | tt | 8.0 |
+| search | tt at 0.9 V (stretch row) | 6.6 |
+| search | ss_cold | 7.2 |
+| search | ff_hot | 7.7 |
+| search | sf_cold | 7.8 |
+| search | fs_hot | 7.7 |
+| pattern | tt (its own search, then two passes side by side) | 18.0 |
+| standby | ff_hot | 0.9 |
+| model | tt | 3.8 |
+| model | ss_cold | 3.9 |
+| model | ff_hot | 4.0 |
+| model | sf_cold | 4.0 |
+| model | fs_hot | 4.0 |
 | logic | one run | under 0.1 (1.9 s of CPU when run alone) |
-| flow | one run | 1.1 (1.0 minute of wall time, two cores) |
+| flow | one run | 1.3 (1.2 minutes of wall time, two cores) |
 
 The planted faults rerun their rows: the cell fault the snm bench at five corners, the
 circuit fault of the model the model bench at ss_cold, and the logic fault the logic bench.
-In the run of 074a45d, on the same circuits, the same benches took up to 8.3 CPU minutes a
-search, 16.9 for the pattern and 3.8 for the model, and the whole run 120 CPU minutes, so a
-bench's CPU minutes move by up to 25% from run to run.
+In the run of 28fa6e3, on the same circuits, the same benches took 5.7 to 6.8 CPU minutes a
+search, 15.6 for the pattern and 3.1 to 3.3 for the model, and the whole run 20.4 minutes
+and 104 CPU minutes, so a bench's CPU minutes move by up to 25% from run to run. The pattern
+bench, at 18.0 against its 20-minute budget, is the first to watch.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
 1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
