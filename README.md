@@ -42,8 +42,8 @@ the drawn layout (capacitance only) and the rest on schematic transistors.
 
 Every figure below comes from the clean-clone CI run of commit 28fa6e3 (three base
 capacitors on the trim ramp, units of 0.9 um); the runs of 1c3f2f3, def5ab5 and 7e65a98,
-with the same circuits, gave the same transistor figures, as did the run of 2dfc855. The full table at every corner is
-in `doc/datasheet.rst`.
+with the same circuits, gave the same transistor figures, as did the run of 2dfc855. The
+full table at every corner is in `doc/datasheet.rst`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
