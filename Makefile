@@ -3,16 +3,29 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads plain ce-pulse we-pulse logic flow model-records datasheet clean
+.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads loads-hold plain ce-pulse we-pulse logic flow model-records datasheet clean
+
+# PYTHON
+# Recipes and signoff's command benches find python3 in the venv, built from the pinned
+# requirements; the copy of requirements.txt in it marks a finished install.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 # TESTS AND SIGN-OFF, AS CI RUNS THEM (make -j2 -O check)
 # The configurations are signed off side by side, each into its own log.
 check: test signoff
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout venv
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -42,10 +55,12 @@ layout:
 layout-plot: layout
 	$(KLAYOUT) -rd gds=build/colslice.gds -rd png=doc/colslice.png -r layout/plot.py
 
-# ONE READ AT TYPICAL, WITH ITS WAVEFORMS
-demo: layout
-	signoff sim signoff/fesram.toml search --corner tt --out build/demo
-	$(PYTHON) benches/plot_read.py build/demo/spec/search/tt/measure.raw build/demo/read.png
+# ONE WRITE AND TWO READS AT TYPICAL, CODE 1 WITH NO SEARCH, AND THEIR WAVEFORMS
+demo: venv layout
+	signoff sim signoff/fesram.toml demo --corner tt --out build/demo
+	@grep "^demo: " build/demo/spec/demo/tt/command.log
+	$(PYTHON) benches/plot_read.py build/demo/spec/demo/tt/demo.raw build/demo/read.png
+	@echo "plot: build/demo/read.png"
 
 # ONE BENCH AT ONE CORNER (make bench BENCH=standby CORNER=ff_hot)
 bench: layout
@@ -116,6 +131,17 @@ build/loads/never_cut.log: layout FORCE
 	cd build/loads/copy && $(SIM) trim_sweep --corner tt \
 	  --out ../never_cut > ../never_cut.log 2>&1 || grep -q "cpu_min=" ../never_cut.log \
 	  || (cat ../never_cut.log; exit 1)
+
+# the read line's recovery after a read and both lines over a 1 us idle, with the loads and
+# with them held off, on four extracted slices under the periphery, every corner
+# (make -j2 loads-hold)
+LOADS_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+loads-hold: $(foreach c,$(LOADS_CORNERS),build/loads/hold_$(c).log)
+
+build/loads/hold_%.log: layout venv FORCE
+	@mkdir -p build/loads
+	$(SIM) loads_hold --corner $* --out build/loads/hold_$* > $@ 2>&1 || (cat $@; exit 1)
 
 # the macro in a plain deck at ss_cold: KLU and otherwise default options, no .ic
 # (prints written and reread, 4660 each, and the array current before the first access)
