@@ -69,6 +69,13 @@ def test_plot_of_a_transient_without_q_fails():
         plot_read.panels(wave)
 
 
+def test_plot_of_a_truncated_raw_file_fails(tmp_path):
+    raw = Path(__file__).parent / "cases" / "doc" / "truncated.raw"
+    with pytest.raises(ValueError):
+        plot_read.main(raw, tmp_path / "read.png")
+    assert not (tmp_path / "read.png").exists()
+
+
 # LOADS BENCH DECK
 
 class Corner:
