@@ -7,13 +7,15 @@ import waves
 from macro import (BenchError, Session, corner_from_env, deck, figure, figure_cpu, judge, kept_code,
                    q_list, releases, run_bench, simulate, splits, start_edge)
 from macro import word_at as macro_word
-from sequences import MEASURE_Q_START, measure_background, measure_program, read_period, search_program
+from sequences import (MEASURE_Q_START, SEARCH_Q_START, measure_background, measure_program, read_period,
+                       search_background, search_program)
 
 
 def search(corner):
     """Fastest code first; stop at the first code that reads both words right."""
     program, pairs = search_program(corner.vdd)
-    session = Session(corner.folder, "search", deck(corner, program, "fesram search", q_start=0xFFFF), program.stop)
+    text = deck(corner, program, "fesram search", background=search_background(), q_start=SEARCH_Q_START)
+    session = Session(corner.folder, "search", text, program.stop)
     try:
         for code, first, second in pairs:
             session.advance(second.end)

@@ -71,17 +71,17 @@ def write(program, time, word, data, width, label, setup=SETUP, next_word=None, 
 
 
 def search_program(vdd, codes=range(8)):
-    """Write the two search words, then read them as a pair at each code from 0."""
+    """Read the two search words as a pair at each code from 0, after CE rises on word 15.
+
+    The words start written (search_background), because the measuring transient writes the
+    same data over opposite data and checks every write; only the reads depend on the code.
+    """
     period = cycle(vdd)
-    width = write_width(vdd)
     program = Program()
+    program.address(0.0, SEARCH_WORDS[1])
     program.drive("CE", 1.0, 1)
-    program.add(Op("ce", 1.0, 0, 0, "enable", ("CE",)))
+    program.add(Op("ce", 1.0, SEARCH_WORDS[1], INVERSE, "enable", ("CE",)))
     time = 1.0 + period
-    write(program, time, SEARCH_WORDS[0], CHECKERBOARD, width, "write checkerboard")
-    time += SETUP + width + period
-    write(program, time, SEARCH_WORDS[1], INVERSE, width, "write inverse")
-    time += SETUP + width + period
     pairs = []
     for code in codes:
         program.code(time, code)
@@ -91,6 +91,18 @@ def search_program(vdd, codes=range(8)):
         pairs.append((code, first, second))
     program.close(time)
     return program, pairs
+
+
+def search_background():
+    """The array as the power-up search leaves it written: the checkerboard in word 0, its
+    inverse in word 15."""
+    rows = [0x0000] * 16
+    rows[SEARCH_WORDS[0]] = CHECKERBOARD
+    rows[SEARCH_WORDS[1]] = INVERSE
+    return rows
+
+
+SEARCH_Q_START = CHECKERBOARD   # opposite to word 15, which CE rising reads
 
 
 # START STATE OF THE MEASURING TRANSIENT

@@ -299,6 +299,22 @@ def writes_of(program):
             for rise in rises]
 
 
+def test_search_reads_the_held_words_at_each_code_with_every_bit_moving():
+    program, pairs = sequences.search_program(1.2, codes=range(3))
+    held = sequences.search_background()
+    assert writes_of(program) == []
+    previous = program.ops[0].expected
+    assert previous == held[program.word_at(1.01)] and previous != sequences.SEARCH_Q_START
+    for code, first, second in pairs:
+        assert program.level("T0", first.start) == code & 1
+        assert program.level("T1", second.start) == (code >> 1) & 1
+        for op in (first, second):
+            assert op.expected == held[op.address]
+            assert op.expected ^ previous == 0xFFFF, op.label
+            assert len(op.pins) == 4
+            previous = op.expected
+
+
 def test_measuring_writes_overturn_their_words():
     program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
     background = sequences.measure_background()
