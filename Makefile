@@ -150,6 +150,20 @@ build/model/%.log: layout FORCE
 	@mkdir -p build/model
 	FESRAM_CODES=0,3,7 $(SIM) model --corner $* --out build/model/$* $(KEEP)
 
+# read energy of each block at tt, each on a supply of its own (make energy-breakdown CODE=1);
+# the search there leaves the corner's header and the configured netlists, and e_access_pj
+.PHONY: energy-breakdown
+ENERGY := build/energy
+CODE ?= 1
+
+energy-breakdown: layout
+	@mkdir -p $(ENERGY)
+	$(SIM) search --corner tt --out $(ENERGY)/search > $(ENERGY)/search.log 2>&1 \
+	  || grep -q "cpu_min=" $(ENERGY)/search.log || (cat $(ENERGY)/search.log; exit 1)
+	$(PYTHON) benches/energy_breakdown.py $(ENERGY)/search/spec/search/tt $(ENERGY)/breakdown --code $(CODE) \
+	  > $(ENERGY)/breakdown.log 2>&1 || (cat $(ENERGY)/breakdown.log; exit 1)
+	@cat $(ENERGY)/breakdown.log
+
 # THE DATASHEET'S TABLE AND PLOTS, from a sign-off run of this configuration
 # (make datasheet RUN=build/signoff/fesram LABEL="clean-clone CI of <commit>")
 RUN ?= build/signoff/fesram

@@ -249,7 +249,7 @@ def write_spiceinit(folder):
 class Session:
     """ngspice in pipe mode, paused at chosen times so the driver can look and decide."""
 
-    def __init__(self, folder, name, text, stop_ns, step_ps=50):
+    def __init__(self, folder, name, text, stop_ns, step_ps=50, saves=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
@@ -257,6 +257,7 @@ class Session:
         self.name = name
         self.stop_ns = stop_ns
         self.step_ps = step_ps
+        self.saves = probes() + list(saves)
         self.started = False
         self.count = 0
         self.log = open(self.folder / f"{name}.log", "w")
@@ -296,7 +297,7 @@ class Session:
             self.command(f"stop when time > {time_ns:.4f}n")
         if not self.started:
             self.started = True
-            self.command("save " + " ".join(probes()))
+            self.command("save " + " ".join(self.saves))
             self.command(f"tran {self.step_ps}p {self.stop_ns:.4f}n")
         else:
             self.command("resume")
@@ -318,10 +319,11 @@ class Session:
         self.log.close()
 
 
-def simulate(corner, program, name, **start):
-    """One transient of the whole program; start passes background and q_start to deck."""
+def simulate(corner, program, name, saves=(), **start):
+    """One transient of the whole program; saves adds vectors to probes(), and start passes
+    background and q_start to deck."""
     session = Session(corner.folder, name, deck(corner, program, f"fesram {name}", **start),
-                      program.stop)
+                      program.stop, saves=saves)
     try:
         session.advance(program.stop)
         return session.snapshot()

@@ -265,14 +265,15 @@ def worst(values, kind):
     raise ValueError(f"kind must be max or min, not {kind!r}")
 
 
-def energy(t, pairs, start, stop):
+def energy(t, pairs, start, stop, signed=False):
     """Joules drawn from the supplies in [start, stop], trapezoidal over the raw points.
 
     Each pair is (voltage, current) with the current positive out of the supply
     into the circuit. ngspice gives a voltage source's current i(vdd) positive
     into its + terminal through the source, so negative while the source supplies
     the circuit, and the caller must pass -i(vdd). A negative total raises
-    ValueError, since it means a current passed with the ngspice sign.
+    ValueError, since it means a current passed with the ngspice sign, unless
+    signed: a part of a circuit that its neighbours couple into can return charge.
     """
     if not pairs:
         raise ValueError("no supply to integrate")
@@ -288,6 +289,6 @@ def energy(t, pairs, start, stop):
         _, current = _waveform(t, current)
         power = np.interp(grid, t, voltage * current)
         total += float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2)
-    if total < 0:
+    if total < 0 and not signed:
         raise ValueError(f"negative energy {total:g} J, pass -i(vsource) as the current")
     return total
