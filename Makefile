@@ -150,6 +150,24 @@ build/model/%.log: layout FORCE
 	@mkdir -p build/model
 	FESRAM_CODES=0,3,7 $(SIM) model --corner $* --out build/model/$* $(KEEP)
 
+# the split's mismatch budget: the model bench at every corner with four seeds of cell and
+# word-line samples, at fs_hot at three more codes for a longer base delay, then the budget
+# from their figures (make -j2 mismatch-budget). BUDGET_FLAGS passes the replica's share of
+# the delay's variance and the searched reads' nominal splits.
+.PHONY: mismatch-budget
+MISMATCH_SEEDS := 1,2,3,4
+WINDOW_CODES_fs_hot := 2,3,4
+BUDGET_FLAGS ?=
+
+mismatch-budget: $(foreach c,$(MODEL_CORNERS),build/mismatch_budget/$(c).log)
+	$(PYTHON) model/budget.py build/mismatch_budget $(BUDGET_FLAGS) > build/mismatch_budget/budget.txt
+	@cat build/mismatch_budget/budget.txt
+
+build/mismatch_budget/%.log: layout FORCE
+	@mkdir -p build/mismatch_budget
+	FESRAM_MISMATCH_SEEDS=$(MISMATCH_SEEDS) FESRAM_WINDOW_CODES=$(WINDOW_CODES_$*) \
+	  signoff sim benches/model/records.toml model --corner $* --out build/mismatch_budget/$* $(KEEP)
+
 # THE DATASHEET'S TABLE AND PLOTS, from a sign-off run of this configuration
 # (make datasheet RUN=build/signoff/fesram LABEL="clean-clone CI of <commit>")
 RUN ?= build/signoff/fesram

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from macro import (CHECKERBOARD, INVERSE, KIT, ROOT, BenchError, Op, Program, co
                    figure_cpu, judge, kit_folder, run_bench, simulate, write_spiceinit)
 from sequences import SEARCH_WORDS, cycle, read
 
-from model import blocks, predict
+from model import blocks, mismatch, predict
 from model import read as equations
 from model.blocks import ModelError
 
@@ -22,6 +23,10 @@ TIMING_RELTOL = "3e-4"
 SLICES = 16
 WIRE_FF = 2.0            # the top's run from each block to the first column
 OFFSET_SEEDS = range(1, 6)
+MISMATCH_SEEDS = (1,)    # the records run more through FESRAM_MISMATCH_SEEDS
+CELL_SAMPLES = 32        # columns in one run of the cell deck
+DELAY_SAMPLES = 16       # copies of the delay, timing and decoder blocks in one run of the delay deck
+ATR_FALL_NS = 1.5        # ATR falling in the delay deck
 PINS = ("wl", "pre", "ofq", "seq", "sae", "vb", "wen")
 
 
@@ -30,10 +35,11 @@ PINS = ("wl", "pre", "ofq", "seq", "sae", "vb", "wen")
 def prepare(template, corner, header=None, params=None, control=None, reltol=None):
     """A block deck at the corner: title, header and configured netlist first, so that the
     configured cells win over the deck's own .include of them; .param values and control
-    variables (set NAME = ..., foreach NAME ...) replaced where given."""
+    variables (set NAME = ..., foreach NAME ..., at every place) replaced where given."""
     lines = Path(template).read_text().splitlines()
     params = dict(params or {})
     control = dict(control or {})
+    placed = set()
     text = [f"{lines[0]} ({corner.name})", f".include {header or corner.header}",
             f".include {corner.netlist}"]
     text.append(f".options klu reltol={reltol}" if reltol else ".options klu")
@@ -45,14 +51,33 @@ def prepare(template, corner, header=None, params=None, control=None, reltol=Non
             line = _set_params(line, params)
         words = line.split()
         if len(words) >= 2 and words[0] in ("set", "foreach") and words[1] in control:
-            value = control.pop(words[1])
+            value = control[words[1]]
+            placed.add(words[1])
             indent = line[:len(line) - len(line.lstrip())]
             line = (f"{indent}set {words[1]} = {value}" if words[0] == "set"
                     else f"{indent}foreach {words[1]} {value}")
         text.append(line)
-    if params or control:
-        raise BenchError(f"{Path(template).name}: no place for {sorted(params) + sorted(control)}")
+    unplaced = sorted(params) + sorted(set(control) - placed)
+    if unplaced:
+        raise BenchError(f"{Path(template).name}: no place for {unplaced}")
     return "\n".join(text) + "\n"
+
+
+def repeat(text, count):
+    """A deck with every line that holds % written once for each sample, % its number."""
+    if count < 1:
+        raise BenchError(f"{count} samples")
+    lines = []
+    found = False
+    for line in text.splitlines():
+        if "%" in line and not line.lstrip().startswith("*"):
+            found = True
+            lines += [line.replace("%", str(sample)) for sample in range(1, count + 1)]
+        else:
+            lines.append(line)
+    if not found:
+        raise BenchError("the deck has no line to repeat for each sample")
+    return "\n".join(lines) + "\n"
 
 
 def _set_params(line, params):
@@ -97,11 +122,36 @@ def mismatch_header(header, seed):
     return text
 
 
+def seeds(environ):
+    """FESRAM_MISMATCH_SEEDS, e.g. '1,2,3,4': seeds of the cell and delay samples (records)."""
+    text = environ.get("FESRAM_MISMATCH_SEEDS", "")
+    if not text:
+        return MISMATCH_SEEDS
+    values = []
+    for word in text.split(","):
+        if not word.strip().isdigit() or int(word) < 1 or int(word) in values:
+            raise BenchError(f"FESRAM_MISMATCH_SEEDS={text!r}: not a list of distinct seeds from 1")
+        values.append(int(word))
+    return tuple(values)
+
+
 # BLOCK SIMULATIONS
 
+def numbers(count):
+    return " ".join(str(sample) for sample in range(1, count + 1))
+
+
+def cell_tables(corner, folder, count, header=None):
+    """Cell and load current tables of `count` columns, one deck; under a mismatch header each
+    column draws its own devices."""
+    text = prepare(DECKS / "cell.sp", corner, header=header, control={"sample": numbers(count)})
+    simulate_block(folder, "cell", repeat(text, count))
+    return [blocks.currents(folder / f"cell_currents_{sample}.txt", folder / f"load_currents_{sample}.txt")
+            for sample in range(1, count + 1)]
+
+
 def cell_currents(corner, folder):
-    simulate_block(folder, "cell", prepare(DECKS / "cell.sp", corner))
-    return blocks.currents(folder / "cell_currents.txt", folder / "load_currents.txt")
+    return cell_tables(corner, folder, 1)[0]
 
 
 def bitline(corner, folder, currents):
@@ -178,6 +228,113 @@ def offset_samples(corner, folder, lines):
     return blocks.offsets(logs)
 
 
+def seed_header(corner, folder, seed):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"header_seed{seed}.spice"
+    header.write_text(mismatch_header(corner.header, seed))
+    return header
+
+
+def cell_samples(corner, folder, seed_list):
+    """Cell and load tables of CELL_SAMPLES columns for each seed, stacked."""
+    tables = []
+    for seed in seed_list:
+        place = folder / f"cells_seed{seed}"
+        tables += cell_tables(corner, place, CELL_SAMPLES, seed_header(corner, place, seed))
+    return blocks.stack(tables)
+
+
+def delay_copies(params, corner, place, code, pin_ff, count, header=None):
+    """`count` copies of the delay, timing and decoder blocks at a code in one deck: their
+    times (ns), and the split that each copy's word line, PRE_N and release give with the
+    nominal cell (mV). The transient stops 0.6 ns after the model's release."""
+    full = loads(pin_ff, SLICES)
+    values = {"bit0": (code >> 0) & 1, "bit1": (code >> 1) & 1, "bit2": (code >> 2) & 1,
+              "cwl": full["wl"], "cpre": full["pre"], "cofq": full["ofq"], "cseq": full["seq"],
+              "csae": full["sae"], "cwen": full["wen"]}
+    stop = ATR_FALL_NS + predict.release_at(params, code) + 0.6
+    control = {"sample": numbers(count), "stop": f"{stop:.3f}n"}
+    text = prepare(DECKS / "delay.sp", corner, header=header, params=values, control=control,
+                   reltol=TIMING_RELTOL)
+    log = simulate_block(place, "delay", repeat(text, count))
+    times = blocks.timing_samples(log, count, f"{place.name} delay")
+    edges, splits = [], []
+    for sample in range(count):
+        edges.append(predict.Edges(*blocks.window(place / f"window_{sample + 1}.txt", corner.vdd)))
+        release = times["delay"][sample] + times["seq"][sample]
+        splits.append(1e3 * equations.recorded_split(release, edges[-1], params.currents, params.lines))
+    times["split"] = np.array(splits)
+    return times, edges
+
+
+def window_spread(params, corner, folder, code, pin_ff, seed_list, stacked):
+    """The split on the blocks' own word line at a code: nominal, with each sampled cell on
+    the nominal word line, and over DELAY_SAMPLES sampled copies a seed."""
+    place = folder / f"window_c{code}"
+    nominal, edges = delay_copies(params, corner, place / "nominal", code, pin_ff, 1)
+    release = nominal["delay"][0] + nominal["seq"][0]
+    cells = 1e3 * equations.recorded_split(release, edges[0], stacked, params.lines)
+    times = {}
+    for seed in seed_list:
+        sampled, _ = delay_copies(params, corner, place / f"seed{seed}", code, pin_ff, DELAY_SAMPLES,
+                                  seed_header(corner, place / f"seed{seed}", seed))
+        for name, values in sampled.items():
+            times[name] = np.concatenate([times.get(name, np.zeros(0)), values])
+    _, delay_mv, release_mv = mismatch.parts(times["split"], times["delay"])
+    window = predict.Window(code=code, split_mv=float(nominal["split"][0]),
+                            cell_mv=mismatch.sigma(cells, "cell samples"),
+                            delay_ns=mismatch.sigma(times["delay"], "delay samples"),
+                            delay_mv=delay_mv, release_mv=release_mv)
+    write_columns(place / "samples.csv", {"delay_ns": times["delay"], "seq_ns": times["seq"],
+                                          "split_mv": times["split"]})
+    return window, times
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    Path(path).write_text(",".join(names) + "\n" + "".join(",".join(f"{value:.6g}" for value in row) + "\n"
+                                                           for row in rows))
+
+
+def window_figures(window, times, suffix=""):
+    """The window's figures; suffix names a code other than the kept one."""
+    spread = window.budget()
+    mean, sigma = mismatch.worst_column([window.split_mv], spread)
+    values = {
+        "delay_samples": len(times["delay"]),
+        "delay_sigma_ps": 1e3 * window.delay_ns,
+        "access_sigma_ps": 1e3 * mismatch.sigma(times["delay"] + times["seq"], "delay samples"),
+        "window_split_mv": window.split_mv,
+        "split_sigma_mv": spread.column,
+        "split_cell_sigma_mv": spread.cell,
+        "split_delay_sigma_mv": spread.delay,
+        "split_release_sigma_mv": spread.release,
+        "worst_split_mean_mv": mean,
+        "worst_split_sigma_mv": sigma,
+        "worst_split_3sigma_mv": mean - 3 * sigma,
+    }
+    return {f"{name}{suffix}": value for name, value in values.items()}
+
+
+def spread(params, corner, folder, kept, pin_ff, seed_list, codes=()):
+    """The cells' and the word line's mismatch at the kept code, and at other codes for the
+    records; the Spread for the model and the sampled figures."""
+    stacked = cell_samples(corner, folder, seed_list)
+    currents = stacked.cell_at(np.zeros(len(stacked.cell)), stacked.wordlines[-1])
+    write_columns(folder / "cell_samples.csv", {"i_cell_ua": 1e6 * currents,
+                                                "split_mv": predict.split_at(params, kept, stacked)})
+    sampled = {"cell_samples": len(currents),
+               "i_cell_sigma_pct": 100 * mismatch.sigma(currents, "cell samples") / np.mean(currents)}
+    window, times = window_spread(params, corner, folder, kept, pin_ff, seed_list, stacked)
+    sampled.update(window_figures(window, times))
+    for code in codes:
+        if code != kept:
+            other, times = window_spread(params, corner, folder, code, pin_ff, seed_list, stacked)
+            sampled.update(window_figures(other, times, f"_c{code}"))
+    return predict.Spread(cell_split_mv=predict.cell_split_sigmas(params, stacked), window=window), sampled
+
+
 # ONE READ OF THE MACRO
 
 def read_program(period, code):
@@ -224,7 +381,7 @@ def parameters(corner, folder):
         atd_ns=times["atd_ns"], atr_ns=times["atr_ns"], release_ns=times["seq_ns"],
         delays_ns=delays, sense=equations.sense_fit(points),
         offset_mean_mv=float(np.mean(offsets)), offset_sigma_mv=float(np.std(offsets, ddof=1)))
-    return params, points
+    return params, points, pin_ff
 
 
 def split_check(params, points):
@@ -241,32 +398,55 @@ def split_check(params, points):
     return max(gaps)
 
 
+def cpu_seconds():
+    """CPU time of this bench and of the simulations it has run."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def write_table(path, corner, rows):
-    lines = ["corner,code,split_mv,access_ns,p_fail_word,passes"]
+    lines = ["corner,code,split_mv,access_ns,p_fail_word,passes,p_fail_offset,cell_sigma_mv,"
+             "delay_sigma_mv,release_sigma_mv"]
     lines += [f"{corner},{entry.code},{entry.split_mv:.4f},{entry.access_ns:.5f},{entry.p_fail_word:.6e},"
-              f"{int(entry.passes)}" for entry in rows]
+              f"{int(entry.passes)},{entry.p_fail_offset:.6e},{entry.budget.cell:.3f},"
+              f"{entry.budget.delay:.3f},{entry.budget.release:.3f}" for entry in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def extra_codes(environ):
-    """FESRAM_CODES, e.g. '0,3,7': codes read on the macro besides the kept one (records)."""
-    text = environ.get("FESRAM_CODES", "")
+def code_list(environ, name):
+    text = environ.get(name, "")
     if not text:
         return []
     codes = []
     for word in text.split(","):
         if not word.strip().isdigit() or not 0 <= int(word) <= 7:
-            raise BenchError(f"FESRAM_CODES={text!r}: not a list of codes from 0 to 7")
+            raise BenchError(f"{name}={text!r}: not a list of codes from 0 to 7")
         codes.append(int(word))
     return codes
+
+
+def window_codes(environ):
+    """FESRAM_WINDOW_CODES, e.g. '2,3': codes at which the word-line window is sampled besides
+    the kept one (records)."""
+    return code_list(environ, "FESRAM_WINDOW_CODES")
+
+
+def extra_codes(environ):
+    """FESRAM_CODES, e.g. '0,3,7': codes read on the macro besides the kept one (records)."""
+    return code_list(environ, "FESRAM_CODES")
 
 
 def main():
     corner = corner_from_env()
     folder = corner.folder / "blocks"
     try:
-        params, points = parameters(corner, folder)
+        params, points, pin_ff = parameters(corner, folder)
         first, kept, rows = predict.prediction(params)
+        before = cpu_seconds()
+        params.spread, sampled = spread(params, corner, corner.folder / "mismatch", kept, pin_ff,
+                                        seeds(os.environ), window_codes(os.environ))
+        rows = predict.table(params)
+        sampled["mismatch_cpu_min"] = (cpu_seconds() - before) / 60
     except ModelError as error:
         raise BenchError(str(error)) from error
     write_table(corner.folder / "model_table.csv", corner.name, rows)
@@ -282,6 +462,7 @@ def main():
     figure("error_pct", 100 * abs(model.access_ns - access) / access)
     figure("p_fail_kept", model.p_fail_word)
     figure("p_fail_lower", rows[kept - 1].p_fail_word)
+    figure("p_fail_offset_kept", model.p_fail_offset)
     figure("offset_mean_mv", params.offset_mean_mv)
     figure("offset_sigma_mv", params.offset_sigma_mv)
     figure("c_bl_ff", max(line[0] for line in params.lines) * 1e15)
@@ -291,6 +472,8 @@ def main():
     figure("i_cell_ua", 1e6 * params.currents.cell_at(0.0, params.currents.wordlines[-1]))
     figure("step_ns", (params.delays_ns[-1] - params.delays_ns[0]) / 7)
     figure("split_check_mv", split_check(params, points))
+    for name, value in sampled.items():
+        figure(name, value)
 
     points_csv = ["corner,code,split_mv,access_ns", f"{corner.name},{kept},{split:.4f},{access:.5f}"]
     for code in extra_codes(os.environ):

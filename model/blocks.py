@@ -59,15 +59,24 @@ def printed(text, names, source="log"):
 # CELL AND LOAD CURRENTS
 
 def bilinear(x_axis, y_axis, grid, x, y):
-    """Bilinear interpolation in a table; x and y are clipped to its range."""
+    """Bilinear interpolation in a table; x and y are clipped to its range. A grid with a
+    leading axis holds one table a sample, and x then holds one value a sample."""
     x = np.clip(x, x_axis[0], x_axis[-1])
     y = np.clip(y, y_axis[0], y_axis[-1])
     i = np.clip(np.searchsorted(x_axis, x) - 1, 0, len(x_axis) - 2)
     j = np.clip(np.searchsorted(y_axis, y) - 1, 0, len(y_axis) - 2)
     u = (x - x_axis[i]) / (x_axis[i + 1] - x_axis[i])
     v = (y - y_axis[j]) / (y_axis[j + 1] - y_axis[j])
-    return ((1 - u) * (1 - v) * grid[i, j] + u * (1 - v) * grid[i + 1, j]
-            + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
+    if grid.ndim == 3:
+        samples = np.arange(len(grid))
+
+        def at(a, b):
+            return grid[samples, a, b]
+    else:
+        def at(a, b):
+            return grid[a, b]
+    return ((1 - u) * (1 - v) * at(i, j) + u * (1 - v) * at(i + 1, j)
+            + (1 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1))
 
 
 @dataclass
@@ -97,6 +106,19 @@ def grid(path):
     if np.any(np.isnan(table)):
         raise ModelError(f"{path}: a point of the grid is missing")
     return levels, sweeps, table
+
+
+def stack(tables):
+    """Several samples' Currents as one, whose tables have a leading sample axis."""
+    if not tables:
+        raise ModelError("no current tables to stack")
+    first = tables[0]
+    for table in tables[1:]:
+        if not (np.allclose(table.levels, first.levels) and np.allclose(table.wordlines, first.wordlines)
+                and np.allclose(table.precharges, first.precharges)):
+            raise ModelError("current tables on different grids")
+    return Currents(first.levels, first.wordlines, np.stack([table.cell for table in tables]),
+                    first.precharges, np.stack([table.load for table in tables]))
 
 
 def currents(cell_path, load_path):
@@ -154,3 +176,47 @@ def offsets(texts):
     if len(values) < 3:
         raise ModelError(f"{len(values)} offset samples, too few for a sigma")
     return np.array(values)
+
+
+# TIMING SAMPLES
+
+TIMES = ("delay", "seq")
+
+
+def timing_samples(text, count, source="delay log"):
+    """The 'sample' lines of the delay bench, in ns: ATR falling to DLY rising (delay) and DLY
+    rising to SEQ falling (seq); each sample once."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("sample"):
+            continue
+        words = line.split()[1:]
+        if len(words) != 1 + len(TIMES):
+            raise ModelError(f"{source}: {line!r} has {len(words)} values, not {1 + len(TIMES)}")
+        try:
+            number = int(words[0])
+            values = [float(word) * 1e9 for word in words[1:]]
+        except ValueError as error:
+            raise ModelError(f"{source}: can't read {line!r}") from error
+        if number in found:
+            raise ModelError(f"{source}: sample {number} printed twice")
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ModelError(f"{source}: a time that is not positive in {line!r}")
+        found[number] = values
+    if sorted(found) != list(range(1, count + 1)):
+        raise ModelError(f"{source}: samples {sorted(found)}, not 1 to {count}")
+    table = np.array([found[number] for number in range(1, count + 1)])
+    return {name: table[:, index] for index, name in enumerate(TIMES)}
+
+
+def window(path, vdd):
+    """One copy's word line and PRE_N from ATR falling on, in ns and V."""
+    time, atr, wordline, precharge = read_columns(path, 3)
+    below = np.nonzero(atr < vdd / 2)[0]
+    if not len(below) or below[0] == 0 or atr[0] < vdd / 2:
+        raise ModelError(f"{path}: ATR does not fall from high")
+    index = below[0]
+    share = (atr[index - 1] - vdd / 2) / (atr[index - 1] - atr[index])
+    fall = time[index - 1] + share * (time[index] - time[index - 1])
+    after = time >= fall
+    return (time[after] - fall) * 1e9, wordline[after], precharge[after]

@@ -55,7 +55,8 @@ def wordline(times, wordline_ns, wordline_v, early_ns):
 
 
 def development(release_ns, wordline_v, precharge_v, currents, capacitance):
-    """Fall of the discharged line from ATR falling to release, in V.
+    """Fall of the discharged line from ATR falling to release, in V, one a sample where the
+    currents are stacked.
 
     C dV/dt = I_cell(V_WL(t), V) - I_load(V_PRE_N(t), V), where wordline_v and precharge_v hold
     the word line and PRE_N on a grid of STEP_NS from ATR falling.
@@ -66,7 +67,7 @@ def development(release_ns, wordline_v, precharge_v, currents, capacitance):
     for index in range(steps):
         at = min(index, len(wordline_v) - 1)
         current = currents.cell_at(level, wordline_v[at]) - currents.load_at(level, precharge_v[at])
-        level = max(level + current * dt / capacitance, 0.0)
+        level = np.maximum(level + current * dt / capacitance, 0.0)
     return level
 
 
@@ -80,8 +81,22 @@ def split(release_ns, early_ns, edges, currents, lines):
     times = np.arange(0.0, release_ns + STEP_NS, STEP_NS)
     pulse = wordline(times, edges.wordline_ns, edges.wordline_v, early_ns)
     precharge = np.interp(times, edges.wordline_ns, edges.precharge_v)
-    return min(development(release_ns, pulse, precharge, currents, capacitance) * (1 - share)
-               for capacitance, share in lines)
+    return lines_split(release_ns, pulse, precharge, currents, lines)
+
+
+def recorded_split(release_ns, edges, currents, lines):
+    """Split at release in V under a word line and PRE_N recorded up to that release, as
+    split does for the word line that it builds."""
+    times = np.arange(0.0, release_ns + STEP_NS, STEP_NS)
+    pulse = np.interp(times, edges.wordline_ns, edges.wordline_v)
+    precharge = np.interp(times, edges.wordline_ns, edges.precharge_v)
+    return lines_split(release_ns, pulse, precharge, currents, lines)
+
+
+def lines_split(release_ns, pulse, precharge, currents, lines):
+    falls = [development(release_ns, pulse, precharge, currents, capacitance) * (1 - share)
+             for capacitance, share in lines]
+    return np.minimum.reduce(falls)
 
 
 # SENSE

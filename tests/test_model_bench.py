@@ -13,6 +13,8 @@ HEADER = """* ss_cold
 .lib /kit/models/cornerMOSlv.lib mos_ss
 .lib /kit/models/cornerMOShv.lib mos_ss
 .lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
 .option seed=1 method=gear reltol=1e-4
 .temp -40
 """
@@ -66,7 +68,8 @@ def test_prepare_fails_on_a_value_with_no_place(tmp_path, corner, change):
 def test_mismatch_header(corner):
     text = model_bench.mismatch_header(corner.header, 4)
     assert "cornerMOSlv.lib mos_ss_mismatch" in text and "cornerMOShv.lib mos_ss_mismatch" in text
-    assert "res_wcs\n" in text and "seed=4 " in text and "seed=1" not in text
+    assert "cornerRES.lib res_wcs\n" in text and "cornerCAP.lib cap_wcs\n" in text
+    assert "seed=4 " in text and "seed=1" not in text
 
 
 def test_mismatch_header_needs_both_mos_lines(tmp_path):
@@ -94,3 +97,67 @@ def test_read_program_times_word_0_after_word_15():
     assert program.ops[-1].start == pytest.approx(5.4)
     assert program.stop == pytest.approx(10.5)
     assert [program.level(f"T{bit}", 0.0) for bit in range(3)] == [1, 1, 0]
+
+
+SAMPLED = """block under test
+.param cpre=111f
+* ONE COPY A SAMPLE
+* the lines with % are written once a sample
+xdly% atr% dly% trim_delay
+.control
+save v(dly%)
+foreach sample 1 2 3
+  echo $sample
+end
+foreach sample 1 2 3
+  echo again
+end
+.endc
+.end
+"""
+
+
+def test_repeat_writes_each_sample(tmp_path, corner):
+    template = tmp_path / "deck.sp"
+    template.write_text(SAMPLED)
+    text = model_bench.repeat(model_bench.prepare(template, corner, control={"sample": "1 2"}), 2)
+    lines = text.splitlines()
+    assert "xdly1 atr1 dly1 trim_delay" in lines and "xdly2 atr2 dly2 trim_delay" in lines
+    assert "save v(dly1)" in lines and "save v(dly2)" in lines
+    assert "* the lines with % are written once a sample" in lines
+    assert lines.count("foreach sample 1 2") == 2
+    assert not any("dly3" in line for line in lines)
+
+
+def test_repeat_needs_a_line_and_a_count():
+    with pytest.raises(BenchError):
+        model_bench.repeat(DECK, 2)
+    with pytest.raises(BenchError):
+        model_bench.repeat(SAMPLED, 0)
+
+
+def test_seeds():
+    assert model_bench.seeds({}) == (1,)
+    assert model_bench.seeds({"FESRAM_MISMATCH_SEEDS": "1,2,3,4"}) == (1, 2, 3, 4)
+    for bad in ("0", "1,1", "a", "1,,2"):
+        with pytest.raises(BenchError):
+            model_bench.seeds({"FESRAM_MISMATCH_SEEDS": bad})
+
+
+def test_write_table_holds_both_failures_and_the_budget(tmp_path):
+    from model import mismatch, predict
+    spread = mismatch.Budget(cell=19.0, delay=24.0, release=5.0)
+    rows = [predict.Row(code, 1.0, 200.0 + code, 3.5, 1e-12, True, 1e-100, spread) for code in range(2)]
+    model_bench.write_table(tmp_path / "table.csv", "fs_hot", rows)
+    lines = (tmp_path / "table.csv").read_text().splitlines()
+    assert lines[0].split(",")[4:] == ["p_fail_word", "passes", "p_fail_offset", "cell_sigma_mv",
+                                       "delay_sigma_mv", "release_sigma_mv"]
+    assert lines[2] == "fs_hot,1,201.0000,3.50000,1.000000e-12,1,1.000000e-100,19.000,24.000,5.000"
+
+
+def test_window_codes():
+    assert model_bench.window_codes({"FESRAM_WINDOW_CODES": "2,4"}) == [2, 4]
+    assert model_bench.window_codes({"FESRAM_WINDOW_CODES": ""}) == []
+    for bad in ("8", "x", "2,,3"):
+        with pytest.raises(BenchError):
+            model_bench.window_codes({"FESRAM_WINDOW_CODES": bad})
