@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search crossings drift loads loads-hold plain ce-pulse we-pulse logic flow model-records datasheet clean
+.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings drift loads loads-hold plain ce-pulse we-pulse logic flow model-records datasheet clean
 
 # PYTHON
 # Recipes and signoff's command benches find python3 in the venv, built from the pinned
@@ -99,6 +99,17 @@ mismatch-search: build/mismatch/ss_cold.log build/mismatch/fs_hot.log
 build/mismatch/%.log: FORCE
 	@mkdir -p build/mismatch
 	$(SIM) search --corner $* --samples 5 --out build/mismatch/$* $(KEEP)
+	$(PYTHON) benches/sample_stats.py build/mismatch/$*/spec/search $* 5 > build/mismatch/$*.stats
+	@cat build/mismatch/$*.stats
+
+# the split at fs_hot over sixteen fixed-seed mismatch samples, with its mean minus three sigma
+split-mismatch: build/mismatch16/fs_hot.log
+
+build/mismatch16/%.log: layout FORCE
+	@mkdir -p build/mismatch16
+	$(SIM) search --corner $* --samples 16 --out build/mismatch16/$* $(KEEP)
+	$(PYTHON) benches/sample_stats.py build/mismatch16/$*/spec/search $* 16 > build/mismatch16/$*.stats
+	@cat build/mismatch16/$*.stats
 
 # each block's bench at the crossings of the ranges (make -j8 crossings)
 crossings: $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).log))

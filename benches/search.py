@@ -63,6 +63,9 @@ def measure(corner, code, timing):
         print(f"{result['op'].label}: {result['errors']} wrong, access {result['access']}, "
               f"split {result['split']}", file=sys.stderr)
     figures = summarize(results)
+    t = wave["time"]
+    lines = [wave[f"v(xdut.xcol{bit}.{name})"] for bit in range(16) for name in ("bl", "blb")]
+    figures["bl_over_vdd_mv"] = (waves.highest(t, lines, t[0], t[-1]) - corner.vdd) * 1e3
     if energy_spacing:
         t = wave["time"]
         pairs = [(np.full_like(t, corner.vdd), -wave["i(vdd)"]),

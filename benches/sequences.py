@@ -164,14 +164,14 @@ def measure_program(vdd, code, atr_fall, release, period=None, energy_spacing=No
     program.drive("CE", time + atr_fall + 0.2 + CE_LOW_MIN, 1)
     program.ops[-1].pins = ("CE",)
     time += atr_fall + 0.2 + CE_LOW_MIN + period
+    # ENERGY
+    # One access of the alternation, word 15 then word 0, over one whole period. The read of
+    # word 15 before it comes the same spacing earlier, so no part of it falls in the window.
+    spacing = energy_spacing or period
     program.drive("A0", time, 0)
     program.drive("A0", time + 0.3, 1)
     program.add(Op("read", time, 15, INVERSE, "repeated read of one word", ("A0",), glitch_free=True))
-    time += 0.3 + period
-
-    # ENERGY
-    # One access of the alternation, word 15 then word 0, over one whole period.
-    spacing = energy_spacing or period
+    time += 0.3 + spacing
     program.energy_start = time
     read(program, time, 0, CHECKERBOARD, "read-back word 0, one period for the energy")
     time += spacing

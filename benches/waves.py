@@ -183,6 +183,19 @@ def split_at(t, bl, blb, time, bit):
     raise ValueError(f"bit must be 0 or 1, not {bit!r}")
 
 
+def highest(t, lines, start, stop):
+    """The highest level any of the lines reaches in [start, stop]."""
+    if not lines:
+        raise ValueError("no lines to take the highest level of")
+    levels = []
+    for v in lines:
+        tt, vv = _waveform(t, v)
+        _window(tt, start, stop)
+        inside = (tt >= start) & (tt <= stop)
+        levels.append(float(np.max(vv[inside])))
+    return max(levels)
+
+
 # WORDS
 
 def logic_level(v, vdd):

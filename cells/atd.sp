@@ -5,19 +5,19 @@ xaf0p AF0 A0 VDD VDD sg13_lv_pmos w=0.6u l=0.15u   ; PMOS here are 0.15 um long:
 xaf0n AF0 A0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xat0p AT0 AF0 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xat0n AT0 AF0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd01p d0_1 AT0 VDD VDD sg13_lv_pmos w=0.15u l=0.35u   ; long PMOS and stacked NMOS set the pulse width; the stack leaks less than a long NMOS
+xd01p d0_1 AT0 VDD VDD sg13_lv_pmos w=0.15u l=0.25u   ; long PMOS and stacked NMOS set the pulse width; the stack leaks less than a long NMOS
 xd01n1 d0_1 AT0 xd01nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd01n2 xd01nm AT0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd02p d0_2 d0_1 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd02p d0_2 d0_1 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd02n1 d0_2 d0_1 xd02nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd02n2 xd02nm d0_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd03p d0_3 d0_2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd03p d0_3 d0_2 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd03n1 d0_3 d0_2 xd03nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd03n2 xd03nm d0_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd04p d0_4 d0_3 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd04p d0_4 d0_3 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd04n1 d0_4 d0_3 xd04nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd04n2 xd04nm d0_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd05p d0_5 d0_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd05p d0_5 d0_4 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd05n1 d0_5 d0_4 xd05nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd05n2 xd05nm d0_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xx01 x0u AT0 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
@@ -34,19 +34,19 @@ xaf1p AF1 A1 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xaf1n AF1 A1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xat1p AT1 AF1 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xat1n AT1 AF1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd11p d1_1 AT1 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd11p d1_1 AT1 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd11n1 d1_1 AT1 xd11nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd11n2 xd11nm AT1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd12p d1_2 d1_1 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd12p d1_2 d1_1 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd12n1 d1_2 d1_1 xd12nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd12n2 xd12nm d1_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd13p d1_3 d1_2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd13p d1_3 d1_2 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd13n1 d1_3 d1_2 xd13nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd13n2 xd13nm d1_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd14p d1_4 d1_3 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd14p d1_4 d1_3 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd14n1 d1_4 d1_3 xd14nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd14n2 xd14nm d1_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd15p d1_5 d1_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd15p d1_5 d1_4 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd15n1 d1_5 d1_4 xd15nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd15n2 xd15nm d1_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xx11 x1u AT1 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
@@ -63,19 +63,19 @@ xaf2p AF2 A2 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xaf2n AF2 A2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xat2p AT2 AF2 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xat2n AT2 AF2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd21p d2_1 AT2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd21p d2_1 AT2 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd21n1 d2_1 AT2 xd21nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd21n2 xd21nm AT2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd22p d2_2 d2_1 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd22p d2_2 d2_1 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd22n1 d2_2 d2_1 xd22nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd22n2 xd22nm d2_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd23p d2_3 d2_2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd23p d2_3 d2_2 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd23n1 d2_3 d2_2 xd23nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd23n2 xd23nm d2_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd24p d2_4 d2_3 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd24p d2_4 d2_3 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd24n1 d2_4 d2_3 xd24nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd24n2 xd24nm d2_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd25p d2_5 d2_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd25p d2_5 d2_4 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd25n1 d2_5 d2_4 xd25nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd25n2 xd25nm d2_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xx21 x2u AT2 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
@@ -92,19 +92,19 @@ xaf3p AF3 A3 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xaf3n AF3 A3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xat3p AT3 AF3 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
 xat3n AT3 AF3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd31p d3_1 AT3 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd31p d3_1 AT3 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd31n1 d3_1 AT3 xd31nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd31n2 xd31nm AT3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd32p d3_2 d3_1 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd32p d3_2 d3_1 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd32n1 d3_2 d3_1 xd32nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd32n2 xd32nm d3_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd33p d3_3 d3_2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd33p d3_3 d3_2 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd33n1 d3_3 d3_2 xd33nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd33n2 xd33nm d3_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd34p d3_4 d3_3 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd34p d3_4 d3_3 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd34n1 d3_4 d3_3 xd34nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd34n2 xd34nm d3_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd35p d3_5 d3_4 VDD VDD sg13_lv_pmos w=0.15u l=0.35u
+xd35p d3_5 d3_4 VDD VDD sg13_lv_pmos w=0.15u l=0.25u
 xd35n1 d3_5 d3_4 xd35nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd35n2 xd35nm d3_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xx31 x3u AT3 VDD VDD sg13_lv_pmos w=0.6u l=0.15u

@@ -1,8 +1,8 @@
 .subckt sense_amp BL BLB SEQ SAE VB Q VDD VSS
 
 * EQUALIZATION
-xe1p seqn SEQ VDD VDD sg13_lv_pmos w=0.4u l=0.2u    ; off in standby, and seqn only has to beat en
-xe1n seqn SEQ VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xe1p seqn SEQ VDD VDD sg13_lv_pmos w=1.2u l=0.2u    ; releases equalization as SAE turns the tail on
+xe1n seqn SEQ VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xe2 da seqn VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xe3 oa seqn VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xe4 db seqn VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -36,8 +36,8 @@ xf2 ob BLB cap_cmim w=1.4u l=1.14u
 
 * REGENERATION DELAY
 xd1p enn SAE VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-xd1n enn SAE VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xd2p en enn VDD VDD sg13_lv_pmos w=1u l=0.2u
+xd1n enn SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xd2p en enn VDD VDD sg13_lv_pmos w=2u l=0.2u
 xd2n en enn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * REGENERATION
@@ -75,8 +75,8 @@ xl4n bitn bit VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * OUTPUT DRIVER
 * A NOR of the latch and the reset request lets a 0 reach Q one stage before the latch turns.
-xo1p qm rdec VDD VDD sg13_lv_pmos w=2.4u l=0.15u
-xo2p Q bitn qm VDD sg13_lv_pmos w=2.4u l=0.2u
+xo1p qm rdec VDD VDD sg13_lv_pmos w=3.2u l=0.15u
+xo2p Q bitn qm VDD sg13_lv_pmos w=3.2u l=0.2u
 xo1n Q bitn VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; only holds a 0 that xo2n has already made
 xo2n Q rdec VSS VSS sg13_lv_nmos w=1u l=0.13u
 

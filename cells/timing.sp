@@ -1,8 +1,8 @@
 .subckt timing ATR DLY CE WE PRE_N WLEN OFQ SEQ SAE WEN VDD VSS
 
 * INPUT INVERSIONS
-xa1p atrn ATR VDD VDD sg13_lv_pmos w=0.6u l=0.15u   ; PMOS here are 0.15 um long: half the leakage at ff_hot for 13% less drive
-xa1n atrn ATR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xa1p atrn ATR VDD VDD sg13_lv_pmos w=3u l=0.15u     ; PMOS here are 0.15 um long: half the leakage at ff_hot for 13% less drive
+xa1n atrn ATR VSS VSS sg13_lv_nmos w=2u l=0.13u       ; ATR rising must end a window while precharge is still on
 * cen is slow to rise and quick to fall. Every CE low that moves it far also sets the hold latch
 * in atd, so ATR is already high and WLEN and the release latch are held by ATR. A raw CE here gave
 * WLEN a 0.5 ns dip to mid-rail on a 0.3 ns CE pulse. cen is still needed to stack off the WLEN and
@@ -11,10 +11,10 @@ xc1p cen CE VDD VDD sg13_lv_pmos w=0.15u l=1u
 xc1n cen CE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * PRECHARGE DRIVE
-xp1p pre1 atrn VDD VDD sg13_lv_pmos w=1u l=0.15u
-xp1n pre1 atrn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp2p PRE_N pre1 VDD VDD sg13_lv_pmos w=3.8u l=0.2u     ; 48 load gates and about 60 um of wire
-xp2n PRE_N pre1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp1p pre1 atrn VDD VDD sg13_lv_pmos w=2u l=0.15u
+xp1n pre1 atrn VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp2p PRE_N pre1 VDD VDD sg13_lv_pmos w=7u l=0.2u       ; 48 load gates and about 60 um of wire, off before the word line rises
+xp2n PRE_N pre1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
 * WRITE QUALIFIER
 * The write is enabled from a copy of WE delayed past ATR's rise, so a write whose address
@@ -53,50 +53,46 @@ xs2n sm2 atrn VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xs3n relb rel VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SENSE WINDOW
-* Seven stages, so the window holds the drawn slices' slower decision at ss_cold.
-xd1p rd1 rel VDD VDD sg13_lv_pmos w=0.15u l=0.5u      ; long PMOS and stacked NMOS set the sense window
-xd1n1 rd1 rel xd1nm VSS sg13_lv_nmos w=0.15u l=0.13u
+* Five stages hold the slowest decision, at ss_cold, with about 0.15 ns to spare. The amplifiers
+* draw their tail and latch current for the whole window, so a longer one costs read energy at
+* the faster corners. Each stage is slow only on the edge that runs the window (stacked NMOS in
+* rd1, rd3 and rd5, long PMOS in the others) and fast on the edge that resets it, so rd5 is back
+* high well before the next release, which SEQ waits on.
+xd1p rd1 rel VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+xd1n1 rd1 rel xd1nm VSS sg13_lv_nmos w=0.15u l=0.13u      ; stacked NMOS and long PMOS set the sense window
 xd1n2 xd1nm rel VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd2p rd2 rd1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xd2n1 rd2 rd1 xd2nm VSS sg13_lv_nmos w=0.15u l=0.13u
-xd2n2 xd2nm rd1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd3p rd3 rd2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xd2n rd2 rd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xd3p rd3 rd2 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xd3n1 rd3 rd2 xd3nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd3n2 xd3nm rd2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd4p rd4 rd3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xd4n1 rd4 rd3 xd4nm VSS sg13_lv_nmos w=0.15u l=0.13u
-xd4n2 xd4nm rd3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd5p rd5 rd4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xd4n rd4 rd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xd5p rd5 rd4 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xd5n1 rd5 rd4 xd5nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xd5n2 xd5nm rd4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd6p rd6 rd5 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xd6n1 rd6 rd5 xd6nm VSS sg13_lv_nmos w=0.15u l=0.13u
-xd6n2 xd6nm rd5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xd7p rd7 rd6 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-xd7n1 rd7 rd6 xd7nm VSS sg13_lv_nmos w=0.15u l=0.13u
-xd7n2 xd7nm rd6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SENSE DRIVERS
-* SEQ also waits for WLEN to fall, so equalization lets go as the word line turns off
-* and the split is taken where it stops growing. SAE follows one stage later.
-xg1p wlenn WLEN VDD VDD sg13_lv_pmos w=1u l=0.15u
-xg1n wlenn WLEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xq1p sensen rel VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xq2p sensen rd7 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xq3p sensen wrn VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xq4p sensen wlenn VDD VDD sg13_lv_pmos w=0.3u l=0.15u
-xq1n sensen wlenn qm1 VSS sg13_lv_nmos w=1.2u l=0.13u
-xq2n qm1 rel qm2 VSS sg13_lv_nmos w=1.2u l=0.13u
-xq3n qm2 rd7 qm3 VSS sg13_lv_nmos w=1.2u l=0.13u
-xq4n qm3 wrn VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xq5p sense sensen VDD VDD sg13_lv_pmos w=2u l=0.15u
-xq5n sense sensen VSS VSS sg13_lv_nmos w=1u l=0.13u
-xq6p SEQ sense VDD VDD sg13_lv_pmos w=6u l=0.15u         ; 16 local inverters, the SAE driver and wire
-xq6n SEQ sense VSS VSS sg13_lv_nmos w=3u l=0.13u
+* SEQ lets go as WLEN falls, in two stages, so the split is taken where the word line stops it.
+* The window's end, ATR rising and a write all hold SEQ through zn, which is settled low before
+* WLEN falls in a read. ATR therefore ends a window in three stages, and the amplifier is
+* equalized while the lines are still under precharge.
+xz1p zn atrn VDD VDD sg13_lv_pmos w=1u l=0.15u
+xz2p zn rd5 VDD VDD sg13_lv_pmos w=1u l=0.15u
+xz3p zn wrn VDD VDD sg13_lv_pmos w=1u l=0.15u
+xz1n zn atrn zm1 VSS sg13_lv_nmos w=1u l=0.13u
+xz2n zm1 rd5 zm2 VSS sg13_lv_nmos w=1u l=0.13u
+xz3n zm2 wrn VSS VSS sg13_lv_nmos w=1u l=0.13u
+xx1p xm1 zn VDD VDD sg13_lv_pmos w=5u l=0.15u
+xx2p sense WLEN xm1 VDD sg13_lv_pmos w=5u l=0.15u          ; WLEN falls last, next to the output
+xx1n sense zn VSS VSS sg13_lv_nmos w=3u l=0.13u
+xx2n sense WLEN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xq6p SEQ sense VDD VDD sg13_lv_pmos w=8u l=0.15u         ; 16 local inverters, the SAE driver and wire
+xq6n SEQ sense VSS VSS sg13_lv_nmos w=5u l=0.13u
 * SAE carries about 190 fF in the drawn slices. At 3 um it reached 0.77 V at ss_cold only as the
 * window closed, so the regeneration never started.
-xq7p SAE SEQ VDD VDD sg13_lv_pmos w=8u l=0.15u
-xq7n SAE SEQ VSS VSS sg13_lv_nmos w=4u l=0.13u
+xq7p SAE SEQ VDD VDD sg13_lv_pmos w=12u l=0.2u
+xq7n SAE SEQ VSS VSS sg13_lv_nmos w=5u l=0.13u
 
 * LOAD CUT
 xf1p winn rel VDD VDD sg13_lv_pmos w=0.3u l=0.15u
@@ -110,15 +106,16 @@ xf4n fm2 wrn VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * WORD-LINE ENABLE
 * DLY acts on WLEN in one stage, because every picosecond the word line stays on after
-* release adds split that the trim code did not ask for.
-xl1p lm1 ATR VDD VDD sg13_lv_pmos w=3u l=0.15u
-xl2p lm2 cen lm1 VDD sg13_lv_pmos w=3u l=0.15u
-xl3p WLEN DLY lm2 VDD sg13_lv_pmos w=3u l=0.15u        ; three in series into the decoder's enable inverter
-xl4p WLEN wrn lm2 VDD sg13_lv_pmos w=3u l=0.15u
+* release adds split that the trim code did not ask for. ATR falls last in a read, so its
+* device sits at the output and the stack above it is already charged.
+xl1p lm1 cen VDD VDD sg13_lv_pmos w=5u l=0.15u
+xl2p lm2 DLY lm1 VDD sg13_lv_pmos w=5u l=0.15u
+xl3p lm2 wrn lm1 VDD sg13_lv_pmos w=5u l=0.15u
+xl4p WLEN ATR lm2 VDD sg13_lv_pmos w=5u l=0.15u           ; three in series into the decoder's footer and 16 NAND inputs
 xl1n WLEN ATR VSS VSS sg13_lv_nmos w=1u l=0.13u
 xl2n WLEN cen VSS VSS sg13_lv_nmos w=1u l=0.13u
-xl3n WLEN DLY lm3 VSS sg13_lv_nmos w=2u l=0.13u
-xl4n lm3 wrn VSS VSS sg13_lv_nmos w=2u l=0.13u
+xl3n WLEN DLY lm3 VSS sg13_lv_nmos w=4u l=0.13u
+xl4n lm3 wrn VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * WRITE ENABLE
 xn1p nm1 wrn VDD VDD sg13_lv_pmos w=0.6u l=0.15u

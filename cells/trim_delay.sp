@@ -3,15 +3,23 @@
 * ENABLE
 xcenp cen CE VDD VDD sg13_lv_pmos w=0.3u l=0.15u   ; PMOS here are 0.15 um long: half the leakage at ff_hot for 13% less drive
 xcenn cen CE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xen1 enm IN VDD VDD sg13_lv_pmos w=1.2u l=0.15u
-xen2 en cen enm VDD sg13_lv_pmos w=1.2u l=0.15u
-xen3 en IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xen4 en cen VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xen1 enm IN VDD VDD sg13_lv_pmos w=2.4u l=0.15u
+xen2 en cen enm VDD sg13_lv_pmos w=2.4u l=0.15u
+xen3 en IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xen4 en cen VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * RAMP NODE
-xpre ramp en VDD VDD sg13_lv_pmos w=1.5u l=0.13u      ; recharges code 7 from 0 V inside a 1 ns ATR at ss_cold
-xrpg ramp en rmid VSS sg13_lv_nmos w=0.2u l=0.13u    ; cell access device, as drawn in the array
-xrpd rmid VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u    ; cell pull-down with its gate at the stored one
+* Four copies of the cell's read path discharge the ramp, so the mismatch of any one moves the
+* release of every column by a quarter as much. The capacitance is four times that of one path.
+xpre ramp en VDD VDD sg13_lv_pmos w=6u l=0.13u        ; recharges code 7 from 0 V inside ATR at ss_cold
+xrpg1 ramp en rmid1 VSS sg13_lv_nmos w=0.2u l=0.13u   ; cell access device, as drawn in the array
+xrpd1 rmid1 VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u  ; cell pull-down with its gate at the stored one
+xrpg2 ramp en rmid2 VSS sg13_lv_nmos w=0.2u l=0.13u
+xrpd2 rmid2 VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+xrpg3 ramp en rmid3 VSS sg13_lv_nmos w=0.2u l=0.13u
+xrpd3 rmid3 VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u
+xrpg4 ramp en rmid4 VSS sg13_lv_nmos w=0.2u l=0.13u
+xrpd4 rmid4 VDD VSS VSS sg13_lv_nmos w=0.35u l=0.13u
 
 * TRIM LOADS
 * The ramp falls at the cell current into the switched capacitance, so equal capacitor
@@ -22,31 +30,25 @@ xt1p t1n T1 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xt1n t1n T1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xt2p t2n T2 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xt2n t2n T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xs0n ramp T0 c0 VSS sg13_lv_nmos w=0.4u l=0.13u       ; switch RC well under one step
-xs0p ramp t0n c0 VDD sg13_lv_pmos w=0.4u l=0.15u
-xs1n ramp T1 c1 VSS sg13_lv_nmos w=0.8u l=0.13u
-xs1p ramp t1n c1 VDD sg13_lv_pmos w=0.8u l=0.15u
-xs2n ramp T2 c2 VSS sg13_lv_nmos w=1.6u l=0.13u
-xs2p ramp t2n c2 VDD sg13_lv_pmos w=1.6u l=0.15u
+xs0n ramp T0 c0 VSS sg13_lv_nmos w=1.6u l=0.13u       ; switch RC well under one step
+xs0p ramp t0n c0 VDD sg13_lv_pmos w=1.6u l=0.15u
+xs1n ramp T1 c1 VSS sg13_lv_nmos w=3.2u l=0.13u
+xs1p ramp t1n c1 VDD sg13_lv_pmos w=3.2u l=0.15u
+xs2n ramp T2 c2 VSS sg13_lv_nmos w=6.4u l=0.13u
+xs2p ramp t2n c2 VDD sg13_lv_pmos w=6.4u l=0.15u
 * A unit switched out rests at VDD, the level of the reset ramp, so it joins without charge sharing.
 xh0 c0 T0 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh1 c1 T1 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh2 c2 T2 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
-xu0 c0 VSS cap_cmim w=0.9u l=0.9u                 ; a step of 0.06 ns at ss_cold, so code 7 still reads inside 4.5 ns
-xu1 c1 VSS cap_cmim w=0.9u l=0.9u
-xu2 c1 VSS cap_cmim w=0.9u l=0.9u
-xu3 c2 VSS cap_cmim w=0.9u l=0.9u
-xu4 c2 VSS cap_cmim w=0.9u l=0.9u
-xu5 c2 VSS cap_cmim w=0.9u l=0.9u
-xu6 c2 VSS cap_cmim w=0.9u l=0.9u
-
-* BASE LOAD
-* Always on, so that code 0 releases after WLEN has fully risen and the word line has started
-* a real split. Without it code 0 cut a word line that never rose at warm corners. Two units
-* left fs_hot under 90 mV of split in three of five mismatch samples; the third lifts them.
-xbase1 ramp VSS cap_cmim w=1.45u l=1.45u
-xbase2 ramp VSS cap_cmim w=1.45u l=1.45u
-xbase3 ramp VSS cap_cmim w=1.45u l=1.45u
+* Code 0 has no capacitor of its own. The ramp's junctions and switches alone hold its release
+* until the word line has fully risen, now that the word line rises in one PMOS.
+xu0 c0 VSS cap_cmim w=1.8u l=1.8u                 ; a step of about 0.06 ns at ss_cold, so code 7 still reads inside 4.5 ns
+xu1 c1 VSS cap_cmim w=1.8u l=1.8u
+xu2 c1 VSS cap_cmim w=1.8u l=1.8u
+xu3 c2 VSS cap_cmim w=1.8u l=1.8u
+xu4 c2 VSS cap_cmim w=1.8u l=1.8u
+xu5 c2 VSS cap_cmim w=1.8u l=1.8u
+xu6 c2 VSS cap_cmim w=1.8u l=1.8u
 
 * OUTPUT
 xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.3u l=0.15u

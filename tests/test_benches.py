@@ -324,6 +324,16 @@ def test_measuring_writes_overturn_their_words():
         assert background[word] ^ data == 0xFFFF, f"word {word}"
 
 
+def test_energy_read_is_one_spacing_after_the_read_before_it():
+    program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0, energy_spacing=10.0)
+    before, energy = program.ops[-2], program.ops[-1]
+    edge_before = max(when for when, _ in program.levels["A0"] if when < energy.start)
+    assert energy.start - edge_before == pytest.approx(10.0)
+    assert program.energy_start == pytest.approx(energy.start)
+    assert program.energy_stop - program.energy_start == pytest.approx(10.0)
+    assert (before.expected, energy.expected) == (sequences.INVERSE, sequences.CHECKERBOARD)
+
+
 def test_measuring_reads_change_q_each_time():
     program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
     previous = sequences.MEASURE_Q_START

@@ -411,3 +411,22 @@ def test_energy_bad_input(raw):
         waves.energy(t, [(voltage, -current)], 1 * NS, 11 * NS)
     with pytest.raises(ValueError):
         waves.energy(t, [(voltage[:-1], -current[:-1])], 1 * NS, 2 * NS)
+
+
+# HIGHEST LINE LEVEL
+
+def test_highest_takes_the_peak_of_any_line_inside_the_window():
+    t = np.linspace(0, 10e-9, 101)
+    low = np.full_like(t, 1.2)
+    kicked = 1.2 + 0.15 * np.exp(-((t - 6e-9) / 0.5e-9) ** 2)
+    assert waves.highest(t, [low, kicked], 0, 10e-9) == pytest.approx(1.35, abs=1e-3)
+    assert waves.highest(t, [kicked, low], 0, 10e-9) == pytest.approx(1.35, abs=1e-3)
+    assert waves.highest(t, [kicked, low], 0, 3e-9) == pytest.approx(1.2, abs=1e-3)
+
+
+def test_highest_without_lines_or_outside_the_data_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        waves.highest(t, [], 0, 10e-9)
+    with pytest.raises(ValueError):
+        waves.highest(t, [np.ones_like(t)], 0, 20e-9)
