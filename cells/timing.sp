@@ -111,7 +111,7 @@ xf4n fm2 wrn VSS VSS sg13_lv_nmos w=2u l=0.13u
 xl1p lm1 cen VDD VDD sg13_lv_pmos w=5u l=0.15u
 xl2p lm2 DLY lm1 VDD sg13_lv_pmos w=5u l=0.15u
 xl3p lm2 wrn lm1 VDD sg13_lv_pmos w=5u l=0.15u
-xl4p WLEN ATR lm2 VDD sg13_lv_pmos w=5u l=0.15u           ; three in series into the decoder's footer and 16 NAND inputs
+xl4p WLEN ATR lm2 VDD sg13_lv_pmos w=5u l=0.15u           ; three in series into the decoder's enable inverter
 xl1n WLEN ATR VSS VSS sg13_lv_nmos w=1u l=0.13u
 xl2n WLEN cen VSS VSS sg13_lv_nmos w=1u l=0.13u
 xl3n WLEN DLY lm3 VSS sg13_lv_nmos w=4u l=0.13u

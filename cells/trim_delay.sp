@@ -41,7 +41,8 @@ xh0 c0 T0 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh1 c1 T1 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 xh2 c2 T2 VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 * Code 0 has no capacitor of its own. The ramp's junctions and switches alone hold its release
-* until the word line has fully risen, now that the word line rises in one PMOS.
+* until the word line is past half the supply at fs_hot, now that it rises early, and it still
+* peaks near VDD before WLEN falls.
 xu0 c0 VSS cap_cmim w=1.8u l=1.8u                 ; a step of about 0.06 ns at ss_cold, so code 7 still reads inside 4.5 ns
 xu1 c1 VSS cap_cmim w=1.8u l=1.8u
 xu2 c1 VSS cap_cmim w=1.8u l=1.8u
