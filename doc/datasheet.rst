@@ -30,13 +30,16 @@ Every read runs the same sequence, whatever edge started it.
   the trim delay rests. The row decoder settles under this cover.
 - Development. When ATR falls, the word-line enable rises and the addressed row pulls one
   line of each pair down against the two weak loads. The same edge starts the trim delay, a
-  ramp that a replica of the cell's read path discharges. The ramp carries an always-on base
-  capacitance and the capacitor units that T switches in (groups of 1, 2 and 4), so the
-  development time follows the cell current over process, supply and temperature, and each
-  code adds one equal step.
+  ramp that four copies of the cell's read path discharge in parallel, so that the mismatch
+  of any one copy moves the release of every column by a quarter as much. At code 0 the ramp
+  carries only its own capacitance, and T switches in capacitor units in groups of 1, 2 and
+  4, so the development time follows the cell current over process, supply and temperature,
+  and each code adds one equal step.
 - Release. The delay's edge turns the word line off in one stage and sets the release latch
   (OFQ), which can set only while ATR is low and cuts the loads. Sense equalization (SEQ)
-  lets go as the word line falls, and the sense enable follows one stage later. The split is
+  lets go two stages after the word-line enable falls, and the sense enable follows one
+  stage later. An address edge that comes during the sense window ends it three stages after
+  ATR rises. The split is
   frozen at this instant, which is where the specification measures it.
 - Sense and latch. The current-mirror amplifier, with a regeneration pair behind it, drives
   a set-reset latch from both of its outputs, so equal outputs keep the old bit and a
@@ -64,6 +67,27 @@ Write
 - WE falling ends the write at once and fires ATR again. The columns are precharged and the
   word just written is read back onto Q (write recovery), with the timing of an ordinary
   read.
+
+Bit-line loads
+--------------
+
+Each bit line has a weak PMOS load to VDD, 0.15 um wide and 3 um long, whose gate is OFQ.
+The loads conduct between reads and through development, and OFQ cuts them from release
+through the sense window and during a write. Cutting them at release changed split and
+access by under 1% against never cutting them (``make loads``). ``make loads-hold`` reads a
+row, idles 1 us with fifteen or sixteen cells of a column leaking onto one line, and reads
+again, with the loads and with OFQ held high (loads held off) in the same transient, at
+every corner (read path of commit 6dfcdac):
+
+- After a read, the low line is back within 10 mV of VDD 19 to 28 ns after the sense window
+  ends (27.6 ns at fs_hot). With the loads held off it never got there before the next edge.
+- Over the 1 us idle at ff_hot the lines drooped at most 1.8 mV with the loads, against
+  416 mV for the line the cells pull and 164 mV for the other with the loads held off.
+- The loads cost split: held off, the first read developed 8 to 11% more (252 against
+  231 mV at tt, 205 against 189 mV at fs_hot), because they conduct through development.
+- The read after the idle was right in every case, with the loads or without; for idles up
+  to 1 us the precharge alone restores the lines. The loads keep idle lines at VDD, within a
+  few mV at ff_hot, where a held-off line drifts by hundreds of mV.
 
 Pins
 ----
@@ -330,24 +354,31 @@ Trim code
 The model (``model/``) predicts split, access and the failure probability of a word against
 code from block simulations at each corner: cell and load currents, bit-line capacitance and
 coupling, the periphery's edges (address to ATR, ATR width, word line and PRE_N), the trim
-delay against code, the sense delay against split and five mismatch samples of the
-amplifier's offset. Access is the sum of address to ATR, ATR width, ATR falling to release
-at the code, and the sense delay at the predicted split.
+delay against code, the sense delay against split, five mismatch samples of the
+amplifier's offset, and the spread of the split from 32 cells and 16 copies of the trim
+delay, timing block and decoder sampled with mismatch. Access is the sum of address to ATR,
+ATR width, ATR falling to release at the code, and the sense delay at the predicted split.
 
 .. figure:: code.png
 
    Access and split against code at every corner. Lines are the model, points one read of
-   the extracted macro at codes 0, 1, 3 and 7. ``make model-records``.
+   the extracted macro at codes 0, 1, 3 and 7. ``make model-records`` on commit c35643a.
 
-Access from the model agrees with the macro within 2.4% at every corner and code. The
-model's split agrees within 12% at tt, ss_cold and sf_cold and runs up to 31% high at the
-hot corners (``doc/records.rst``). One code step adds 0.027 ns of delay at ff_hot and
-0.060 ns at ss_cold, and code 7 reads in 4.49 ns at ss_cold on the macro.
+Access from the model agrees with the macro within 1.4% at every corner and code. The
+model's split agrees within 8% at tt, ss_cold, sf_cold and fs_hot and runs up to 10% high at
+ff_hot (``doc/records.rst``). One code step adds 0.027 ns of delay at ff_hot and 0.066 ns at
+ss_cold, and code 7 reads in 3.94 ns at ss_cold on the macro.
 
 .. figure:: failure.png
 
-   Failure probability of a word (sixteen columns, each at its worse polarity) against code,
-   model. Every value lies far under 1e-12. ``make model-records``.
+   Failure probability of a word (sixteen columns, each at its worse polarity, with the
+   amplifier's offset and the cells' and trim delay's mismatch) against code, model. The
+   largest value is 3.6e-25, at ss_cold, code 0. ``make model-records`` on commit c35643a.
+
+The model takes its split from one read of the macro; the smallest split over all the reads
+of the search bench's measuring transient is 20 to 70 mV lower, so over those reads the
+failure probability is optimistic. Over sixteen mismatch samples at fs_hot the worst
+column's split was 309.6 mV in the mean with a sigma of 20.5 mV (``make split-mismatch``).
 
 The column slice
 ----------------

@@ -219,3 +219,113 @@ block, port or signal between blocks, so none needed a review of the architectur
        them, and code 7 at ss_cold read in 4.51 ns.
      - A third base capacitor on the ramp, and units of 0.9 um for a smaller step.
      - make mismatch-search and make trim-sweep, recorded in doc/records.rst.
+
+Fourth round
+------------
+
+A reading of the landed netlists (commit 6dfcdac), of the ss_cold and tt measuring transients
+of a clean-clone CI run, and runs made on that design found eight items of margin and cost;
+a review of the reworked netlists and runs on them found two more (rows 32 and 33). The
+rework changes blocks' insides and the timing block's internal gates, but adds no block,
+port or signal between blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - high
+     - CI took about twice the README's CPU minutes on another machine, which a 2-core
+       machine would need two hours for; the pattern bench started late and set the wall
+       time.
+     - The measuring transient and the pattern read at the shorter searched access plus
+       0.7 ns. A larger maximum step and a looser reltol were tried and not kept (doc/records.rst,
+       "Cost of the macro transients"). The 65% target is not met and is a row of
+       signoff/pending (ci_cpu).
+     - README, "Bench cost", from the clean-clone CI run, and "What the macro transients
+       simulate".
+   * - 25
+     - high
+     - Access at ss_cold reached 4.32 ns in the worst of five mismatch samples and 4.49 ns at
+       code 7, against 4.5; tt was 2.70 ns. The word line rose slowly through three PMOS in
+       series into the decoder's enable, and sense to Q took 1.05 ns.
+     - A WLEN stack of 5 um PMOS with the ATR device at the output, a 6 um NMOS in the
+       decoder's enable inverter and NOR2 word-line drivers with 3 um PMOS; SEQ two stages
+       after WLEN; shorter address ATR; four replica paths on the trim ramp with no base
+       capacitor; a faster amplifier equalization release, regeneration enable and Q driver.
+     - make mismatch-search: 3.51 to 3.55 ns at ss_cold in all five samples; code 7 at
+       ss_cold 3.91 ns (search bench with FESRAM_CODE=7); tt 2.34 ns (search bench, row
+       access_time_typical_stretch). Stage by stage before and after in doc/records.rst
+       ("Where the access went").
+   * - 26
+     - high
+     - Read energy was 7.77 pJ at tt with no account of where it went.
+     - A copy of the top with each block on its own supply (make energy-breakdown). The energy
+       read now comes 10 ns after the read before it, as the specification's access every
+       10 ns asks. The sense window is five stages in place of seven. Three attempts to stop
+       the amplifiers' current after the decision were not kept (doc/failures.rst).
+     - make energy-breakdown, recorded in doc/records.rst ("Read energy by block"): 6.91 pJ
+       on the extracted slices, 5.13 pJ on the schematic. The 6 pJ budget is not met and is
+       a row of signoff/pending.
+   * - 27
+     - medium
+     - The bit lines rose 114 to 157 mV above VDD in the read whose address moves late in
+       development: the window ended after precharge had, and the amplifier's return coupled
+       onto floating lines.
+     - SEQ ends three stages after ATR rises (through atrn and zn), with a stronger atrn.
+     - bl_over_vdd_mv of the search bench: 75 to 101 mV over the mismatch samples of make
+       mismatch-search. The 30 mV aim is not met and is a row of signoff/pending; the rest
+       is PRE_N coupling at every read and a window that still ends about 0.5 ns after ATR
+       rises at ss_cold.
+   * - 28
+     - medium
+     - The model's failure probability counted only the amplifier's offset (under 1e-100 at
+       the kept code).
+     - The model bench samples cells and copies of the trim delay, timing and decoder with
+       mismatch at each corner, and adds their spread to the split (model/mismatch.py).
+     - model bench figures (p_fail_kept, worst_split_3sigma_mv and the sigmas by source);
+       make mismatch-budget; compared with the mismatch records in doc/records.rst.
+   * - 29
+     - high
+     - Sixteen mismatch samples at fs_hot gave the worst column's split a mean of 161 mV and a
+       sigma of 37 mV, mean minus three sigma about 50 mV against 90. The single replica cell
+       held 0.88 of the release delay's variance.
+     - Four replica paths on the trim ramp, which also made the split at release larger.
+     - make split-mismatch: mean 309.6 mV, sigma 20.5 mV, mean minus three sigma 248.2 mV
+       over sixteen samples at fs_hot, code 1, access 3.03 to 3.09 ns, recorded in
+       doc/records.rst.
+   * - 30
+     - low
+     - The datasheet did not say what the dynamic loads do.
+     - A bench with the loads and with them held off in one transient.
+     - make loads-hold, recorded in doc/records.rst and summed up in the datasheet.
+   * - 31
+     - high
+     - make demo on a fresh clone ran the search at two supplies for 14 minutes and stopped
+       without matplotlib, which only .ci/run installed.
+     - A Makefile rule builds the venv that demo, test and the sign-off depend on; make demo
+       writes and reads the macro once at code 1 with no search.
+     - make demo on a fresh clone with an empty HOME (README); tests/test_demo_loads.py.
+   * - 32
+     - low
+     - At ff_hot, when ATR rises just as DLY does, SEQ dipped to 41% of the supply for a
+       moment (Q held). Nothing but WLEN holds SEQ high during development.
+     - None; Q held in the run, and the late-edge read of the search bench reads right at
+       every corner.
+     - A review run on a scratch copy of the ff_hot measuring deck with the edge moved onto
+       DLY; the search bench's late-edge read (row function_corners).
+   * - 33
+     - medium
+     - A review run reported a runt ATR of 0.61 V at ss_cold after a 0.3 ns pulse on A0 that
+       returned to the same word. In the search bench's repeated read (A0 low for 0.3 ns)
+       ATR rose fully at every corner at the nominal supplies (1.09 V of 1.08 V at ss_cold)
+       and not at all at tt and ss_cold at 0.9 V, where Q held; the reported runt was not
+       found again there. No bench sweeps the width of an address pulse.
+     - None yet; a row of signoff/pending (address_pulse).
+     - The search bench's measuring transient (glitches and errors at every corner); the ATR
+       peaks were read from its waveforms on commit c35643a.

@@ -292,3 +292,112 @@ Flow stopped under make check
 - Fix: flow/run.py starts the flow with MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES
   removed; a test holds it, and the script ran clean under make -j2 -O.
 - Run: .ci/run on a clean clone of 074a45d, then of the fix.
+
+Word line slow to fall with a shared decoder footer
+---------------------------------------------------
+
+- Symptom: with NAND word-line drivers on one shared WLEN footer, the word line at ss_cold
+  fell 0.4 to 1.1 ns after WLEN, so development ran on well past the trim delay.
+- Cause: as WLEN fell, the selected row's NAND output had to charge the footer's node (the
+  8 um footer and sixteen stacks) through its own small PMOS. A footer pull-up and per-row
+  stacks both moved the load onto WLEN instead, which slowed the rise by as much as they
+  saved.
+- Fix: the NOR2 drivers stayed, with 3 um PMOS, a stronger enable inverter and a stronger
+  WLEN gate whose ATR device sits at the output.
+- Run: scratch periphery deck (the model's periphery deck at ss_cold and tt, code 1).
+
+SEQ held by the window chain's slow reset
+-----------------------------------------
+
+- Symptom: after SEQ was taken from NOR2(WLEN, zn), SEQ fell 0.5 ns after WLEN at fs_hot
+  instead of with the word line.
+- Cause: zn waited for rd7, and each stage of the window chain was slow on both edges, so rd7
+  was still low from the previous read's reset when the next release came.
+- Fix: each stage is slow only on the edge that runs the window and fast on the edge that
+  resets it.
+- Run: scratch periphery deck at fs_hot, code 1.
+
+Sense current after the decision
+--------------------------------
+
+- Symptom: the energy breakdown at tt showed the sixteen amplifiers drawing 2.1 to 2.7 mA for
+  the whole sense window, long after Q had settled, and read energy stayed at 7.1 to 8.3 pJ
+  against the 6 pJ budget.
+- Cause: with one output held low by the regeneration latch, current runs from the diode
+  loads through the input pair's common source into that output and the latch, so cutting
+  the tail alone changed nothing. A self-timed cut that also opened the latch foot and
+  equalized the amplifier again acted too late: its condition waited for the latch's slow
+  side, and the extra devices and their wires in the drawn slice cost more switching energy
+  than the cut saved.
+- Fix: none kept. The cut was removed and the window shortened from seven stages to five,
+  which with the rest of the rework gives 6.91 pJ at tt on the extracted slices. The 6 pJ
+  budget stays open in signoff/pending.
+- Run: make energy-breakdown and its script on three variants (tail cut 7.05 pJ, self-timed
+  cut 7.83 pJ, self-timed cut with a stronger detector 8.29 pJ, all extracted), and a scratch
+  copy of the breakdown's schematic deck with the amplifier's nodes saved.
+
+Standby over the limit with the faster drivers
+----------------------------------------------
+
+- Symptom: standby at ff_hot rose from 0.83 to 0.97 uA, and then to 1.0014 uA, over the
+  1.0 uA limit.
+- Cause: wider minimum-length NMOS that sit off in standby (about 10 nA/um at ff_hot), the
+  self-timed cut's detector, 0.15 um PMOS in the new PRE_N, SAE and word-line drivers, and
+  then a regeneration foot whose lower device stayed on in standby.
+- Fix: those PMOS at 0.2 um, the NMOS widenings undone where they bought little, and the
+  self-timed cut removed. Standby is 0.896 uA at ff_hot.
+- Run: standby bench at ff_hot (signoff sim, extracted and --schematic), and a scratch
+  operating point of the periphery with each block on its own source.
+
+Smaller split after an edge just after ATR falls
+------------------------------------------------
+
+- Symptom: with ATR after an address edge shortened to 0.52 ns at tt, the read whose address
+  moves just after ATR falls developed 172 mV at sf_cold and 211 mV at tt, against 300 to
+  350 mV in every other read.
+- Cause: the row address reaches the decoder only once the latches open as WLEN falls, and
+  the weak latch, predecoder and row NAND had not settled the new row when the shorter ATR
+  fell, so its word line rose late.
+- Fix: stronger address latches, predecode gates and row NAND gates; the case now develops
+  295 mV at sf_cold and 353 mV at tt.
+- Run: search bench at sf_cold and tt on the variant, before and after.
+
+Q kept the old bit in the slice bench
+-------------------------------------
+
+- Symptom: with the self-timed cut, the slice's own read bench (colslice_read) read a 0 as 1
+  at tt and ss_cold.
+- Cause: first the cut came on an output inverter alone, during the common-mode dip as the tail
+  turned on and before the set-reset latch had flipped; then en was gated through two PMOS in
+  series and started regeneration too late for the bench's 0.6 ns window.
+- Fix: the cut was removed (above); the amplifier is the landed one with a faster equalization
+  release, regeneration enable and Q driver.
+- Run: signoff run signoff/colslice.toml, before and after.
+
+Bit lines kicked above the supply
+---------------------------------
+
+- Symptom: in the read whose address moves late in development the lines rose 120 mV above
+  VDD at ss_cold, and every read starts development 35 to 60 mV above VDD.
+- Cause: ATR rising ends the window through atrn, zn and SEQ, and a weak atrn inverter made
+  that 0.75 ns at ss_cold, so the amplifier returned to VDD after precharge had ended and
+  coupled onto floating lines. The 35 to 60 mV at every read is the faster PRE_N edge
+  coupling through the precharge devices as they turn off.
+- Fix: SEQ now follows ATR in three stages (zn), and atrn and the sense driver's pull-down are
+  stronger. The figure bl_over_vdd_mv of the search bench prints the highest level; the
+  30 mV aim is not met and stays in signoff/pending.
+- Run: search bench at ss_cold, and a scratch copy of its measuring deck with the timing
+  block's nodes saved.
+
+Planted ATD fault no longer applied
+-----------------------------------
+
+- Symptom: the clean-clone CI run of c35643a was red: the fault atd_long_pulse ended in
+  error, "1 out of 1 hunk FAILED", so the sign-off of fesram failed on its faults.
+- Cause: the address pulse chains' PMOS went from 0.35 to 0.25 um, and the patch's context
+  lines still named 0.35 um.
+- Fix: the patch made again against the present cells/atd.sp, the same device drawn 3.5 um
+  long. On a patched copy the model gives ATR 2.39 ns and access 5.23 ns at ss_cold, over
+  the 4.5 ns of model_access.
+- Run: .ci/run on a clean clone of c35643a; signoff sim signoff/fesram.toml model --corner
+  ss_cold on the patched copy.

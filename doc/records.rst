@@ -5,6 +5,13 @@ These runs are too long for CI or need their own corners. Each table names its m
 and the design it ran on. Runs were made while the design was still moving, so a record
 made before a later change says so.
 
+The sections from "Trim delay against code" to "The model against the transistors" were run
+on commit 6dfcdac, before the read path was reworked for margin (faster word line, SEQ and
+sense amplifier, four replica paths on the trim ramp with no base capacitor, shorter address
+ATR). They were not repeated on the present design, except where a section after them says
+so. The sections from "Where the access went" on are of the present design (commit bab7bef
+and its comment-only successor), unless they say otherwise.
+
 Trim delay against code
 -----------------------
 
@@ -611,3 +618,335 @@ normal with the samples' mean and sigma) is under 1e-60 at every corner and code
 
 Each corner's model bench with the three extra reads took 7.8 to 8.4 CPU minutes; the
 bench alone, as CI runs it, 3.6 to 4.0 (README).
+
+Where the access went
+---------------------
+
+The read-back of word 0 (0xAAAA to 0x5555, every address bit falling) in the search bench's
+measuring transient at ss_cold, code 1, before (commit 6dfcdac) and after the rework. Times
+are from the address edge at the macro pin, at half the supply. ATR, WLEN, SEQ and Q come
+from the macro's transient (extracted slices); the word line, DLY and SAE are not saved by
+the bench and come from the model's periphery deck at the same corner and code (the
+periphery with each slice as its pin capacitance), which put ATR, WLEN and SEQ within 15 ps
+of the macro in both designs. The "after" macro run is the nominal of
+``make mismatch-search``; the "before" one a copy of the CI run's deck with more nodes saved.
+
+=================================  ==========  ==========  =========
+Stage                              Before      After       Change
+=================================  ==========  ==========  =========
+address edge to ATR rising         503 ps      551 ps      +48 ps
+ATR width                          901 ps      758 ps      -143 ps
+ATR falling to word line at 50%    800 ps      661 ps      -139 ps
+ATR falling to DLY                 1001 ps     797 ps      -204 ps
+DLY to WLEN falling                160 ps      184 ps      +24 ps
+WLEN falling to SEQ falling        494 ps      293 ps      -201 ps
+SEQ falling to the last Q bit      1047 ps     932 ps      -115 ps
+address edge to the last Q bit     4106 ps     3515 ps     -591 ps
+=================================  ==========  ==========  =========
+
+- ATR rises later because ATR now drives a larger atrn inverter, which ends a sense window
+  quickly when an address edge arrives.
+- ATR is shorter because the address bits' pulse chains use 0.25 um PMOS in place of 0.35 um.
+  The WE and CE pulses keep their length, since WE falling must restore a line that a write
+  pulled to 0 V.
+- The word line rises 140 ps sooner after ATR: the WLEN stack has 5 um PMOS with the ATR
+  device at the output, the decoder's enable inverter has a 6 um NMOS, and each NOR2 driver
+  has 3 um PMOS. WLEN rises in 0.39 ns (10 to 90%) against 0.51 ns.
+- The trim delay is 204 ps shorter: with the word line up sooner, the base capacitors went
+  and code 0 rests on the ramp's own parasitics. The split at release is still larger than
+  before (331 against 309 mV at ss_cold, 354 against 184 mV at fs_hot).
+- SEQ falls two stages after WLEN (NOR2 of WLEN and zn) in place of four.
+- The sense amplifier's equalization inverter, regeneration enable and Q driver are larger,
+  and SAE follows a stronger SEQ driver.
+
+At tt the same read went from 2.70 ns to 2.33 ns (``make energy-breakdown``'s search, which
+runs the search bench at tt). Code 7 at ss_cold reads in 3.91 ns
+(``FESRAM_CODE=7 signoff sim signoff/fesram.toml search --corner ss_cold``, split 608 mV,
+0 errors), against 4.46 to 4.49 ns before.
+
+Search with mismatch, present design
+------------------------------------
+
+``make mismatch-search`` on commit bab7bef: the search bench with five fixed-seed mismatch
+samples at ss_cold and fs_hot (signoff's default seed), extracted slice. The row "none" is
+the same bench without mismatch, from the same run; the spread comes from
+``benches/sample_stats.py``.
+
+=======  ======  =========  ===========  ==========  ========  ====================
+Corner   Sample  Kept code  Access (ns)  Split (mV)  Errors    Line over VDD (mV)
+=======  ======  =========  ===========  ==========  ========  ====================
+ss_cold  none    1          3.52         331.2       0         89.4
+ss_cold  1       1          3.53         235.6       0         93.7
+ss_cold  2       1          3.55         277.8       0         93.3
+ss_cold  3       1          3.51         279.1       0         97.3
+ss_cold  4       1          3.55         311.6       0         100.7
+ss_cold  5       1          3.52         288.5       0         97.8
+fs_hot   none    1          3.06         354.1       0         74.7
+fs_hot   1       1          3.04         285.8       0         78.0
+fs_hot   2       1          3.05         327.4       0         78.1
+fs_hot   3       1          3.07         294.1       0         79.2
+fs_hot   4       1          3.07         334.2       0         82.7
+fs_hot   5       1          3.05         315.1       0         81.6
+=======  ======  =========  ===========  ==========  ========  ====================
+
+Every sample passed code 0, kept code 1 and read every bit right with no glitch. The slowest
+access at ss_cold is 3.55 ns, inside the 4.0 ns budget, and the least split 235.6 mV. Over
+the five samples the split at fs_hot has a mean of 311 mV and a sigma of 21 mV, at ss_cold
+279 and 28 mV. Each sample took 5.8 to 6.9 CPU minutes.
+
+The highest bit line rose 75 to 101 mV above VDD, against the 30 mV aim. Two causes remain.
+Every read starts development 35 to 60 mV above VDD, coupled through the precharge devices
+as the faster PRE_N turns them off; and the read whose address moves late in development
+still ends its window only about 0.5 ns after ATR rises at ss_cold (down from 0.75 ns before
+atrn was made stronger), so the amplifier's return couples onto lines whose precharge has
+ended. Before the rework the same figure was 114 to 157 mV.
+
+Read energy by block
+--------------------
+
+``make energy-breakdown`` makes a copy of the top, from ``cells/fesram.sp`` and
+``cells/colslice.sp`` at run time, that feeds each block from its own source. It reads
+word 0 (0x5555) 10 ns after word 15 (0xAAAA), at code 1 at tt, and takes the energy of each
+source over the 10 ns period of that read. The kit buffers on the pins are left out. The
+split inside the slices uses the schematic slice, because the extracted slice is flat with
+one VDD net; a second transient gives the total on the extracted slice.
+
+=================  ==================  ==================  ==================
+Block              6dfcdac, schematic  present, schematic  present, extracted
+=================  ==================  ==================  ==================
+atd                0.166 pJ            0.174 pJ
+rowdec             0.260 pJ            0.303 pJ
+trim_delay         0.065 pJ            0.120 pJ
+timing             0.728 pJ            0.937 pJ            1.272 pJ
+sa_bias            0.177 pJ            0.177 pJ            0.176 pJ
+dbl_load           0.269 pJ            0.293 pJ
+sense_amp          3.281 pJ            3.118 pJ
+ - while SAE high  2.590 pJ            2.289 pJ
+ - while SAE low   0.692 pJ            0.829 pJ
+ - into Q loads    0.124 pJ            0.125 pJ
+cells, VDDA        0.000 pJ            0.000 pJ            0.000 pJ
+slices, VDD        3.550 pJ            3.411 pJ            4.834 pJ
+whole              4.947 pJ            5.132 pJ            6.914 pJ
+=================  ==================  ==================  ==================
+
+The extracted column for 6dfcdac is 7.36 pJ; on the same machine the search bench's
+e_access_pj was 7.77 pJ, because its energy read then came 3.4 ns after the read before it,
+whose sense amplifiers were still recovering. The bench now spaces those two reads 10 ns
+apart, as the specification's access every 10 ns asks, and its e_access_pj in the same run as
+the present breakdown is 6.92 pJ.
+
+The sense amplifiers take two thirds of a read. While SAE is high the sixteen draw 2.7 mA on
+average for 0.72 ns (schematic), and much of that flows after Q has settled: with one output
+held low by the regeneration latch, current runs from the diode loads through the input
+pair's common source into that output. Three attempts to stop it are in doc/failures.rst
+("Sense current after the decision"); none was kept. The five-stage window, down from seven,
+is what cut the sense amplifiers' share. In the drawn slice the amplifier's internal nets
+carry 6 to 18 fF of wire each, so the extracted slices draw 1.4 pJ more than the schematic
+ones; SAE and en also couple onto VB (2.2 of its 2.75 fF of wire per slice), which lifts the
+tails' current during sensing (with those couplings moved to VSS in a copy of the extracted
+netlist of 6dfcdac, the read took 6.95 pJ in place of 7.36 pJ). The 6 pJ budget is not met.
+
+Bit lines after a read and over an idle
+---------------------------------------
+
+``make loads-hold`` runs benches/loads_hold.py at every corner, on commit 19f90a6 (the read
+path of 6dfcdac). Its deck holds the periphery with the pins driven through kit buffers, four
+extracted slices and the pin capacitance of the other twelve. Slices a and b keep their loads
+on OFQ, and c and d have OFQ tied to VDD, in the same transient. CE rises on row 0, which
+holds 0 everywhere. In a and c all sixteen cells leak BL, and in b and d fifteen cells leak
+BLB, the line the read leaves high. After 1 us A0 rises and row 1 is read, which needs BL of
+b and d high.
+
+=======  ==============  ================  ======================  ======================  ==================  ==================  ========
+Corner   Recovery (ns)   Read line at      Read line after 1 us,   High line after 1 us,   Split, first read,  Split, after idle,  OFQ peak
+                         window end (mV)   with / held off (mV)    with / held off (mV)    with / off (mV)     with / off (mV)     (V)
+=======  ==============  ================  ======================  ======================  ==================  ==================  ========
+tt       20.2            441               0.01 / 242              0.01 / -10.7            231 / 252           263 / 286           0.78
+ss_cold  22.1            502               0.00 / 334              0.00 / -2.4             303 / 334           335 / 367           0.64
+ff_hot   23.1            500               1.80 / 416              1.41 / 164              273 / 294           289 / 313           0.93
+sf_cold  18.9            483               0.00 / 320              0.00 / -2.9             289 / 321           317 / 349           0.61
+fs_hot   27.6            376               0.87 / 272              0.66 / 59               189 / 205           215 / 233           0.76
+=======  ==============  ================  ======================  ======================  ==================  ==================  ========
+
+Recovery is timed from the end of the sense window (SEQ rising) to within 10 mV of VDD; with
+the loads held off the line never got there before the next edge. "After 1 us" is read at the
+next address edge, and a negative value is a line sitting above VDD. The first-read split in
+a and b matches the search bench's split at code 1 on the same design (231 against 228 mV at
+tt, 189 against 184 mV at fs_hot). With the loads held off the split is 8 to 11% larger:
+the loads conduct through development, and OFQ there was a short pulse after the word line
+fell, peaking at 0.61 to 0.93 V. ``make loads`` compared loads cut with loads never cut, both conducting
+during development, so its 1% values only the cut after release. The read after the idle
+was right in every slice, and its split was larger with the loads held off, so for idles up
+to 1 us the precharge alone restores the lines. On the present design OFQ is held for the
+whole sense window; this bench was not repeated on it.
+
+Split at fs_hot over sixteen samples
+------------------------------------
+
+``make split-mismatch`` on commit bab7bef: the search bench at fs_hot with sixteen
+fixed-seed mismatch samples (signoff's default seed, so samples 1 to 5 are those of
+``make mismatch-search``), extracted slice, and ``benches/sample_stats.py`` over them. The
+split is the bench's split_mv: the smallest over every column, both polarities and every read
+of the measuring transient, taken at release.
+
+======  ===========  ==========  ==================
+Sample  Access (ns)  Split (mV)  Line over VDD (mV)
+======  ===========  ==========  ==================
+1       3.042        285.8       78.0
+2       3.048        327.4       78.1
+3       3.068        294.1       79.2
+4       3.071        334.2       82.7
+5       3.054        315.1       81.6
+6       3.042        286.1       77.5
+7       3.084        314.5       77.9
+8       3.055        309.5       86.4
+9       3.049        301.2       82.2
+10      3.070        306.4       79.3
+11      3.031        262.2       77.1
+12      3.067        318.1       74.0
+13      3.046        304.2       71.0
+14      3.085        337.3       73.7
+15      3.056        331.5       74.9
+16      3.051        325.8       77.7
+======  ===========  ==========  ==================
+
+Every sample passed code 0, kept code 1 and read every bit right with no glitch. The worst
+column's split has a mean of 309.6 mV and a sigma of 20.5 mV, so mean minus three sigma is
+248.2 mV against the 90 mV that the specification asks at the corner; the least sample is
+262.2 mV. Access ranged from 3.031 to 3.085 ns. On commit 6dfcdac a run of sixteen samples
+(other seeds) gave a mean of 161 mV and a sigma of 37 mV, about 50 mV as mean minus three
+sigma. Four replica paths on the ramp in place of one cut the replica's share, which was
+0.88 of the release delay's variance (``make mismatch-budget`` on 6dfcdac), and the larger
+split at release does the rest. Each sample took 5.7 to 7.3 CPU minutes.
+
+Mismatch budget of the split
+----------------------------
+
+``make mismatch-budget`` on commit c4c04ab (the read path of 6dfcdac, before the rework):
+the model bench at every corner with four seeds of its mismatch samples, 128 cells and 64
+copies of the trim delay, timing block and decoder a corner (schematic blocks, the kit's MOS
+mismatch), then ``model/budget.py``. At code 1 the word line never reaches VDD (0.93 V of
+1.08 V at fs_hot), so the split follows how high the word line gets before WLEN falls; the
+budget takes each sampled copy's own word line, PRE_N and release and integrates the
+model's nominal cell on it (the "window" split).
+
+Sigmas at the kept code (68% bounds in brackets):
+
+=======  ================  ============================  ===============
+Corner   I_cell            trim delay, ATR to DLY        ATR to SEQ
+=======  ================  ============================  ===============
+tt       4.1% (3.8-4.4)    18.2 ps (16.8-20.1)           18.9 ps
+ss_cold  5.8% (5.5-6.2)    50.2 ps (46.3-55.3)           50.9 ps
+ff_hot   3.2% (3.0-3.4)    9.7 ps (9.0-10.7)             10.1 ps
+sf_cold  5.5% (5.2-5.9)    35.5 ps (32.7-39.1)           36.1 ps
+fs_hot   4.3% (4.1-4.6)    24.6 ps (22.7-27.2)           25.7 ps
+=======  ================  ============================  ===============
+
+With every other device's mismatch switched off in a patched copy of the netlist (64 copies
+each), the replica cell alone gave 20.8 ps of the delay's sigma at fs_hot and the rest
+7.6 ps, so the replica held 0.88 of the delay's variance (0.90 at ss_cold). One column's
+split at fs_hot, code 1, had a sigma of 41.4 mV: the replica 34.6, the trim delay's other
+devices 12.8, the release timing that does not follow the delay 9.1, and the column's own
+cells and load 16.5 mV.
+
+The model's worst column of sixteen, against the recorded searches on the same design:
+
+=======  ===========================  ===================================  ==============
+Corner   Model: mean, sigma, mean-3s  Model: least and greatest of five    Recorded
+=======  ===========================  ===================================  ==============
+ss_cold  260, 47.3, 118 mV            205 to 315 mV                        234.9 to 391.0 mV (five samples)
+fs_hot   156, 38.8, 39 mV             110 to 201 mV                        133.5 to 234.0 mV (five samples); mean 161, sigma 37 mV (sixteen)
+=======  ===========================  ===================================  ==============
+
+The model's columns here start from the searched reads' nominal split (309 mV at ss_cold,
+184 mV at fs_hot). Its spread matches the sixteen-sample record (sigma 38.8 against 37 mV)
+and its mean is 5 mV low; the recorded five-sample ranges sit 20 to 30 mV above the model's
+at both corners. The budget also showed that one replica path could not reach 90 mV as mean
+minus three sigma at fs_hot (39 mV), and that four in parallel would give 81 to 91 mV with
+the same nominal split; the rework put four paths on the ramp and raised the nominal split,
+and the record above gives 248.2 mV.
+
+Cost of the macro transients
+----------------------------
+
+Runs on this machine (8 cores) to find where CI's CPU minutes go and what cuts them; each
+pair ran side by side under the same load.
+
+- A larger maximum step: the ss_cold measuring transient took 337 s of CPU with the step
+  capped at the print step and with a larger maximum step given. No saving, so not kept.
+- reltol 1e-3 in place of 3e-4 for the macro transients (a scratch copy of c35643a, the search
+  bench, seven runs side by side): search at tt 7.99 against 5.56 CPU minutes, at ss_cold
+  6.64 against 4.62, at tt at 0.9 V 6.66 against 5.63. Access moved from 2.340 to 2.369 ns at
+  tt and from 3.515 to 3.556 ns at ss_cold, split by 2 to 3 mV, energy from 6.92 to 6.95 pJ;
+  errors stayed 0 at all five corners and at 0.9 V. Not kept: it buys time with accuracy, and
+  moves access by twice what the step from 1e-4 to 3e-4 did.
+- The rework's shorter access shortened every read period of the measuring transient and the
+  pattern (period = searched access + 0.7 ns): at ss_cold from 4.8 to 4.2 ns. At tt the energy
+  read now comes 10 ns after the read before it, which adds about 14 ns to that transient.
+
+The model against the transistors, present design
+-------------------------------------------------
+
+``make model-records`` on commit c35643a: the model bench at every corner with the macro read
+at codes 0, 3 and 7 as well as at the kept code, extracted slice. Its curves and points are
+in ``doc/model_curves.csv`` and ``doc/model_points.csv`` and the logic bench's tables in
+``tb/model_tables.csv``, all three written by ``model/collect.py``. The failure probability
+of a word now carries the cells' and the trim delay's mismatch as well as the amplifier's
+offset: at each corner the bench samples 32 cells and 16 copies of the trim delay, timing
+block and decoder with the kit's mismatch (model/mismatch.py).
+
+========  ====  =============  =============  ======  ============  ============  =====  ==============
+Corner    Code  Access, macro  Access, model  Error   Split, macro  Split, model  Error  P(word fails)
+========  ====  =============  =============  ======  ============  ============  =====  ==============
+tt        0     2.305 ns       2.329 ns       +1.1%   331 mV        336 mV        +2%    5.5e-43
+tt        1     2.340 ns       2.364 ns       +1.0%   390 mV        398 mV        +2%    1.6e-51
+tt        3     2.415 ns       2.434 ns       +0.8%   500 mV        513 mV        +3%    1.4e-66
+tt        7     2.551 ns       2.569 ns       +0.7%   685 mV        732 mV        +7%    1.9e-84
+ss_cold   0     3.479 ns       3.528 ns       +1.4%   315 mV        288 mV        -8%    3.6e-25
+ss_cold   1     3.547 ns       3.593 ns       +1.3%   370 mV        347 mV        -6%    7.0e-30
+ss_cold   3     3.681 ns       3.722 ns       +1.1%   472 mV        457 mV        -3%    1.4e-37
+ss_cold   7     3.937 ns       3.972 ns       +0.9%   652 mV        664 mV        +2%    9.9e-46
+ff_hot    0     1.722 ns       1.724 ns       +0.1%   359 mV        395 mV        +10%    4.1e-53
+ff_hot    1     1.749 ns       1.751 ns       +0.1%   423 mV        461 mV        +9%    2.8e-65
+ff_hot    3     1.803 ns       1.804 ns       +0.1%   542 mV        583 mV        +8%    1.3e-86
+ff_hot    7     1.905 ns       1.904 ns       0.0%    740 mV        817 mV        +10%    8.9e-116
+sf_cold   0     2.815 ns       2.840 ns       +0.9%   295 mV        294 mV        0%     8.4e-31
+sf_cold   1     2.862 ns       2.888 ns       +0.9%   342 mV        344 mV        0%     2.1e-35
+sf_cold   3     2.964 ns       2.983 ns       +0.6%   432 mV        438 mV        +1%    4.2e-43
+sf_cold   7     3.156 ns       3.169 ns       +0.4%   589 mV        617 mV        +5%    4.3e-53
+fs_hot    0     2.990 ns       3.029 ns       +1.3%   311 mV        329 mV        +6%    9.1e-37
+fs_hot    1     3.037 ns       3.073 ns       +1.2%   370 mV        389 mV        +5%    3.9e-44
+fs_hot    3     3.129 ns       3.160 ns       +1.0%   476 mV        500 mV        +5%    8.1e-58
+fs_hot    7     3.307 ns       3.327 ns       +0.6%   657 mV        702 mV        +7%    1.0e-74
+========  ====  =============  =============  ======  ============  ============  =====  ==============
+
+With four replica paths the trim delay's sigma at the kept code is 7.7 ps at tt, 19.1 at
+ss_cold, 4.1 at ff_hot, 14.4 at sf_cold and 10.4 at fs_hot, against 9.7 to 50.2 ps with one
+path on 6dfcdac (the cells' read-current sigma, 3.0 to 5.6%, is as before).
+
+Access agrees within 1.4% at every point. The split agrees within 8% at tt, ss_cold, sf_cold
+and fs_hot and runs 8 to 10% high at ff_hot, against 11 to 31% high at the hot corners on
+6dfcdac: with the word line up sooner and a longer development at code 0, the model's
+built word line is closer to the decoder's. The failure probability of a word is under
+1e-24 at every corner and code; the largest, 3.6e-25, is at ss_cold, code 0.
+
+The model's worst column of sixteen over dies (worst_split_mean_mv, worst_split_sigma_mv),
+against the records of the same design:
+
+=======  ======================  ==========================================================
+Corner   Model: mean, sigma      Recorded
+=======  ======================  ==========================================================
+ss_cold  342 mV, 21.2 mV         five samples: 235.6 to 311.6 mV, mean 279, sigma 28 mV
+fs_hot   378 mV, 18.6 mV         sixteen samples: mean 309.6, sigma 20.5 mV; five: 285.8 to 334.2 mV
+=======  ======================  ==========================================================
+
+The model's sigma is within 10% of the sixteen-sample record at fs_hot, and 25% under the
+five-sample one at ss_cold, itself known only to about 30%. Its mean is 60 to 70 mV higher,
+because the model's columns start from one read of the macro (word 0 after CE rises on word
+15, 370 mV at both corners), while the records take the smallest split over every read of the
+measuring transient, whose worst read develops less. The model's failure probability is
+therefore optimistic for those reads; its mean minus three sigma, 278.6 mV at ss_cold and
+322.1 mV at fs_hot, lies 74 to 84 mV above the records' (195 and 248.2 mV).
+
+Each corner's model bench with the three extra reads took 8.9 to 11.4 CPU minutes, run five
+side by side.

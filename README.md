@@ -141,14 +141,21 @@ reltol 3e-4 for the macro and 1e-4 for the block benches.
 On a fresh machine of this kind (Debian with ngspice 45, the IHP SG13G2 kit in
 `$PDK_ROOT` and `signoff` on the path):
 
-    make demo     # writes and reads the macro at tt, prints access time, split and code, and plots the reads
-    make -j2 -O check   # the tests and the sign-off, as CI runs them (.ci/run sets up the Python first)
+    make demo           # one write and one read of the macro at tt, code 1, with its plot
+    make -j2 -O check   # the tests and the sign-off, as CI runs them
 
-`make demo` leaves `build/demo/read.png`. `make bench BENCH=standby CORNER=ff_hot` runs one
-bench at one corner. `make logic` runs the search logic's testbench in Icarus and `make flow`
-its pass through the stock OpenROAD flow (in `$FLOW_HOME`, work files in a new folder under
-`/tmp`). `make datasheet RUN=build/signoff/fesram LABEL="..."` remakes the datasheet's table
-and plots from a sign-off run and the model's records.
+Each works alone on a fresh clone: both first build the Python venv in `build/venv` from
+`requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
+needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
+reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
+bit lines and Q). On a fresh clone with an empty HOME and 8 cores it took about 2.6 minutes
+in all.
+
+`make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
+search logic's testbench in Icarus and `make flow` its pass through the stock OpenROAD flow
+(in `$FLOW_HOME`, work files in a new folder under `/tmp`). `make datasheet
+RUN=build/signoff/fesram LABEL="..."` remakes the datasheet's table and plots from a sign-off
+run and the model's records.
 
 ## Power-up search
 
@@ -178,7 +185,8 @@ the same commit ended SIGNOFF PASS too. `signoff/pending` is empty. The CI run o
 clone has no `../shared/lock` beside it, so there the lock check is not applicable.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
-matplotlib, cocotb); `.ci/run` builds it. The logic bench needs Icarus Verilog and the flow
+matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
+depend. The logic bench needs Icarus Verilog and the flow
 bench OpenROAD-flow-scripts in `$FLOW_HOME`, both on the machine.
 
 ## Bench cost
