@@ -13,7 +13,7 @@ is trimmed by a 3-bit code. The code comes from a search that runs at power-up i
 logic block beside the macro.
 
 Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
-commit 28fa6e3, on the macro with its sixteen column slices extracted from the drawn layout
+commit 3e1bb26, on the macro with its sixteen column slices extracted from the drawn layout
 (capacitance only) and the other blocks on schematic transistors. We call that source
 "extracted" below.
 
@@ -53,8 +53,8 @@ word line may be on, so a late edge never reaches the decoder while the lines ca
 .. figure:: read_ss_cold.png
 
    The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
-   0x5555, every address bit falling), code 1, extracted. Access is 4.11 ns, the slowest
-   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 28fa6e3.
+   0x5555, every address bit falling), code 1, extracted. Access is 3.52 ns, the slowest
+   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 3e1bb26.
 
 Write
 -----
@@ -158,7 +158,7 @@ and -40 to 85 C.
      - every bench loads each Q with 10 fF of the kit's wire capacitor
    * - access time, address edge to the last Q bit
      - at most 4.5 ns
-     - 4.11 ns at ss_cold, the slowest corner (rows below)
+     - 3.52 ns at ss_cold, the slowest corner (rows below)
 
 The WE minimum is set by the ATR pulse that WE rising starts, because the write is enabled
 only once that pulse has ended. Note that a CE low pulse shorter than 0.3 ns gives either no
@@ -270,7 +270,8 @@ asserted asynchronously and released through a two-flop synchronizer. Through th
 stock OpenROAD flow (``flow/run.py``) it synthesizes to 122 cells, 25 of them flip-flops,
 and is placed and routed as 200 cells with 2,834 um2 of cell area and no violation. Its
 worst slack over the slow and fast corners with a 5% derate is 0.42 ns for setup and
-0.06 ns for hold (flow bench, clean-clone CI of 28fa6e3). Q is constrained as an input that arrives 4.5 ns after the
+0.06 ns for hold (flow bench, clean-clone CI of 3e1bb26; the cell counts are from the run of
+28fa6e3, on the same logic). Q is constrained as an input that arrives 4.5 ns after the
 address that the logic drives, sampled two cycles later. Its testbench (``tb/``, cocotb in
 Icarus) runs the search around a stand-in of the macro built from the model's pass and
 access against code at every corner, and from typed-in tables for the branches that no
@@ -291,35 +292,35 @@ The search on the transistors, which the corner benches run, gives:
    * - tt
      - 0
      - 1
-     - 201 mV
-     - 228 mV
-     - 2.70 ns
+     - 331 mV
+     - 350 mV
+     - 2.34 ns
    * - ss_cold
      - 0
      - 1
-     - 291 mV
-     - 309 mV
-     - 4.11 ns
+     - 315 mV
+     - 331 mV
+     - 3.52 ns
    * - ff_hot
      - 0
      - 1
-     - 203 mV
-     - 253 mV
-     - 2.05 ns
+     - 360 mV
+     - 401 mV
+     - 1.77 ns
    * - sf_cold
      - 0
      - 1
-     - 259 mV
-     - 277 mV
-     - 3.30 ns
+     - 297 mV
+     - 306 mV
+     - 2.85 ns
    * - fs_hot
      - 0
      - 1
-     - 157 mV
-     - 184 mV
-     - 3.53 ns
+     - 311 mV
+     - 354 mV
+     - 3.06 ns
 
-Search bench at each corner, extracted, clean-clone CI of 28fa6e3. Split is the smallest
+Search bench at each corner, extracted, clean-clone CI of 3e1bb26. Split is the smallest
 over every column, polarity and read of the bench, and access the slowest.
 
 Results
@@ -335,18 +336,49 @@ and the model's rows are the model. Note that the run's own table words the macr
 
 .. include:: rows.rst
 
-The run met every row that gates. The access time at typical (2.70 ns against the 2.5 ns
-stretch) is not met. At 0.9 V and tt the macro read every bit right, with an access of
-5.49 ns.
+The run met every row that gates, and both stretch rows: the access time at typical is
+2.34 ns against the 2.5 ns stretch, and at 0.9 V and tt the macro read every bit right, with
+an access of 4.73 ns.
 
 .. figure:: butterfly_fs_hot.png
 
    Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
-   samples of the snm bench in the clean-clone CI run of 28fa6e3, and the red pair is the
+   samples of the snm bench in the clean-clone CI run of 3e1bb26, and the red pair is the
    sample with the smallest margin (157 mV). The black pair is the same bench with no
    mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
    Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
    sigma, is 144.7 mV.
+
+Read energy
+-----------
+
+The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes
+10 ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
+VDD and VDDA together, at tt and code 1 (search bench: 6.92 pJ in the clean-clone CI of 3e1bb26, against the 8 pJ limit). ``make
+energy-breakdown`` feeds each block of a copy of the top from a supply of its own for the
+same read (commit bab7bef; the pin buffers are left out):
+
+======================================  ==========  ==========
+Block                                   Schematic   Extracted
+======================================  ==========  ==========
+sense amplifiers (16)                   3.12 pJ
+bit-line precharge and loads (16)       0.29 pJ
+slices together, VDD                    3.41 pJ     4.83 pJ
+timing (PRE_N, OFQ, SEQ, SAE drivers)   0.94 pJ     1.27 pJ
+row decoder and word lines              0.30 pJ
+address transition detection            0.17 pJ
+sense bias                              0.18 pJ     0.18 pJ
+trim delay                              0.12 pJ
+cells, VDDA                             0.00 pJ     0.00 pJ
+whole read                              5.13 pJ     6.91 pJ
+======================================  ==========  ==========
+
+The extracted column has the sixteen drawn slices, whose netlist is flat on one VDD net, so
+only the slices' sum is split off there; the other blocks are schematic in both. Three
+fifths of a read go to the sense amplifiers: while SAE is high the sixteen draw 2.7 mA on
+average for 0.72 ns, and much of that flows after Q has settled. The drawn slices' wiring
+adds 1.4 pJ to the slices and 0.3 pJ to the timing block that drives them. The cells draw no
+net energy from VDDA in a read.
 
 Trim code
 ---------
@@ -376,7 +408,7 @@ ss_cold, and code 7 reads in 3.94 ns at ss_cold on the macro.
    largest value is 3.6e-25, at ss_cold, code 0. ``make model-records`` on commit c35643a.
 
 The model takes its split from one read of the macro; the smallest split over all the reads
-of the search bench's measuring transient is 20 to 70 mV lower, so over those reads the
+of the search bench's measuring transient is 16 to 40 mV lower, so over those reads the
 failure probability is optimistic. Over sixteen mismatch samples at fs_hot the worst
 column's split was 309.6 mV in the mean with a sigma of 20.5 mV (``make split-mismatch``).
 
@@ -396,16 +428,16 @@ The column slice
    * - width (pitch)
      - 7.40 um
    * - height
-     - 101.85 um (array 37.76 um, periphery 63.7 um)
+     - 102.36 um (array 37.76 um, periphery 64.2 um)
    * - area per bit
-     - 48.1 um2 (17.5 um2 for the cell alone)
+     - 48.4 um2 (17.5 um2 for the cell alone)
    * - bit-line wire, extracted
      - BL 19.8 fF, BLB 20.5 fF
 
 The slice is clean in DRC and matches in LVS (``signoff/colslice.toml``). The row decoder,
 the edge detectors, the trim delay, the timing block and the bias are not drawn yet, so the
 macro's outline and area are not known. Sixteen slices side by side take 118.4 um by
-101.85 um.
+102.36 um.
 
 Using the macro in a deck
 -------------------------
@@ -435,3 +467,16 @@ Not characterised yet
 - Standby current away from ff_hot, where the row is specified.
 - The macro's area and outline, and the slice's resistance (extraction is capacitance only).
 - The search logic's power.
+- An address pulse shorter than 0.3 ns that returns to the same word: no bench sweeps its
+  width (signoff/pending, address_pulse).
+
+Known limits
+------------
+
+- The bit lines rise above VDD in a read: 35 to 60 mV as PRE_N turns the precharge off at
+  every read, and up to 101 mV in a read whose address moves late in development, at
+  ss_cold (bl_over_vdd_mv of the search bench, 65 to 89 mV over the corners of the CI run
+  and 75 to 101 mV over the mismatch samples of ``make mismatch-search``). Development then
+  starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
+- Read energy is 6.92 pJ at tt against the 8 pJ limit; the budget of 6 pJ that would leave
+  room for the whole macro's wiring is open in signoff/pending (read_energy_budget).

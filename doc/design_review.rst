@@ -244,11 +244,13 @@ port or signal between blocks.
        machine would need two hours for; the pattern bench started late and set the wall
        time.
      - The measuring transient and the pattern read at the shorter searched access plus
-       0.7 ns. A larger maximum step and a looser reltol were tried and not kept (doc/records.rst,
+       0.7 ns. A larger maximum step, in the macro's and in the offset bench's decks, and a
+       looser reltol were tried and not kept (doc/records.rst,
        "Cost of the macro transients"). The 65% target is not met and is a row of
        signoff/pending (ci_cpu).
-     - README, "Bench cost", from the clean-clone CI run, and "What the macro transients
-       simulate".
+     - README, "Bench cost", from the clean-clone CI run of 3e1bb26 (139 CPU minutes against
+       75, 26.6 minutes of wall time, the pattern started 9 minutes in and not last), and
+       "What the macro transients simulate".
    * - 25
      - high
      - Access at ss_cold reached 4.32 ns in the worst of five mismatch samples and 4.49 ns at

@@ -10,7 +10,7 @@ on commit 6dfcdac, before the read path was reworked for margin (faster word lin
 sense amplifier, four replica paths on the trim ramp with no base capacitor, shorter address
 ATR). They were not repeated on the present design, except where a section after them says
 so. The sections from "Where the access went" on are of the present design (commit bab7bef
-and its comment-only successor), unless they say otherwise.
+and its successors up to 3e1bb26, which change no circuit), unless they say otherwise.
 
 Trim delay against code
 -----------------------
@@ -565,30 +565,30 @@ samples of the amplifier (a small count, so the sigma is known to about 30%).
 
 Access and split at release, transistors (the macro read) against the model:
 
-========  ====  ==============  ==============  =====  ===========  ===========  =====
-Corner    Code  Access, macro   Access, model   Error  Split, macro Split, model Error
-========  ====  ==============  ==============  =====  ===========  ===========  =====
-tt        0     2.685 ns        2.691 ns        +0.2%  202 mV       226 mV       +12%
-tt        1     2.706 ns        2.718 ns        +0.4%  260 mV       280 mV       +8%
-tt        3     2.763 ns        2.778 ns        +0.6%  368 mV       387 mV       +5%
-tt        7     2.895 ns        2.906 ns        +0.4%  570 mV       603 mV       +6%
-ss_cold   0     4.075 ns        4.129 ns        +1.3%  290 mV       278 mV       -4%
-ss_cold   1     4.130 ns        4.183 ns        +1.3%  339 mV       328 mV       -3%
-ss_cold   3     4.248 ns        4.296 ns        +1.1%  434 mV       426 mV       -2%
-ss_cold   7     4.492 ns        4.528 ns        +0.8%  617 mV       622 mV       +1%
-ff_hot    0     2.047 ns        1.998 ns        -2.4%  200 mV       261 mV       +31%
-ff_hot    1     2.051 ns        2.019 ns        -1.5%  266 mV       324 mV       +22%
-ff_hot    3     2.082 ns        2.066 ns        -0.8%  399 mV       444 mV       +11%
-ff_hot    7     2.172 ns        2.162 ns        -0.4%  616 mV       682 mV       +11%
-sf_cold   0     3.278 ns        3.290 ns        +0.3%  258 mV       269 mV       +4%
-sf_cold   1     3.321 ns        3.331 ns        +0.3%  305 mV       313 mV       +2%
-sf_cold   3     3.408 ns        3.416 ns        +0.2%  385 mV       397 mV       +3%
-sf_cold   7     3.583 ns        3.590 ns        +0.2%  540 mV       567 mV       +5%
-fs_hot    0     3.522 ns        3.510 ns        -0.3%  158 mV       192 mV       +22%
-fs_hot    1     3.535 ns        3.541 ns        +0.2%  215 mV       244 mV       +14%
-fs_hot    3     3.597 ns        3.614 ns        +0.5%  328 mV       348 mV       +6%
-fs_hot    7     3.760 ns        3.771 ns        +0.3%  524 mV       554 mV       +6%
-========  ====  ==============  ==============  =====  ===========  ===========  =====
+========  ====  ==============  ==============  ======  ============  ============  =====
+Corner    Code  Access, macro   Access, model   Error   Split, macro  Split, model  Error
+========  ====  ==============  ==============  ======  ============  ============  =====
+tt        0     2.685 ns        2.691 ns        +0.2%   202 mV        226 mV        +12%
+tt        1     2.706 ns        2.718 ns        +0.4%   260 mV        280 mV        +8%
+tt        3     2.763 ns        2.778 ns        +0.6%   368 mV        387 mV        +5%
+tt        7     2.895 ns        2.906 ns        +0.4%   570 mV        603 mV        +6%
+ss_cold   0     4.075 ns        4.129 ns        +1.3%   290 mV        278 mV        -4%
+ss_cold   1     4.130 ns        4.183 ns        +1.3%   339 mV        328 mV        -3%
+ss_cold   3     4.248 ns        4.296 ns        +1.1%   434 mV        426 mV        -2%
+ss_cold   7     4.492 ns        4.528 ns        +0.8%   617 mV        622 mV        +1%
+ff_hot    0     2.047 ns        1.998 ns        -2.4%   200 mV        261 mV        +31%
+ff_hot    1     2.051 ns        2.019 ns        -1.5%   266 mV        324 mV        +22%
+ff_hot    3     2.082 ns        2.066 ns        -0.8%   399 mV        444 mV        +11%
+ff_hot    7     2.172 ns        2.162 ns        -0.4%   616 mV        682 mV        +11%
+sf_cold   0     3.278 ns        3.290 ns        +0.3%   258 mV        269 mV        +4%
+sf_cold   1     3.321 ns        3.331 ns        +0.3%   305 mV        313 mV        +2%
+sf_cold   3     3.408 ns        3.416 ns        +0.2%   385 mV        397 mV        +3%
+sf_cold   7     3.583 ns        3.590 ns        +0.2%   540 mV        567 mV        +5%
+fs_hot    0     3.522 ns        3.510 ns        -0.3%   158 mV        192 mV        +22%
+fs_hot    1     3.535 ns        3.541 ns        +0.2%   215 mV        244 mV        +14%
+fs_hot    3     3.597 ns        3.614 ns        +0.5%   328 mV        348 mV        +6%
+fs_hot    7     3.760 ns        3.771 ns        +0.3%   524 mV        554 mV        +6%
+========  ====  ==============  ==============  ======  ============  ============  =====
 
 The macro's split is the smallest over its sixteen columns and both polarities, the model's
 the smaller of its two polarities. Access agrees within 2.4% at every point, so the access
@@ -601,20 +601,13 @@ same release, is 41 to 54 mV at every corner). We have left this alone: the mode
 only enters its access through the sense delay, which moves little with split, and its
 failure probability, which is then optimistic at the hot corners.
 
-.. figure:: code.png
-
-   Access and split against code, model curves and macro points. ``doc/plots.py code`` from
-   ``make model-records``.
-
 The failure probability of a word (sixteen columns, each at its worse polarity, offset
 normal with the samples' mean and sigma) is under 1e-60 at every corner and code, and under
 1e-100 at the kept code. Code 0, one below the kept code, is the worst at every corner:
 2.5e-67 at ff_hot, where the offset samples gave the largest sigma.
 
-.. figure:: failure.png
-
-   Failure probability of a word against code. ``doc/plots.py failure`` from
-   ``make model-records``.
+The plots of this run were replaced by those of the present design, in the section "The
+model against the transistors, present design".
 
 Each corner's model bench with the three extra reads took 7.8 to 8.4 CPU minutes; the
 bench alone, as CI runs it, 3.6 to 4.0 (README).
@@ -735,16 +728,17 @@ whose sense amplifiers were still recovering. The bench now spaces those two rea
 apart, as the specification's access every 10 ns asks, and its e_access_pj in the same run as
 the present breakdown is 6.92 pJ.
 
-The sense amplifiers take two thirds of a read. While SAE is high the sixteen draw 2.7 mA on
-average for 0.72 ns (schematic), and much of that flows after Q has settled: with one output
-held low by the regeneration latch, current runs from the diode loads through the input
-pair's common source into that output. Three attempts to stop it are in doc/failures.rst
-("Sense current after the decision"); none was kept. The five-stage window, down from seven,
-is what cut the sense amplifiers' share. In the drawn slice the amplifier's internal nets
-carry 6 to 18 fF of wire each, so the extracted slices draw 1.4 pJ more than the schematic
-ones; SAE and en also couple onto VB (2.2 of its 2.75 fF of wire per slice), which lifts the
-tails' current during sensing (with those couplings moved to VSS in a copy of the extracted
-netlist of 6dfcdac, the read took 6.95 pJ in place of 7.36 pJ). The 6 pJ budget is not met.
+The sense amplifiers take three fifths of a read (schematic). While SAE is high the sixteen
+draw 2.7 mA on average for 0.72 ns (schematic), and much of that flows after Q has settled:
+with one output held low by the regeneration latch, current runs from the diode loads
+through the input pair's common source into that output. Three attempts to stop it are in
+doc/failures.rst ("Sense current after the decision"); none was kept. The five-stage window,
+down from seven, is what cut the sense amplifiers' share. In the drawn slice the amplifier's
+internal nets carry 6 to 18 fF of wire each, so the extracted slices draw 1.4 pJ more than
+the schematic ones; SAE and en also couple onto VB (2.2 of its 2.75 fF of wire per slice),
+which lifts the tails' current during sensing (with those couplings moved to VSS in a copy
+of the extracted netlist of 6dfcdac, the read took 6.95 pJ in place of 7.36 pJ). The 6 pJ
+budget is not met.
 
 Bit lines after a read and over an idle
 ---------------------------------------
@@ -878,11 +872,25 @@ pair ran side by side under the same load.
   bench, seven runs side by side): search at tt 7.99 against 5.56 CPU minutes, at ss_cold
   6.64 against 4.62, at tt at 0.9 V 6.66 against 5.63. Access moved from 2.340 to 2.369 ns at
   tt and from 3.515 to 3.556 ns at ss_cold, split by 2 to 3 mV, energy from 6.92 to 6.95 pJ;
-  errors stayed 0 at all five corners and at 0.9 V. Not kept: it buys time with accuracy, and
+  errors stayed 0 at all five corners and at tt at 0.9 V. Not kept: it buys time with accuracy, and
   moves access by twice what the step from 1e-4 to 3e-4 did.
+- A maximum step of 0.1 ns in the sense-offset bench's transients (``tran 20p 8.8n 0 0.1n``
+  in place of the cap at the 20 ps print step; a scratch copy of 3e1bb26, 50 samples at tt,
+  four runs at a time each, side by side): the samples' summed wall time went from 1,480 to
+  1,365 s, 8% less, and the row's sigma from 9.120 to 9.127 mV, with 4 of the 50 offsets one
+  bisection step apart. Not kept: too little saved for a change to a row's deck.
 - The rework's shorter access shortened every read period of the measuring transient and the
   pattern (period = searched access + 0.7 ns): at ss_cold from 4.8 to 4.2 ns. At tt the energy
   read now comes 10 ns after the read before it, which adds about 14 ns to that transient.
+
+In the clean-clone CI run of 3e1bb26 (README, "Bench cost") the whole run took 139 CPU
+minutes and 26.6 minutes of wall time: the six searches 42, the sense-offset bench about 31
+(its 50 samples' summed wall time), the five model benches 29, the pattern 20, the faults
+about 7, and the rest (tests, standby, snm, flow, the slice's checks, the venv) about 10.
+Against 75 CPU minutes, 65% of the 115 that 6dfcdac's CI is estimated to take here, the
+run would have to lose 64 CPU minutes, more than the searches and the pattern together
+(62), while what those transients simulate is each a case that a row or a fault of the
+design review needs (README, "What the macro transients simulate").
 
 The model against the transistors, present design
 -------------------------------------------------
@@ -929,6 +937,16 @@ and fs_hot and runs 8 to 10% high at ff_hot, against 11 to 31% high at the hot c
 6dfcdac: with the word line up sooner and a longer development at code 0, the model's
 built word line is closer to the decoder's. The failure probability of a word is under
 1e-24 at every corner and code; the largest, 3.6e-25, is at ss_cold, code 0.
+
+.. figure:: code.png
+
+   Access and split against code, model curves and macro points. ``doc/plots.py code`` from
+   ``make model-records`` on commit c35643a.
+
+.. figure:: failure.png
+
+   Failure probability of a word against code, with the cells' and trim delay's mismatch.
+   ``doc/plots.py failure`` from ``make model-records`` on commit c35643a.
 
 The model's worst column of sixteen over dies (worst_split_mean_mv, worst_split_sigma_mv),
 against the records of the same design:

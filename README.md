@@ -40,46 +40,48 @@ in `flow/`. The datasheet for a chip team that integrates the macro is
 made the figure. "Extracted" means the macro with its sixteen column slices extracted from
 the drawn layout (capacitance only) and the rest on schematic transistors.
 
-Every figure below comes from the clean-clone CI run of commit 28fa6e3 (three base
-capacitors on the trim ramp, units of 0.9 um); the runs of 1c3f2f3, def5ab5 and 7e65a98,
-with the same circuits, gave the same transistor figures, as did the run of 2dfc855. The
-full table at every corner is in `doc/datasheet.rst`.
+Every figure below comes from the clean-clone CI run of commit 3e1bb26, whose read path has
+a faster word line, SEQ and sense amplifier and four replica paths on the trim ramp (fourth
+round of `doc/design_review.rst`). The full table at every corner is in
+`doc/datasheet.rst`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 4.11 ns | ss_cold (worst of five) | extracted | search at each corner |
-| bit-line split at release | at least 90 mV | 184 mV | fs_hot (worst of five) | extracted | search at each corner |
-| sense offset sigma | at most 12 mV | 8.9 mV | tt, 50 samples | schematic | sa_offset at tt |
+| access time | at most 4.5 ns | 3.52 ns | ss_cold (worst of five) | extracted | search at each corner |
+| bit-line split at release | at least 90 mV | 306 mV | sf_cold (worst of five) | extracted | search at each corner |
+| sense offset sigma | at most 12 mV | 9.1 mV | tt, 50 samples | schematic | sa_offset at tt |
 | read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
-| standby leakage | at most 1.0 uA | 0.83 uA | ff_hot | extracted | standby at ff_hot |
-| read energy | at most 8 pJ | 7.77 pJ | tt | extracted | search at tt |
+| standby leakage | at most 1.0 uA | 0.90 uA | ff_hot | extracted | standby at ff_hot |
+| read energy | at most 8 pJ | 6.92 pJ | tt | extracted | search at tt |
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
 | function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
-| model's access against the macro's | at most 10% | 1.5% | ff_hot (worst of five) | model against extracted | model at each corner |
-| model's access (project row) | at most 4.5 ns | 4.18 ns | ss_cold | model | model at ss_cold |
+| model's access against the macro's | at most 10% | 1.3% | ss_cold (worst of five) | model against extracted | model at each corner |
+| model's access (project row) | at most 4.5 ns | 3.59 ns | ss_cold | model | model at ss_cold |
 | search logic's bench | 0 failed checks | 0 | one run | RTL in Icarus | logic |
 | search logic after reset | 0 unknown outputs | 0 | one run | RTL in Icarus | logic |
 | flow violations | 0 | 0 | routed | stock OpenROAD flow | flow |
 | flow setup slack | at least 0 | 0.42 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
 | flow hold slack | at least 0 | 0.06 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
-| access time at typical (stretch) | at most 2.5 ns | 2.70 ns, not met | tt | extracted | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.49 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
+| access time at typical (stretch) | at most 2.5 ns | 2.34 ns, met | tt | extracted | search at tt |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 4.73 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
 
 The search keeps the first passing code plus one step at each corner:
 
-| Corner | First code | Kept code | Split at first code | Access | Split at kept code |
-|---|---|---|---|---|---|
-| tt | 0 | 1 | 201 mV | 2.70 ns | 228 mV |
-| ss_cold | 0 | 1 | 291 mV | 4.11 ns | 309 mV |
-| ff_hot | 0 | 1 | 203 mV | 2.05 ns | 253 mV |
-| sf_cold | 0 | 1 | 259 mV | 3.30 ns | 277 mV |
-| fs_hot | 0 | 1 | 157 mV | 3.53 ns | 184 mV |
+| Corner | First code | Kept code | Split at first code | Access | Split at kept code | Highest bit line over VDD |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 331 mV | 2.34 ns | 350 mV | 82 mV |
+| ss_cold | 0 | 1 | 315 mV | 3.52 ns | 331 mV | 89 mV |
+| ff_hot | 0 | 1 | 360 mV | 1.77 ns | 401 mV | 66 mV |
+| sf_cold | 0 | 1 | 297 mV | 2.85 ns | 306 mV | 72 mV |
+| fs_hot | 0 | 1 | 311 mV | 3.06 ns | 354 mV | 75 mV |
 
 Access is the slowest and split the smallest over every read of the measuring transient
 that ends on a new word, which includes the first read after CE rises, reads right after
-writes, reads whose address moves during development and the CE pulse. Delay, split and
-access against every code are in `doc/records.rst`.
+writes, reads whose address moves during development and the CE pulse. The highest bit line
+(bl_over_vdd_mv) is over the whole measuring transient; the aim of at most 30 mV above VDD
+is not met and is on `signoff/pending`. Delay, split and access against every code are in
+`doc/records.rst`.
 
 ## Pins
 
@@ -114,8 +116,8 @@ although every corner bench also writes one word whose address moves with WE ris
 | | Value |
 |---|---|
 | width (pitch) | 7.40 um |
-| height | 101.85 um (array 37.76 um, periphery 63.7 um) |
-| area per bit | 48.1 um2 (17.5 um2 for the cell alone) |
+| height | 102.36 um (array 37.76 um, periphery 64.2 um) |
+| area per bit | 48.4 um2 (17.5 um2 for the cell alone) |
 | bit-line wiring, extracted | BL 19.8 fF, BLB 20.5 fF |
 
 The sense amplifier's input and regeneration pairs are flanked by dummy copies, which
@@ -148,8 +150,8 @@ Each works alone on a fresh clone: both first build the Python venv in `build/ve
 `requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
 needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
 reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
-bit lines and Q). On a fresh clone with an empty HOME and 8 cores it took about 2.6 minutes
-in all.
+bit lines and Q). On a fresh clone of 3e1bb26 with an empty HOME and 8 cores it took 2.3
+minutes in all.
 
 `make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
 search logic's testbench in Icarus and `make flow` its pass through the stock OpenROAD flow
@@ -177,53 +179,90 @@ configurations side by side, each into `build/NAME.signoff.log`), prints
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
 
-`signoff run signoff/fesram.toml --release` on commit 28fa6e3, from this working tree beside
-the locked limits in `../shared/lock` (so its lock check compared them), ended SIGNOFF PASS:
-the lock, all sixteen rows at their corners and the three planted faults passed, in 20.9
-minutes of wall time and 107 CPU minutes. `signoff run signoff/colslice.toml --release` on
-the same commit ended SIGNOFF PASS too. `signoff/pending` is empty. The CI run on a clean
-clone has no `../shared/lock` beside it, so there the lock check is not applicable.
+The clean-clone CI run of commit 3e1bb26 ended SIGNOFF PASS on both configurations: all
+sixteen rows of fesram at their corners and its three planted faults, and the slice's DRC,
+LVS, extraction, read row and planted fault. The CI run has no `../shared/lock` beside it,
+so there the lock check is not applicable. The last release run beside the locked limits
+(`signoff run signoff/fesram.toml --release`, lock check compared) was on commit 28fa6e3 and
+ended SIGNOFF PASS; it was not repeated on the present design.
+
+`signoff/pending` holds four of the project's own rows, none of them a row of the
+specification: the 6 pJ read-energy budget (6.92 pJ, three attempts), the bit lines' rise
+above VDD (75 to 101 mV against 30 mV), CI's CPU minutes against 65% of 6dfcdac's, and
+address pulses under 0.3 ns that no bench sweeps.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
-depend. The logic bench needs Icarus Verilog and the flow
-bench OpenROAD-flow-scripts in `$FLOW_HOME`, both on the machine.
+depend. The logic bench needs Icarus Verilog and the flow bench OpenROAD-flow-scripts in
+`$FLOW_HOME`, both on the machine.
+
+## What the macro transients simulate
+
+Every macro bench drives the pins through kit buffers, loads each Q with 10 fF and starts
+from a set state (`.ic` on every cell and sense latch), so no transient spends time writing
+a background or settling the array. Reads are spaced by the access that the search saw plus
+0.7 ns, writes hold WE high for the pin table's 2.0 ns, and each transient ends 0.2 ns after
+its last operation. Lengths below are at tt, ss_cold and ff_hot at the nominal supply and
+at tt at 0.9 V, for the kept code 1.
+
+| Transient | Length (ns) | What it simulates, and why |
+|---|---|---|
+| search, search | 14.0, 16.7, 11.9, 23.3 | CE rising on word 15, then at each code from 0 the read of word 0 (checkerboard) and of word 15 (inverse), every address bit toggling, stopped at the first code that reads both right. This is what the power-up search does, and it gives the code and the edge-to-release timing that the measuring transient uses. The two words start written, because the measuring transient checks every write. |
+| search, measuring | 61.3, 61.8, 41.3, 79.3 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
+| pattern, two passes side by side | 85.8 each at tt | After its own search (as above), the checkerboard and then its inverse written into all sixteen words, each from the opposite data, and each write checked by the read that WE falling starts: every cell is written and read with both values (function at typical). |
+| model, macro read | 8.7 at tt | CE rising on word 15 and one read of word 0 at the code the model predicts: the transistor access that the model's access is judged against. The model's other runs are block decks. |
+| standby | 4.0 | The macro with CE low from the operating point: 2 ns to settle, then 2 ns over which the supply current is averaged. |
+| demo (make demo, outside CI) | 15.5 at tt | CE rising, one write and the read of another word at code 1, with no search. |
+
+A larger maximum step saved nothing: the ss_cold measuring transient took 337 s of CPU with
+the step capped at the print step and with a larger maximum step given. The cost is in the
+length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 2dfc855 on a clean clone with an empty HOME
-(8 cores, nothing else running). The whole run took 23.3 minutes of wall time and 122 CPU
-minutes; the sign-off of fesram took 19.3 minutes for its rows and 3.6 for its three faults.
-From the times its logs were written, each bench ended well inside its time-out: a search in
-about 8 minutes of wall time (time-out 40), the pattern in at most 19.3 (60), a model bench
-in about 5 (20) and the flow in 1.2 (10). The tests run beside the sign-off, and the two
-configurations are signed off side by side. The command benches print their own `cpu_min`,
-except the logic bench.
+CPU minutes of each bench in the CI run of 3e1bb26 on a clean clone with an empty HOME (8
+cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`. The whole run
+took 26.6 minutes of wall time and 139 CPU minutes (8,254 s user, 87 s system); the sign-off
+of fesram took 20.3 minutes for its rows and 6.0 for its three faults. The tests run beside
+the sign-off, and the two configurations are signed off side by side. The command benches
+print their own `cpu_min`; the deck benches (snm, sa_offset) do not, and their figure below
+is the sum of their runs' wall times, an upper bound on their CPU.
 
-| Bench | Corner | CPU minutes |
-|---|---|---|
-| search | tt | 8.0 |
-| search | tt at 0.9 V (stretch row) | 6.6 |
-| search | ss_cold | 7.2 |
-| search | ff_hot | 7.7 |
-| search | sf_cold | 7.8 |
-| search | fs_hot | 7.7 |
-| pattern | tt (its own search, then two passes side by side) | 18.0 |
-| standby | ff_hot | 0.9 |
-| model | tt | 3.8 |
-| model | ss_cold | 3.9 |
-| model | ff_hot | 4.0 |
-| model | sf_cold | 4.0 |
-| model | fs_hot | 4.0 |
-| logic | one run | under 0.1 (1.9 s of CPU when run alone) |
-| flow | one run | 1.3 (1.2 minutes of wall time, two cores) |
+| Bench | Corner | CPU minutes | Wall time in the run (minutes) |
+|---|---|---|---|
+| search | tt | 7.6 | 8.0 |
+| search | tt at 0.9 V (stretch row) | 6.7 | 6.7 |
+| search | ss_cold | 6.4 | 6.9 |
+| search | ff_hot | 7.8 | 8.3 |
+| search | sf_cold | 7.1 | 7.6 |
+| search | fs_hot | 6.4 | 6.8 |
+| pattern | tt (its own search, then two passes side by side) | 20.0 | 11.4 |
+| model | tt | 6.2 | 6.4 |
+| model | ss_cold | 5.4 | 5.7 |
+| model | ff_hot | 5.9 | 6.1 |
+| model | sf_cold | 6.1 | 6.4 |
+| model | fs_hot | 5.6 | 5.8 |
+| sa_offset | tt, 50 samples | at most 30.8 | |
+| snm | five corners, 50 samples each | at most 1.6 | |
+| standby | ff_hot | 1.1 | 1.2 |
+| flow | one run | 1.6 | 1.4 |
+| logic | one run | under 0.1 | |
+| faults | the model at ss_cold (ATD fault), snm at five corners (cell fault), logic | 5.6, at most 1.6, under 0.1 | 6.0 in all |
 
-The planted faults rerun their rows: the cell fault the snm bench at five corners, the
-circuit fault of the model the model bench at ss_cold, and the logic fault the logic bench.
-In the run of 28fa6e3, on the same circuits, the same benches took 5.7 to 6.8 CPU minutes a
-search, 15.6 for the pattern and 3.1 to 3.3 for the model, and the whole run 20.4 minutes
-and 104 CPU minutes, so a bench's CPU minutes move by up to 25% from run to run. The pattern
-bench, at 18.0 against its 20-minute budget, is the first to watch.
+The pattern bench started 9 minutes into the sign-off with the model benches, standby and
+flow, once the first five searches had ended, and the search at 0.9 V started after it; the
+faults came last. Every bench ended well inside its time-out (search 40 minutes, pattern 60,
+model 20, flow 10).
+
+The run's CPU minutes exceed the figure set for them. Scaled by the search bench at tt on
+commit 6dfcdac, which took 7.53 CPU minutes on this machine against 8.0 in the README's run
+of 2dfc855 (the same circuits as 6dfcdac), that run's 122 CPU minutes are 115 here, so 65%
+of them is 75 CPU minutes. This run took 139, more than the 115 estimated for 6dfcdac: the
+model bench gained its mismatch samples (1.1 to 1.4 CPU minutes a corner) and the search at
+tt its 10 ns spacing of the energy read. The sense-offset bench's 50 samples, each eight
+transients of 8.8 ns with a slice's sixteen cells on the lines, take about a fifth of the
+run. The attempts are in `doc/records.rst` ("Cost of the macro transients") and the row
+ci_cpu of `signoff/pending` holds the gap.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
 1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
@@ -242,12 +281,20 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make drift` | a search at -40 C then reads at 85 C with its code, and the reverse, at ss and ff |
 | `make loads` | the trim sweep at tt with the loads never cut, against the macro as it is |
 | `make model-records` | the model bench at every corner, with the macro read at codes 0, 3 and 7 too; writes `doc/model_curves.csv`, `doc/model_points.csv` and `tb/model_tables.csv` |
+| `make split-mismatch` | the search bench at fs_hot with sixteen fixed-seed mismatch samples, and the spread of the worst column's split |
+| `make mismatch-budget` | the model bench at every corner with four seeds of cell and trim-delay samples, and the split's mismatch budget by source |
+| `make energy-breakdown` | the search at tt, then a copy of the top with each block on its own supply: read energy by block |
+| `make loads-hold` | the bit lines after a read and over a 1 us idle, with the dynamic loads and with them held off, at every corner |
 
-Their results are in `doc/records.rst`, all of them on the present design. With mismatch (five
-samples at ss_cold and at fs_hot) every sample kept code 1 and read right, with at least
-133 mV of split and at most 4.32 ns of access. At the four crossings every row held, and the
-code kept cold also holds hot and the reverse. The model's access agrees with the macro's
-within 2.4% at every corner at codes 0, 1, 3 and 7.
+Their results are in `doc/records.rst`, each with the commit it ran on. Those made before the
+read path was reworked for margin (commit 6dfcdac and before) say so; the mismatch search,
+the sixteen-sample split, the energy breakdown and the model records are of the present
+design. With mismatch (five samples at ss_cold and at fs_hot) every sample kept code 1 and
+read right, with at least 235.6 mV of split and at most 3.55 ns of access; over sixteen
+samples at fs_hot the worst column's split was 309.6 mV in the mean with a sigma of 20.5 mV
+(mean minus three sigma 248.2 mV). The model's access agrees with the macro's within 1.4% at
+every corner at codes 0, 1, 3 and 7. The crossings, drift, trim sweep, CE and WE pulse and
+plain-deck records are of 6dfcdac or earlier and were not repeated on the present design.
 
 ## Plots
 
@@ -257,4 +304,4 @@ of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the dra
 (`make layout-plot`). The datasheet's plots (`doc/read_ss_cold.png`,
 `doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`, `doc/failure.png`) and its
 table of rows (`doc/rows.rst`) are generated by `doc/plots.py` and `doc/rows.py` through
-`make datasheet`, from the CI run of 28fa6e3 and from `make model-records`.
+`make datasheet`, from the CI run of 3e1bb26 and from `make model-records` on c35643a.
