@@ -283,7 +283,8 @@ port or signal between blocks.
      - bl_over_vdd_mv of the search bench: 75 to 101 mV over the mismatch samples of make
        mismatch-search. The 30 mV aim is not met and is a row of signoff/pending; the rest
        is PRE_N coupling at every read and a window that still ends about 0.5 ns after ATR
-       rises at ss_cold.
+       rises at ss_cold. A slower PRE_N rise cut the kick but cost split and was not kept
+       (doc/records.rst, "A slower PRE_N rise").
    * - 28
      - medium
      - The model's failure probability counted only the amplifier's offset (under 1e-100 at

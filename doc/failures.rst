@@ -401,3 +401,17 @@ Planted ATD fault no longer applied
   the 4.5 ns of model_access.
 - Run: .ci/run on a clean clone of c35643a; signoff sim signoff/fesram.toml model --corner
   ss_cold on the patched copy.
+
+A slower PRE_N cost split
+-------------------------
+
+- Symptom: with the PRE_N driver's pull-up narrowed from 7 um to 2 um, the lines' rise over
+  VDD fell from 66 to 89 mV to 27 to 52 mV over the corners, but the split at ff_hot fell
+  from 401 to 308 mV; at 1 um the rise was under 30 mV at ss_cold and tt and the split at tt
+  fell from 350 to 130 mV.
+- Cause: a slow PRE_N rise keeps the precharge devices conducting after the word line has
+  risen, so they feed the line that the cell pulls down. The late-edge read keeps 52 mV at
+  ss_cold, because the amplifier's return to VDD ends just before the precharge turns off.
+- Fix: none kept; the 7 um pull-up stays and the 30 mV aim stays in signoff/pending.
+- Run: search bench at every corner on scratch copies of 3e1bb26 with the pull-up at 3.5, 2
+  and 1 um (doc/records.rst, "A slower PRE_N rise").
