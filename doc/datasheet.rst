@@ -38,9 +38,9 @@ Every read runs the same sequence, whatever edge started it.
 - Release. The delay's edge turns the word line off in one stage and sets the release latch
   (OFQ), which can set only while ATR is low and cuts the loads. Sense equalization (SEQ)
   lets go two stages after the word-line enable falls, and the sense enable follows one
-  stage later. An address edge that comes during the sense window ends it three stages after
-  ATR rises. The split is
-  frozen at this instant, which is where the specification measures it.
+  stage later. The split is frozen at this instant, which is where the specification
+  measures it. An address edge that comes during the sense window ends it three stages after
+  ATR rises.
 - Sense and latch. The current-mirror amplifier, with a regeneration pair behind it, drives
   a set-reset latch from both of its outputs, so equal outputs keep the old bit and a
   repeated read of one word does not glitch Q. After the sense window the tail turns off,
@@ -352,11 +352,12 @@ an access of 4.73 ns.
 Read energy
 -----------
 
-The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes
-10 ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
-VDD and VDDA together, at tt and code 1 (search bench: 6.92 pJ in the clean-clone CI of 3e1bb26, against the 8 pJ limit). ``make
-energy-breakdown`` feeds each block of a copy of the top from a supply of its own for the
-same read (commit bab7bef; the pin buffers are left out):
+The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes 10
+ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
+VDD and VDDA together, at tt and code 1 (search bench: 6.92 pJ in the clean-clone CI of
+3e1bb26, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
+the top from a supply of its own for the same read (commit bab7bef; the pin buffers are left
+out):
 
 ======================================  ==========  ==========
 Block                                   Schematic   Extracted

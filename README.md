@@ -182,9 +182,11 @@ list, which also holds every part not built yet.
 The clean-clone CI run of commit 3e1bb26 ended SIGNOFF PASS on both configurations: all
 sixteen rows of fesram at their corners and its three planted faults, and the slice's DRC,
 LVS, extraction, read row and planted fault. The CI run has no `../shared/lock` beside it,
-so there the lock check is not applicable. The last release run beside the locked limits
-(`signoff run signoff/fesram.toml --release`, lock check compared) was on commit 28fa6e3 and
-ended SIGNOFF PASS; it was not repeated on the present design.
+so there the lock check is not applicable. `signoff run signoff/fesram.toml --release` on
+commit 0da8564, from this working tree beside the locked limits in `../shared/lock` (so its
+lock check compared them), ended SIGNOFF PASS: the lock (2 of 2), all sixteen rows and the
+three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
+`signoff run signoff/colslice.toml --release` on the same commit ended SIGNOFF PASS too.
 
 `signoff/pending` holds four of the project's own rows, none of them a row of the
 specification: the 6 pJ read-energy budget (6.92 pJ, three attempts), the bit lines' rise
@@ -203,12 +205,13 @@ from a set state (`.ic` on every cell and sense latch), so no transient spends t
 a background or settling the array. Reads are spaced by the access that the search saw plus
 0.7 ns, writes hold WE high for the pin table's 2.0 ns, and each transient ends 0.2 ns after
 its last operation. Lengths below are at tt, ss_cold and ff_hot at the nominal supply and
-at tt at 0.9 V, for the kept code 1.
+at tt at 0.9 V, for the kept code 1, read from the end of each transient's raw file in the
+clean-clone CI run of 3e1bb26 (the demo's is from its program).
 
 | Transient | Length (ns) | What it simulates, and why |
 |---|---|---|
 | search, search | 14.0, 16.7, 11.9, 23.3 | CE rising on word 15, then at each code from 0 the read of word 0 (checkerboard) and of word 15 (inverse), every address bit toggling, stopped at the first code that reads both right. This is what the power-up search does, and it gives the code and the edge-to-release timing that the measuring transient uses. The two words start written, because the measuring transient checks every write. |
-| search, measuring | 61.3, 61.8, 41.3, 79.3 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
+| search, measuring | 62.4, 63.3, 40.9, 91.0 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
 | pattern, two passes side by side | 85.8 each at tt | After its own search (as above), the checkerboard and then its inverse written into all sixteen words, each from the opposite data, and each write checked by the read that WE falling starts: every cell is written and read with both values (function at typical). |
 | model, macro read | 8.7 at tt | CE rising on word 15 and one read of word 0 at the code the model predicts: the transistor access that the model's access is judged against. The model's other runs are block decks. |
 | standby | 4.0 | The macro with CE low from the operating point: 2 ns to settle, then 2 ns over which the supply current is averaged. |
