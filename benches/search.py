@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 import waves
-from macro import (BenchError, Session, corner_from_env, deck, figure, figure_cpu, judge, kept_code,
-                   q_list, releases, run_bench, simulate, splits, start_edge)
+from macro import (WORD_BITS, BenchError, Session, corner_from_env, deck, figure, figure_cpu, judge,
+                   kept_code, q_list, releases, run_bench, simulate, splits, start_edge)
 from macro import word_at as macro_word
 from sequences import (MEASURE_Q_START, SEARCH_Q_START, measure_background, measure_program, read_period,
                        search_background, search_program)
@@ -64,10 +64,9 @@ def measure(corner, code, timing):
               f"split {result['split']}", file=sys.stderr)
     figures = summarize(results)
     t = wave["time"]
-    lines = [wave[f"v(xdut.xcol{bit}.{name})"] for bit in range(16) for name in ("bl", "blb")]
+    lines = [wave[f"v(xdut.xcol{bit}.{name})"] for bit in range(WORD_BITS) for name in ("bl", "blb")]
     figures["bl_over_vdd_mv"] = (waves.highest(t, lines, t[0], t[-1]) - corner.vdd) * 1e3
     if energy_spacing:
-        t = wave["time"]
         pairs = [(np.full_like(t, corner.vdd), -wave["i(vdd)"]),
                  (np.full_like(t, corner.vdda), -wave["i(vdda)"])]
         joules = waves.energy(t, pairs, program.energy_start * 1e-9, program.energy_stop * 1e-9)
