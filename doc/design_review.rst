@@ -248,8 +248,9 @@ port or signal between blocks.
        looser reltol were tried and not kept (doc/records.rst,
        "Cost of the macro transients"). The 65% target is not met and is a row of
        signoff/pending (ci_cpu).
-     - README, "Bench cost", from the clean-clone CI run of 3e1bb26 (139 CPU minutes against
-       75, 26.6 minutes of wall time, the pattern started 9 minutes in and not last), and
+     - README, "Bench cost", from the clean-clone CI run of 3e1bb26 (139.0 CPU minutes
+       against 86.5, 65% of 6dfcdac's 133.0 on the same machine; 26.6 minutes of wall time,
+       the pattern started 9 minutes in and not last), and
        "What the macro transients simulate".
    * - 25
      - high

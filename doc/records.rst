@@ -883,53 +883,16 @@ pair ran side by side under the same load.
   pattern (period = searched access + 0.7 ns): at ss_cold from 4.8 to 4.2 ns. At tt the energy
   read now comes 10 ns after the read before it, which adds about 14 ns to that transient.
 
-In the clean-clone CI run of 3e1bb26 (README, "Bench cost") the whole run took 139 CPU
-minutes and 26.6 minutes of wall time: the six searches 42, the sense-offset bench about 31
-(its 50 samples' summed wall time), the five model benches 29, the pattern 20, the faults
-about 7, and the rest (tests, standby, snm, flow, the slice's checks, the venv) about 10.
-Against 75 CPU minutes, 65% of the 115 that 6dfcdac's CI is estimated to take here, the
-run would have to lose 64 CPU minutes, more than the searches and the pattern together
-(62), while what those transients simulate is each a case that a row or a fault of the
-design review needs (README, "What the macro transients simulate").
-
-A slower PRE_N rise
--------------------
-
-Scratch copies of commit 3e1bb26 with the PRE_N driver's pull-up (``xp2p`` in
-``cells/timing.sp``, 7 um) narrowed, so that the precharge devices turn off more slowly and
-inject less charge into the lines; the search bench at each corner, extracted slice. The
-first row is the clean-clone CI run of 3e1bb26. Split is the bench's split_mv (the smallest
-over every read), and "over VDD" its bl_over_vdd_mv.
-
-=========  =======  ===========  ==========  =============  ==========
-Pull-up    Corner   Access (ns)  Split (mV)  Over VDD (mV)  Energy
-=========  =======  ===========  ==========  =============  ==========
-7 um       ss_cold  3.515        331.2       89.4
-7 um       tt       2.340        350.0       81.8           6.92 pJ
-7 um       ff_hot   1.771        400.7       65.5
-7 um       sf_cold  2.853        306.4       71.5
-7 um       fs_hot   3.056        354.1       74.7
-3.5 um     ss_cold  3.519        330.7       74.7
-3.5 um     tt       2.339        349.5       59.1           6.90 pJ
-2 um       ss_cold  3.516        332.8       51.9
-2 um       tt       2.339        342.5       31.1           6.89 pJ
-2 um       ff_hot   1.776        307.6       31.9
-2 um       sf_cold  2.853        310.8       34.8
-2 um       fs_hot   3.055        329.9       27.3
-1 um       ss_cold  3.519        247.3       23.6
-1 um       tt       2.372        129.9       27.7           7.23 pJ
-=========  =======  ===========  ==========  =============  ==========
-
-Every run read every bit right with no glitch. In the ss_cold measuring transient with the
-2 um pull-up the ordinary reads peak at about 19 mV over VDD (35 mV at 7 um) and the writes at
-about 32 mV (60 mV). The late-edge read still peaks at 52 mV: the amplifier's return to VDD as
-its window ends comes just before ATR falls, so the lines are left 22 mV up when the
-precharge turns off, and the coupling from the falling line adds about 25 mV through
-development. A slower PRE_N also leaves the precharge on into development: at 2 um the split
-at ff_hot fell by 93 mV, and at 1 um, where the kick is under 30 mV at ss_cold and tt, the
-split at tt fell from 350 to 130 mV and the energy rose to 7.23 pJ. None was kept; the kick
-needs the window to end under precharge in the late-edge read, and an edge on PRE_N that
-injects less without reaching into development.
+In the clean-clone CI run of 3e1bb26 (README, "Bench cost") the whole run took 139.0 CPU
+minutes and 26.6 minutes of wall time: the six searches 42.0, the sense-offset bench at most
+30.8 (its 50 samples' summed wall time), the five model benches 29.1, the pattern 20.0, the
+faults about 7, and the rest (tests, standby, snm, flow, the slice's checks, the venv) about
+10. The same run of 6dfcdac on the same machine took 133.0 CPU minutes and 25.2 minutes: the
+searches 47.8, the model benches 21.9, the pattern 19.7, the sense-offset bench at most 30.0.
+Against 86.5 CPU minutes, 65% of 6dfcdac's, the run would have to lose 52.5 CPU minutes,
+more than four fifths of the searches and the pattern together (62.0), while what those
+transients simulate is each a case that a row or a fault of the design review needs (README,
+"What the macro transients simulate").
 
 The model against the transistors, present design
 -------------------------------------------------

@@ -190,8 +190,8 @@ three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
 
 `signoff/pending` holds four of the project's own rows, none of them a row of the
 specification: the 6 pJ read-energy budget (6.92 pJ, three attempts), the bit lines' rise
-above VDD (75 to 101 mV against 30 mV), CI's CPU minutes against 65% of 6dfcdac's, and
-address pulses under 0.3 ns that no bench sweeps.
+above VDD (75 to 101 mV against 30 mV), CI's CPU minutes against 65% of 6dfcdac's (139.0
+against 86.5), and address pulses under 0.3 ns that no bench sweeps.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
@@ -224,48 +224,52 @@ length simulated and the devices that switch in it.
 ## Bench cost
 
 CPU minutes of each bench in the CI run of 3e1bb26 on a clean clone with an empty HOME (8
-cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`. The whole run
-took 26.6 minutes of wall time and 139 CPU minutes (8,254 s user, 87 s system); the sign-off
-of fesram took 20.3 minutes for its rows and 6.0 for its three faults. The tests run beside
-the sign-off, and the two configurations are signed off side by side. The command benches
-print their own `cpu_min`; the deck benches (snm, sa_offset) do not, and their figure below
-is the sum of their runs' wall times, an upper bound on their CPU.
+cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside the same
+for commit 6dfcdac, the design before the rework for margin, run the same way on the same
+machine the same day. 3e1bb26 took 26.6 minutes of wall time and 139.0 CPU minutes (8,254 s
+user, 87 s system); 6dfcdac took 25.2 minutes and 133.0 CPU minutes (7,906 s user, 74 s
+system). The sign-off of fesram took 20.3 minutes for its rows and 6.0 for its three faults
+(6dfcdac: 20.9 and 3.9). The tests run beside the sign-off, and the two configurations are
+signed off side by side. The command benches print their own `cpu_min`; the deck benches
+(snm, sa_offset) do not, and their figure below is the sum of their runs' wall times, an
+upper bound on their CPU.
 
-| Bench | Corner | CPU minutes | Wall time in the run (minutes) |
-|---|---|---|---|
-| search | tt | 7.6 | 8.0 |
-| search | tt at 0.9 V (stretch row) | 6.7 | 6.7 |
-| search | ss_cold | 6.4 | 6.9 |
-| search | ff_hot | 7.8 | 8.3 |
-| search | sf_cold | 7.1 | 7.6 |
-| search | fs_hot | 6.4 | 6.8 |
-| pattern | tt (its own search, then two passes side by side) | 20.0 | 11.4 |
-| model | tt | 6.2 | 6.4 |
-| model | ss_cold | 5.4 | 5.7 |
-| model | ff_hot | 5.9 | 6.1 |
-| model | sf_cold | 6.1 | 6.4 |
-| model | fs_hot | 5.6 | 5.8 |
-| sa_offset | tt, 50 samples | at most 30.8 | |
-| snm | five corners, 50 samples each | at most 1.6 | |
-| standby | ff_hot | 1.1 | 1.2 |
-| flow | one run | 1.6 | 1.4 |
-| logic | one run | under 0.1 | |
-| faults | the model at ss_cold (ATD fault), snm at five corners (cell fault), logic | 5.6, at most 1.6, under 0.1 | 6.0 in all |
+| Bench | Corner | CPU minutes, 3e1bb26 | Wall time, 3e1bb26 (minutes) | CPU minutes, 6dfcdac |
+|---|---|---|---|---|
+| search | tt | 7.6 | 8.0 | 8.4 |
+| search | tt at 0.9 V (stretch row) | 6.7 | 6.7 | 7.3 |
+| search | ss_cold | 6.4 | 6.9 | 7.4 |
+| search | ff_hot | 7.8 | 8.3 | 8.0 |
+| search | sf_cold | 7.1 | 7.6 | 8.5 |
+| search | fs_hot | 6.4 | 6.8 | 8.2 |
+| pattern | tt (its own search, then two passes side by side) | 20.0 | 11.4 | 19.7 |
+| model | tt | 6.2 | 6.4 | 4.4 |
+| model | ss_cold | 5.4 | 5.7 | 4.3 |
+| model | ff_hot | 5.9 | 6.1 | 4.5 |
+| model | sf_cold | 6.1 | 6.4 | 4.4 |
+| model | fs_hot | 5.6 | 5.8 | 4.4 |
+| sa_offset | tt, 50 samples | at most 30.8 | | at most 30.0 |
+| snm | five corners, 50 samples each | at most 1.6 | | at most 1.5 |
+| standby | ff_hot | 1.1 | 1.2 | 1.0 |
+| flow | one run | 1.6 | 1.4 | 1.5 |
+| logic | one run | under 0.1 | | under 0.1 |
+| faults | the model at ss_cold (ATD fault), snm at five corners (cell fault), logic | 5.6, at most 1.6, under 0.1 | 6.0 in all | 3.8, at most 1.5, under 0.1 |
 
-The pattern bench started 9 minutes into the sign-off with the model benches, standby and
-flow, once the first five searches had ended, and the search at 0.9 V started after it; the
-faults came last. Every bench ended well inside its time-out (search 40 minutes, pattern 60,
-model 20, flow 10).
+In the run of 3e1bb26 the pattern bench started 9 minutes into the sign-off with the model
+benches, standby and flow, once the first five searches had ended, and the search at 0.9 V
+started after it; the faults came last. Every bench ended well inside its time-out (search 40
+minutes, pattern 60, model 20, flow 10).
 
-The run's CPU minutes exceed the figure set for them. Scaled by the search bench at tt on
-commit 6dfcdac, which took 7.53 CPU minutes on this machine against 8.0 in the README's run
-of 2dfc855 (the same circuits as 6dfcdac), that run's 122 CPU minutes are 115 here, so 65%
-of them is 75 CPU minutes. This run took 139, more than the 115 estimated for 6dfcdac: the
-model bench gained its mismatch samples (1.1 to 1.4 CPU minutes a corner) and the search at
-tt its 10 ns spacing of the energy read. The sense-offset bench's 50 samples, each eight
-transients of 8.8 ns with a slice's sixteen cells on the lines, take about a fifth of the
-run. The attempts are in `doc/records.rst` ("Cost of the macro transients") and the row
-ci_cpu of `signoff/pending` holds the gap.
+The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 133.0 on this machine
+is 86.5 CPU minutes, and 3e1bb26 took 139.0, 4.5% more than 6dfcdac. No scale is applied,
+because both ran here. (Scaled by the search at tt on 6dfcdac alone, 7.53 CPU minutes here
+against 8.0 in the README's run of 2dfc855, the estimate would have been 115 CPU minutes for
+6dfcdac; the direct run gave 133.) The searches got cheaper by 5.8 CPU minutes with the
+shorter read periods of the rework; the model benches cost 7.2 more, most of it their new
+mismatch samples (1.1 to 1.4 CPU minutes a corner); the ATD fault's model run 1.8 more. The
+sense-offset bench's 50 samples, each eight transients of 8.8 ns with a slice's sixteen cells
+on the lines, take a fifth of the run. The attempts are in `doc/records.rst` ("Cost of the
+macro transients") and the row ci_cpu of `signoff/pending` holds the gap.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
 1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
