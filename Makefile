@@ -231,6 +231,8 @@ datasheet:
 	  --run "$(LABEL)" --out doc/rows.rst
 	$(PYTHON) doc/plots.py read $(RUN)/spec/search/ss_cold/measure.raw doc/read_ss_cold.png \
 	  --run "search bench at ss_cold, $(LABEL)"
+	$(PYTHON) doc/plots.py wake $(RUN)/spec/retention_wake/ss_cold/wake.raw doc/wake_ss_cold.png \
+	  --run "retention_wake bench at ss_cold, $(LABEL)"
 	signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0 --out build/doc/snm_fs_hot \
 	  > build/doc/snm_fs_hot.log 2>&1 || (cat build/doc/snm_fs_hot.log; exit 1)
 	$(PYTHON) doc/plots.py butterfly doc/butterfly_fs_hot.png \

@@ -218,6 +218,25 @@ def leaf_includes(path):
     return found
 
 
+RETENTION_INSTANCES = ("xret", "xhead", "xarray", "xcweak", "xcmain")
+RAILS = {"VDDP": "VDD", "VDDAR": "VDDA", "CLAMP": "VSS", "QCLAMP": "VSS"}
+
+
+def active_top(text):
+    """The top as it stands in the active mode, with each header taken as a short: the RET
+    stage, the headers and their gate wires left out, VDDP and VDDAR joined to VDD and VDDA and
+    the clamps' gates tied to VSS. The breakdown so leaves out the headers' drop."""
+    kept = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in RETENTION_INSTANCES:
+            continue
+        for rail, supply in RAILS.items():
+            line = re.sub(rf"\b{rail}\b", supply, line)
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def blocks_netlist(configured, schematic_slice, levels):
     """The configured cells with a copy of fesram whose blocks each have a supply of their own.
 
@@ -226,7 +245,7 @@ def blocks_netlist(configured, schematic_slice, levels):
     schematic slice in which cells, loads, write driver and sense amplifier are split too.
     Returns the text and the block nets as (supply, block) pairs.
     """
-    top = (ROOT / "cells" / "fesram.sp").read_text()
+    top = active_top((ROOT / "cells" / "fesram.sp").read_text())
     parts = ["* fesram with a supply for each block, written by benches/energy_breakdown.py",
              "* from cells/fesram.sp and cells/colslice.sp"]
     if schematic_slice:

@@ -14,7 +14,7 @@ from model.search import kept_code  # noqa: E402  the rule that the search logic
 KIT = "ihp-sg13g2"
 WORD_BITS = 16
 ADDRESS_BITS = 4
-INPUTS = ([f"A{i}" for i in range(ADDRESS_BITS)] + ["CE", "WE", "T0", "T1", "T2"]
+INPUTS = ([f"A{i}" for i in range(ADDRESS_BITS)] + ["CE", "WE", "RET", "T0", "T1", "T2"]
           + [f"D{i}" for i in range(WORD_BITS)])
 EDGE_NS = 0.05           # source edge ahead of the kit buffer that drives each pin
 TAIL_NS = 0.2            # transient past the last operation, so a window ending with it stays in the data
@@ -174,14 +174,17 @@ def probes():
     return names + ["i(vdd)", "i(vdda)"]
 
 
-def deck(corner, program, title, background=0, q_start=None):
+def deck(corner, program, title, background=0, q_start=None, low_only=False, source_ohms=None, ic=()):
     """The macro with its pins driven through kit buffers, Q loaded with 10 fF each.
 
     reltol is 3e-4 here, over the header's 1e-4 for the block benches: at tt it cut a
     transient's CPU time by a quarter and moved access by 20 ps and split by 3 mV.
 
     Every cell starts holding `background`, one word for the whole array or a list of
-    sixteen, one a row, and each sense latch `q_start`.
+    sixteen, one a row, and each sense latch `q_start`. With low_only, only each cell's low
+    node is set, so the array rail settles where the cells and its switch put it. With
+    source_ohms, VDD reaches the macro through that resistance. ic adds .ic settings, as
+    (node, volts) pairs.
     """
     rows = background if isinstance(background, (list, tuple)) else [background] * WORD_BITS
     if len(rows) != WORD_BITS:
@@ -194,7 +197,8 @@ def deck(corner, program, title, background=0, q_start=None):
              ".options method=gear reltol=3e-4 klu",
              "",
              "* SUPPLIES",
-             f"vdd vdd 0 {corner.vdd}",
+             *([f"vdd vdd 0 {corner.vdd}"] if source_ohms is None else
+               [f"vdd vdd_source 0 {corner.vdd}", f"rvdd vdd_source vdd {source_ohms:g}"]),
              f"vdda vdda 0 {corner.vdda}",
              f"vdrive vdrive 0 {corner.vdd}",
              "",
@@ -205,7 +209,7 @@ def deck(corner, program, title, background=0, q_start=None):
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
     q = " ".join(f"Q{bit}" for bit in range(WORD_BITS))
     lines += ["", "* MACRO AND LOADS",
-              f"xdut A0 A1 A2 A3 CE WE T0 T1 T2 {data} {q} vdd vdda 0 fesram"]
+              f"xdut A0 A1 A2 A3 CE WE RET T0 T1 T2 {data} {q} vdd vdda 0 fesram"]
     lines += [f"xload{bit} Q{bit} 0 cparasitic c=10f" for bit in range(WORD_BITS)]
     lines += ["", "* START STATE",
               "* The operating point is solved with every cell and sense latch held at a set",
@@ -216,13 +220,17 @@ def deck(corner, program, title, background=0, q_start=None):
             bit = (rows[row] >> column) & 1
             q = slice_node(flat, column, f"xcell{row}", "q")
             qb = slice_node(flat, column, f"xcell{row}", "qb")
-            lines.append(f".ic v({q})={bit * corner.vdda:g} v({qb})={(1 - bit) * corner.vdda:g}")
+            if low_only:
+                lines.append(f".ic v({qb if bit else q})=0")
+            else:
+                lines.append(f".ic v({q})={bit * corner.vdda:g} v({qb})={(1 - bit) * corner.vdda:g}")
     if q_start is not None:
         for column in range(WORD_BITS):
             bit = (q_start >> column) & 1
             latch = slice_node(flat, column, "xsense", "bit")
             latchn = slice_node(flat, column, "xsense", "bitn")
             lines.append(f".ic v({latch})={bit * corner.vdd:g} v({latchn})={(1 - bit) * corner.vdd:g}")
+    lines += [f".ic v({node})={volts:g}" for node, volts in ic]
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 

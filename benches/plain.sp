@@ -1,6 +1,7 @@
 fesram in a plain deck: default solver, no .ic, write one word and read it back
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -10,6 +11,10 @@ fesram in a plain deck: default solver, no .ic, write one word and read it back
 .include cells/trim_delay.sp
 .include cells/timing.sp
 .include cells/sa_bias.sp
+.include cells/ret_stage.sp
+.include cells/periph_header.sp
+.include cells/array_switch.sp
+.include cells/clamps.sp
 .include cells/fesram.sp
 
 .temp -40
@@ -34,6 +39,7 @@ xba0 A0 a0_in vdd 0 sg13g2_buf_2
 xba1 A1 a1_in vdd 0 sg13g2_buf_2
 xba2 A2 a2_in vdd 0 sg13g2_buf_2
 xba3 A3 a3_in vdd 0 sg13g2_buf_2
+xbret RET 0 vdd 0 sg13g2_buf_2
 xbt0 T0 vdd vdd 0 sg13g2_buf_2
 xbt1 T1 vdd vdd 0 sg13g2_buf_2
 xbt2 T2 0 vdd 0 sg13g2_buf_2
@@ -55,7 +61,7 @@ xbd14 D14 0 vdd 0 sg13g2_buf_2
 xbd15 D15 0 vdd 0 sg13g2_buf_2
 
 * MACRO AND LOADS
-xdut A0 A1 A2 A3 CE WE T0 T1 T2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 vdd vdda 0 fesram
+xdut A0 A1 A2 A3 CE WE RET T0 T1 T2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 vdd vdda 0 fesram
 xcq0 Q0 0 cparasitic c=10f
 xcq1 Q1 0 cparasitic c=10f
 xcq2 Q2 0 cparasitic c=10f

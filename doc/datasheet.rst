@@ -89,6 +89,35 @@ every corner (read path of commit 6dfcdac):
   to 1 us the precharge alone restores the lines. The loads keep idle lines at VDD, within a
   few mV at ff_hot, where a held-off line drifts by hundreds of mV.
 
+Retention
+---------
+
+With RET high the periphery is switched off and the array holds its data on a lowered rail.
+The periphery (decoder, ATD, trim delay, timing, bias, loads, write drivers and sense
+amplifiers) runs on VDDP, fed from VDD through a thick-oxide header of 1600 um in 0.45 um
+and a weak one of 32 um beside it. The array runs on VDDAR, fed from VDDA through a 4 um
+header and, in retention, through a thick-oxide PMOS diode alone. A RET stage on VDD drives
+the header gates and the clamps, one NMOS on each word line and one on each Q.
+
+- Entering: RET rising turns both headers and the array header off and clamps every word
+  line and every Q low at once. VDDP then decays on the periphery's leakage and VDDAR falls
+  to where the array's leakage is what the diode passes.
+- Waking: RET falling turns on the weak header, the array header and releases Q. The main
+  header follows after a delay in the RET stage, and its gate falls over a few nanoseconds.
+  The word-line clamps let go once an inverter on VDD sees VDDP up, and a delay after, when
+  the precharge has restored the bit lines. Q is undefined until the first read.
+- CE must be low before RET rises and stay low until the wake time after RET falls. The
+  wake bench (retention_wake) starts each read-back 20 ns after RET falls and reads right
+  at ss_cold, ff_hot and fs_hot. Smaller wake times have not been tried, so 20 ns is the
+  figure to design to.
+
+.. image:: wake_ss_cold.png
+   :alt: RET falling, VDDP and VDDAR coming back, the word-line clamp letting go and the first reads at ss_cold
+
+The retention figures of the sign-off are in Results. The current in retention at ff_hot
+misses its 0.25 uA budget, because the cells leak about 0.85 nA each at that corner
+whatever their rail.
+
 Pins
 ----
 
@@ -111,6 +140,10 @@ Pins
    * - D[15:0]
      - in
      - write data
+   * - RET
+     - in
+     - retention, active high, from the always-on domain. CE must be low before RET rises and
+       stay low until the wake time after RET falls
    * - T[2:0]
      - in
      - trim code of the sense delay, static, from the power-up search
@@ -119,10 +152,10 @@ Pins
      - read data, held between reads, rated into 10 fF
    * - VDD
      - supply
-     - periphery, 1.08 to 1.32 V
+     - always-on supply, 1.08 to 1.32 V: the RET stage, and the periphery through its header
    * - VDDA
      - supply
-     - array (cells and their n-well), equal to VDD
+     - array (cells and their n-well) through the array switch, equal to VDD
    * - VSS
      - supply
      - ground
@@ -470,6 +503,8 @@ Not characterised yet
 - The search logic's power.
 - An address pulse shorter than 0.3 ns that returns to the same word: no bench sweeps its
   width (signoff/pending, address_pulse).
+- How long CE must be low before RET rises (signoff/pending, ce_before_ret), wake times
+  under 20 ns, and the retention rail at the ss 1.08 V 85 C crossing.
 
 Known limits
 ------------
@@ -479,5 +514,8 @@ Known limits
   ss_cold (bl_over_vdd_mv of the search bench, 65 to 89 mV over the corners of the CI run
   and 75 to 101 mV over the mismatch samples of ``make mismatch-search``). Development then
   starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
+- The current in retention at ff_hot is over its 0.25 uA budget (signoff/pending,
+  fesram:spec:retention_current), because the cells leak about 0.85 nA each there whatever
+  their rail.
 - Read energy is 6.92 pJ at tt against the 8 pJ limit; the budget of 6 pJ that would leave
   room for the whole macro's wiring is open in signoff/pending (read_energy_budget).

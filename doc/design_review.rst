@@ -333,3 +333,62 @@ port or signal between blocks.
      - None yet; a row of signoff/pending (address_pulse).
      - The search bench's measuring transient (glitches and errors at every corner); the ATR
        peaks were read from its waveforms on commit c35643a.
+
+The retention mode
+------------------
+
+The plan's retention mode was read against the specification, the plan and the landed
+netlists before its blocks were drawn up, with hand estimates and no simulation. Five faults
+came back (B1 to B5). Each was accepted and the plan carries its fix. The first cut of the
+mode adds four blocks (``cells/ret_stage.sp``, ``cells/periph_header.sp``,
+``cells/array_switch.sp``, ``cells/clamps.sp``), the RET pin and the rails VDDP and VDDAR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - Waking at ff_hot, one header turned on at once charges about 4 pF on VDDP at 10 to
+       28 mA from the shared always-on rail, against a 5 mA budget.
+     - A 32 um thick-oxide weak header turns on with RET falling, and the 1600 um main header
+       follows a delay in the RET stage, and its gate falls over a few nanoseconds. The word
+       lines stay clamped until an inverter on VDD sees VDDP up, and a further delay after.
+     - Row wake_peak_current (retention_wake at ff_hot, VDD through 2 ohm, from RET falling
+       to CE rising) and row retention_errors at ss_cold, ff_hot and fs_hot, with the first
+       read exactly 20 ns after RET falls.
+   * - B2
+     - medium
+     - The rail is VDDA less the element's drop, and VDDA spans 1.08 to 1.32 V, so a window
+       of 0.55 to 0.85 V cannot hold at every corner.
+     - The rail has a floor of 0.55 V and no ceiling. The element is a 2 um by 0.5 um
+       thick-oxide PMOS diode. The operating point sets only the cells' low nodes, and VDDP
+       at 0 V (doc/failures.rst, "A floating VDDP in the retention operating point").
+     - Row retention_rail (retention_hold, every corner, five mismatch samples). The ss_hot
+       crossing has not been run (signoff/pending, retention_rail_ss_hot).
+   * - B3
+     - medium
+     - The area budget left too little outside the slices for the periphery and the
+       retention blocks.
+     - Area budget 18,000 um2 from device count and drawn density.
+     - Not yet covered: the whole macro is not drawn.
+   * - B4
+     - high
+     - The drawn-macro access and energy budgets sat below the measured figures while the
+       plan only added load.
+     - The fourth round's read-path rework; the header's cost is measured with it in.
+     - The search bench with the header in (doc/records.rst, "The header's cost"). Five
+       mismatch samples at ss_cold have not been run with it (signoff/pending,
+       header_mismatch_search).
+   * - B5
+     - high
+     - No thin-oxide header meets both the 0.15 uA retention leakage and the 30 mV read drop.
+     - A thick-oxide header, about eight times better in on-current for the same leakage
+       than a thin-oxide one of any length tried (0.13 to 1 um).
+     - Row retention_current prints the header's own current (i_header_ua). The search at
+       ss_cold with the header costs 0.15 ns (doc/records.rst, "The header's cost").

@@ -415,3 +415,32 @@ A slower PRE_N cost split
 - Fix: none kept; the 7 um pull-up stays and the 30 mV aim stays in signoff/pending.
 - Run: search bench at every corner on scratch copies of 3e1bb26 with the pull-up at 3.5, 2
   and 1 um (doc/records.rst, "A slower PRE_N rise").
+
+A floating VDDP in the retention operating point
+------------------------------------------------
+
+- Symptom: at ss_cold the retention operating point put VDDAR at 0.46 to 0.48 V, under its
+  0.55 V floor, with 3 to 6 nA drawn from VDDA, where the array at that corner leaks tens of
+  picoamperes.
+- Cause: with VDDP left floating on the leakage of the off header and of the periphery,
+  ngspice's Newton, gmin and source stepping all failed, and its transient fallback left the
+  cells part-way between their states (0.29 and 0.21 V), drawing crowbar current. A single
+  slice run on for 2 us from that state settled back towards a held cell.
+- Fix: the retention bench sets VDDP to 0 V for the operating point, its collapsed level
+  within 13 mV at ff_hot, and fails when the log shows the transient fallback or when any
+  cell does not hold. The rail is then 0.60 to 0.61 V at ss_cold.
+- Run: scratch decks of the macro at ss_cold with VDDP floating and at 0 V; signoff sim
+  signoff/fesram.toml retention_hold --corner ss_cold.
+
+Oxide and long-channel leakage in the RET stage
+-----------------------------------------------
+
+- Symptom: the first cut of the RET stage drew 57 nA from VDD at ff_hot in retention, and
+  standby rose from 0.900 to 0.967 uA, against the 1.0 uA limit.
+- Cause: the delay's MOS capacitors sat with the supply across their oxide in one state or
+  the other, and a pull-down drawn 0.5 um long to leak less leaked seven times more (1.9 nA/um
+  at 0.13 um, 13 nA/um at 0.5 um at ff_hot).
+- Fix: MIM capacitors in the delay, minimum-length narrow pull-downs and a stacked MAIN_N
+  pull-down. The stage now draws 19 nA in retention and 18 nA in the active mode.
+- Run: a deck of the RET stage alone at ff_hot in both states; signoff sim
+  signoff/fesram.toml standby --corner ff_hot (0.927 uA).

@@ -114,6 +114,56 @@ def plot_read_wave(raw, png, run, before_ns):
     return access
 
 
+# WAKE FROM RETENTION
+
+WAKE_PANELS = [("RET", ["v(ret)"]), ("VDDP, VDDAR", ["v(xdut.vddp)", "v(xdut.vddar)"]),
+               ("word-line clamp", ["v(xdut.clamp)"]), ("VDD current (mA)", ["i(vdd)"]),
+               ("Q[15:0]", Q)]
+
+
+def wake_window(wave, stop_ns):
+    """RET's high level, the time CE rises (s) and the peak current from VDD (mA) before it."""
+    for name in [name for _, signals in WAKE_PANELS for name in signals] + ["time", "v(ce)"]:
+        if name not in wave:
+            raise PlotError(f"no {name} in the transient")
+    t = wave["time"]
+    if t[-1] < stop_ns * 1e-9:
+        raise PlotError(f"the transient ends at {t[-1] * 1e9:.1f} ns, before {stop_ns:g} ns")
+    vdd = float(np.max(wave["v(ret)"]))
+    access = waves.crossing(t, wave["v(ce)"], vdd / 2, "rise", 0.0, stop_ns * 1e-9)
+    if access is None:
+        raise PlotError(f"CE does not rise before {stop_ns:g} ns")
+    peak = float(np.max(-wave["i(vdd)"][t < access])) * 1e3
+    return vdd, access, peak
+
+
+def plot_wake(raw, png, run, stop_ns):
+    """RET falling, the rails coming back, the clamps letting go and the first reads."""
+    wave = waves.load_raw(raw)
+    vdd, access, peak = wake_window(wave, stop_ns)
+    t = wave["time"] * 1e9
+    window = t <= stop_ns
+    shape, axes = figure(run, len(WAKE_PANELS), 1, sharex=True)
+    for axis, (label, signals) in zip(axes, WAKE_PANELS):
+        for name in signals:
+            values = -wave[name] * 1e3 if name == "i(vdd)" else wave[name]
+            axis.plot(t[window], values[window], linewidth=0.8)
+        axis.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        if name == "i(vdd)":
+            axis.tick_params(labelsize=7)
+        else:
+            axis.set_ylim(-0.1, vdd + 0.15)
+            axis.set_yticks([])
+        axis.grid(alpha=0.3)
+        axis.axvline(access * 1e9, color="0.5", linewidth=0.6, linestyle="--")
+    axes[0].set_title(f"waking from retention: peak {peak:.2f} mA from VDD before CE rises", fontsize=9)
+    axes[-1].set_xlabel("time (ns)", fontsize=8)
+    axes[-1].tick_params(labelsize=8)
+    shape.subplots_adjust(left=0.2, right=0.98, top=0.93, bottom=0.12, hspace=0.08)
+    save(shape, png)
+    return peak
+
+
 # READ BUTTERFLY
 
 def sample_number(path):
@@ -374,6 +424,11 @@ def main(argv=None):
     failure.add_argument("model")
     failure.add_argument("png")
     failure.add_argument("--run", required=True)
+    wake = commands.add_parser("wake", help="waking from retention and the first reads")
+    wake.add_argument("raw")
+    wake.add_argument("png")
+    wake.add_argument("--run", required=True)
+    wake.add_argument("--stop-ns", type=float, default=35.0)
     timing = commands.add_parser("timing", help="the drawn timing diagram")
     timing.add_argument("png")
     timing.add_argument("--run", default="drawn, not simulated")
@@ -390,6 +445,9 @@ def main(argv=None):
             print(f"snm_worst_sample_mv = {worst * 1e3:.1f}")
         elif arguments.command == "code":
             plot_code(arguments.model, arguments.transistors, arguments.png, arguments.run)
+        elif arguments.command == "wake":
+            peak = plot_wake(arguments.raw, arguments.png, arguments.run, arguments.stop_ns)
+            print(f"i_wake_peak_ma = {peak:.3f}")
         elif arguments.command == "failure":
             plot_failure(arguments.model, arguments.png, arguments.run)
         else:

@@ -970,3 +970,96 @@ therefore optimistic for those reads; its mean minus three sigma, 278.6 mV at ss
 
 Each corner's model bench with the three extra reads took 8.9 to 11.4 CPU minutes, run five
 side by side.
+
+The retention mode
+------------------
+
+The first cut of the retention mode, on the schematic periphery with the extracted slice.
+Every figure here is from ``signoff sim signoff/fesram.toml BENCH --corner CORNER`` on the
+committed cells unless a line says otherwise. The wake bench is not built yet, so nothing
+here shows the array read back after retention.
+
+Retention operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``retention_hold`` solves the operating point with RET high, CE low, the checkerboard rows
+held by an .ic on each cell's low node only, and VDDP at 0 V.
+
+======== ========= ========= ========= =========== ================================
+Corner   From VDD  From VDDA Header    VDDAR       Five mismatch samples, VDDAR
+======== ========= ========= ========= =========== ================================
+ss_cold  52 pA     39 pA     10 pA     0.610 V     0.601 to 0.612 V
+ff_hot   0.036 uA  0.247 uA  0.015 uA  0.844 V     0.828 to 0.840 V (first cut)
+======== ========= ========= ========= =========== ================================
+
+The ss_cold line is of the first cut of the RET stage; the RET stage does not feed VDDAR.
+Each run took 0.2 to 0.55 CPU minutes.
+
+Retention current
+~~~~~~~~~~~~~~~~~
+
+The budget of 0.25 uA at ff_hot is not met. A single cell at ff_hot draws 0.87 nA with its
+bit lines at 0 V and a 0.5 V rail, and 1.46 nA at 1.32 V (a deck of one bitcell), because
+nearly all of it is subthreshold current that the drain voltage hardly moves. The array
+therefore draws 0.216 uA at a 0.6 V rail and 0.247 uA at 0.84 V, and lowering the rail
+further is bounded by the 0.55 V floor at the 1.08 V corners.
+
+========================================================== ============== ===============
+Attempt (ff_hot, nominal sample)                            Retention      Kept
+========================================================== ============== ===============
+first cut                                                   0.322 uA       replaced
+RET stage without gate capacitors and wide pull-downs      0.283 uA       yes
+and a 1 um by 1 um retention diode (VDDAR 0.717 V)          0.267 uA       no
+========================================================== ============== ===============
+
+The third attempt put the ss_cold rail at 0.559 to 0.565 V over five mismatch samples, 9 mV
+over the floor, with fs_hot and sf_cold not run, so the 2 um by 0.5 um diode stays.
+
+The header's cost
+~~~~~~~~~~~~~~~~~
+
+The search bench with the header in, against the clean-clone CI run of 3e1bb26 without it:
+
+======== ================ ================ ============ ============
+Corner   Access without   Access with      Split with   Energy with
+======== ================ ================ ============ ============
+tt       2.340 ns         2.408 ns         347.2 mV     6.78 pJ
+ss_cold  3.515 ns         3.664 ns         328.9 mV
+======== ================ ================ ============ ============
+
+The 0.9 V case at tt read every bit right with the header in (access 4.90 ns). Read energy
+fell by 0.14 pJ, because the periphery runs a little below VDD. The search at ss_cold took
+7.9 CPU minutes and at tt 6.8.
+
+Hold noise margin and standby
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``snm_hold`` (the bitcell with its word line low and the array at 0.50 V, 50 samples) gave a
+mean minus three sigma of 184.8 mV at ss_cold and 181.2 mV at fs_hot, against 50 mV.
+Standby at ff_hot with RET low rose from 0.900 to 0.927 uA: 18 nA in the RET stage and about
+5 nA through the output clamps of the Q bits that are high.
+
+Waking
+~~~~~~
+
+``retention_wake`` and ``retention_misuse`` at the corners of their rows. The first read
+starts exactly 20 ns after RET falls at every corner. Trim code 1 is applied, the code the
+search keeps at every corner, since these benches do not search.
+
+======== ============ ======================= ======================= ============
+Corner   Wrong bits   Peak from VDD, waking   Misuse, wrong bits      CPU minutes
+======== ============ ======================= ======================= ============
+ss_cold  0            1.16 mA                 0                       6.4, 8.5
+ff_hot   0            2.03 mA                 0                       5.9, 7.1
+fs_hot   0            1.28 mA                                         6.0
+======== ============ ======================= ======================= ============
+
+At ss_cold (a scratch deck of the same macro) VDDP reached 90% of VDD 11.4 ns after RET fell
+and the word-line clamps let go at 16.1 ns, so the 20 ns wake time has about 4 ns to spare
+there; at ff_hot the same points were at 5.2 and 9.3 ns. The reads after the wake draw up to
+6 mA at ff_hot, as reads do; the 5 mA row holds only while waking.
+
+A planted fault that wires both headers' gates to WEAK_N was tried for this bench and not
+kept: the weak header's small driver then charges the main header's gate slowly, and the
+peak fell to 1.23 mA. The kept fault (retention_diode_gate) turns the retention diode into
+an off PMOS, and VDDAR then sits at 4.6 mV at ff_hot.

@@ -185,3 +185,44 @@ def test_images_are_small(tmp_path, arguments):
     height, width, _ = matplotlib.image.imread(png).shape
     assert 560 <= width <= 640 and 360 <= height <= 450
     assert png.stat().st_size < 80_000
+
+
+# WAKE
+
+def wake_transient(ce_rise=21.0):
+    """RET falls at 1 ns; 2 mA from VDD at 5 ns while waking and 6 mA in a read at 25 ns."""
+    t = np.linspace(0, 40 * NS, 4001)
+    current = np.where(np.abs(t - 5 * NS) < 0.5 * NS, 2e-3, 0.1e-3)
+    current = np.where(np.abs(t - 25 * NS) < 0.5 * NS, 6e-3, current)
+    wave = {"time": t, "v(ret)": VDD - ramp(t, 0.0, VDD, 1 * NS), "v(ce)": ramp(t, 0.0, VDD, ce_rise * NS),
+            "v(xdut.vddp)": ramp(t, 0.0, VDD, 6 * NS), "v(xdut.vddar)": np.full_like(t, VDD),
+            "v(xdut.clamp)": VDD - ramp(t, 0.0, VDD, 10 * NS), "i(vdd)": -current}
+    for bit in range(16):
+        wave[f"v(q{bit})"] = np.zeros_like(t)
+    return wave
+
+
+def test_wake_peak_is_before_ce_rises():
+    vdd, access, peak = plots.wake_window(wake_transient(), 35.0)
+    assert vdd == pytest.approx(VDD)
+    assert access == pytest.approx(21 * NS, abs=0.02 * NS)
+    assert peak == pytest.approx(2.0)
+
+
+def test_wake_peak_takes_a_read_once_ce_rises_earlier():
+    assert plots.wake_window(wake_transient(ce_rise=30.0), 35.0)[2] == pytest.approx(6.0)
+
+
+def test_wake_without_the_clamp_or_ce_rising_fails():
+    wave = wake_transient()
+    del wave["v(xdut.clamp)"]
+    with pytest.raises(plots.PlotError, match="clamp"):
+        plots.wake_window(wave, 35.0)
+    with pytest.raises(plots.PlotError, match="CE does not rise"):
+        plots.wake_window(wake_transient(ce_rise=38.0), 35.0)
+
+
+def test_wake_of_a_missing_raw_file_fails(tmp_path):
+    png = tmp_path / "wake.png"
+    assert plots.main(["wake", str(CASES / "none.raw"), str(png), "--run", "test"]) == 1
+    assert not png.exists()

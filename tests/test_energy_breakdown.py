@@ -257,3 +257,12 @@ def test_the_search_figures_must_be_there(tmp_path):
         energy.search_figures(log)
     log.write_text("trim_code = 1\ne_access_pj = 7.77092\n")
     assert energy.search_figures(log)["e_access_pj"] == pytest.approx(7.77092)
+
+
+def test_the_active_top_joins_the_rails_and_leaves_out_the_headers():
+    top = energy.active_top((Path(__file__).resolve().parents[1] / "cells" / "fesram.sp").read_text())
+    words = top.split()
+    assert "VDDP" not in words and "VDDAR" not in words and "CLAMP" not in words
+    first = [line.split()[0] for line in top.splitlines() if line.strip()]
+    assert "xret" not in first and "xhead" not in first and "xarray" not in first
+    assert "xclamp" in first and "xcol0" in first

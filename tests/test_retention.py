@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import retention  # noqa: E402
+from macro import BenchError  # noqa: E402
+
+RAIL = 0.6
+
+
+def held_levels(rail=RAIL):
+    """Every cell holding the checkerboard rows at rail."""
+    levels = {}
+    for column in range(16):
+        for row in range(16):
+            bit = (retention.PATTERN[row] >> column) & 1
+            levels[(column, row)] = (rail, 0.0) if bit else (0.0, rail)
+    return levels
+
+
+def wave_of(levels, from_vdd=50e-9, from_vdda=200e-9, header=(30e-9, 1e-9), rail=RAIL):
+    """A two-point raw file as ngspice writes it: source currents negated."""
+    wave = {"time": np.array([0.0, 1e-12]), "i(vdd)": np.full(2, -from_vdd),
+            "i(vdda)": np.full(2, -from_vdda), "v(xdut.vddar)": np.full(2, rail)}
+    for name, current in zip(retention.header_waves(), header):
+        wave[name] = np.full(2, current)
+    nodes = {}
+    for (column, row), (q, qb) in levels.items():
+        nodes[(column, row)] = (f"q{column}_{row}", f"qb{column}_{row}")
+        wave[f"v(q{column}_{row})"] = np.full(2, q)
+        wave[f"v(qb{column}_{row})"] = np.full(2, qb)
+    return wave, nodes
+
+
+# CELLS HELD
+
+def test_a_held_array_has_no_wrong_cell():
+    assert retention.wrong_cells(held_levels(), RAIL) == []
+
+
+def test_a_flipped_and_a_balanced_cell_are_both_found():
+    levels = held_levels()
+    levels[(3, 2)] = tuple(reversed(levels[(3, 2)]))
+    levels[(0, 7)] = (0.29, 0.21)
+    assert retention.wrong_cells(levels, RAIL) == [(0, 7), (3, 2)]
+
+
+def test_a_rail_at_zero_fails():
+    with pytest.raises(BenchError, match="rail"):
+        retention.wrong_cells(held_levels(), 0.0)
+
+
+# CONVERGENCE
+
+def test_a_transient_fallback_is_not_a_converged_operating_point():
+    assert retention.converged_directly("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert not retention.converged_directly("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+# FIGURES
+
+def test_figures_of_a_known_operating_point():
+    wave, nodes = wave_of(held_levels())
+    figures = retention.hold_figures(wave, nodes, 1.32, 1.32)
+    assert figures["i_retention_ua"] == pytest.approx(0.25)     # 50 nA and 200 nA
+    assert figures["i_vdd_ua"] == pytest.approx(0.05)
+    assert figures["i_vdda_ua"] == pytest.approx(0.20)
+    assert figures["i_header_ua"] == pytest.approx(0.031)       # main and weak, either sign
+    assert figures["vddar_v"] == pytest.approx(RAIL)
+    assert figures["p_retention_uw"] == pytest.approx(0.33)
+
+
+def test_supplies_are_not_swapped():
+    wave, nodes = wave_of(held_levels(), from_vdd=10e-9, from_vdda=100e-9)
+    figures = retention.hold_figures(wave, nodes, 1.2, 1.0)
+    assert figures["i_vdd_ua"] == pytest.approx(0.01) and figures["i_vdda_ua"] == pytest.approx(0.1)
+    assert figures["p_retention_uw"] == pytest.approx(0.112)
+
+
+def test_a_lost_cell_fails_the_bench():
+    levels = held_levels()
+    levels[(5, 5)] = (0.3, 0.3)
+    wave, nodes = wave_of(levels)
+    with pytest.raises(BenchError, match="1 cells do not hold"):
+        retention.hold_figures(wave, nodes, 1.32, 1.32)
+
+
+def test_a_missing_header_current_fails():
+    wave, nodes = wave_of(held_levels())
+    del wave[retention.header_waves()[0]]
+    with pytest.raises(BenchError, match="no vector"):
+        retention.hold_figures(wave, nodes, 1.32, 1.32)
+
+
+# WAKE PROGRAMS
+
+def test_the_wake_reads_every_word_once_after_the_wake_time():
+    program = retention.wake_program(1.08)
+    assert [op.address for op in program.ops] == list(range(16))
+    assert [op.expected for op in program.ops] == retention.WORDS
+    assert len(set(retention.WORDS)) == 16
+    assert program.ops[0].start == pytest.approx(retention.RET_FALL_NS + retention.WAKE_NS)
+    assert program.level("RET", 0.5) == 1 and program.level("RET", retention.RET_FALL_NS + 0.1) == 0
+    assert program.level("CE", program.ops[0].start - 0.1) == 0
+
+
+def test_the_misuse_raises_ret_during_the_write_and_skips_its_word():
+    program = retention.misuse_program(1.32)
+    assert retention.MISUSE_WORD not in [op.address for op in program.ops]
+    assert len(program.ops) == 15
+    ret_rise = min(when for when, level in program.levels["RET"] if level == 1)
+    assert program.level("WE", ret_rise + 0.01) == 1 and program.level("CE", ret_rise + 0.01) == 1
+    assert program.ops[0].start == pytest.approx(program.wake[1])
+
+
+# WAKE FIGURES
+
+def test_the_peak_is_taken_inside_the_wake_window_only():
+    program = retention.wake_program(1.2)
+    t = np.linspace(0, 30e-9, 3001)
+    current = np.where((t > 5e-9) & (t < 6e-9), 3e-3, 0.1e-3)        # 3 mA while waking
+    current = np.where(t > 25e-9, 8e-3, current)                      # a read after the window
+    current = np.where(t < 0.5e-9, 9e-3, current)                     # before RET falls
+    wave = {"time": t, "i(vdd)": -current}                            # as ngspice gives it
+    assert retention.wake_peak(wave, program) == pytest.approx(3e-3)
+
+
+def test_a_current_into_the_source_is_not_a_peak():
+    program = retention.wake_program(1.2)
+    t = np.linspace(0, 30e-9, 3001)
+    wave = {"time": t, "i(vdd)": np.where((t > 5e-9) & (t < 6e-9), 3e-3, -0.2e-3)}
+    assert retention.wake_peak(wave, program) == pytest.approx(0.2e-3)
+
+
+def test_a_wave_without_the_supply_current_fails():
+    program = retention.wake_program(1.2)
+    with pytest.raises(BenchError, match="i\\(vdd\\)"):
+        retention.wake_figures({"time": np.linspace(0, 1e-9, 3)}, program, 1.2)
+
+
+def test_a_wave_that_ends_before_the_first_access_fails():
+    program = retention.wake_program(1.2)
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        retention.wake_peak({"time": t, "i(vdd)": np.zeros_like(t)}, program)

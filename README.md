@@ -90,10 +90,11 @@ is not met and is on `signoff/pending`. Delay, split and access against every co
 | A[3:0] | in | word address; any edge starts a read |
 | CE | in | chip enable, active high; rising starts a read, low holds every bias off |
 | WE | in | write enable, active high; D is written into the addressed word, and WE falling starts a read of it |
+| RET | in | retention, active high, from the always-on domain: the periphery's header and the array's header turn off, and the word lines and Q are clamped low |
 | T[2:0] | in | trim code of the sense delay, from the power-up search |
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data, held between reads, rated into 10 fF |
-| VDD, VDDA, VSS | supply | periphery, array (cells and their n-well) and ground |
+| VDD, VDDA, VSS | supply | always-on supply (the RET stage, and the periphery through its header), array (cells and their n-well, through the array switch) and ground |
 
 Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
 
@@ -103,6 +104,12 @@ Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
 | WE high width | 2.0 ns |
 | address and data set-up to WE rising | 0.1 ns |
 | address hold after WE falling | 0 ns |
+| RET falling to the first access (wake time) | 20 ns |
+
+CE must be low before RET rises and stay low until the wake time after RET falls. The wake
+bench reads all sixteen words back from CE rising exactly 20 ns after RET falls. How long CE
+must be low before RET rises is not set yet: the wake bench holds CE low throughout, and the
+misuse bench raises RET during a write (signoff/pending, ce_before_ret).
 
 A CE low pulse shorter than the minimum gives either no ATR pulse or a full one (0.1 ns
 gave none and 0.2 ns a full one at ss_cold, `doc/records.rst`). The WE minimum is set by the
@@ -215,6 +222,9 @@ clean-clone CI run of 3e1bb26 (the demo's is from its program).
 | pattern, two passes side by side | 85.8 each at tt | After its own search (as above), the checkerboard and then its inverse written into all sixteen words, each from the opposite data, and each write checked by the read that WE falling starts: every cell is written and read with both values (function at typical). |
 | model, macro read | 8.7 at tt | CE rising on word 15 and one read of word 0 at the code the model predicts: the transistor access that the model's access is judged against. The model's other runs are block decks. |
 | standby | 4.0 | The macro with CE low from the operating point: 2 ns to settle, then 2 ns over which the supply current is averaged. |
+| retention_hold | 0.02 | The macro in retention (RET high, CE low) from its operating point, with only each cell's low node and VDDP (at 0 V) set, so that VDDAR settles where the cells and the array switch put it. The figures are those of the operating point; the transient only releases it. |
+| retention_wake | 99.6 at ss_cold | From the retention operating point (as retention_hold), RET falls at 1 ns with VDD fed through 2 ohm, CE rises on word 0 exactly 20 ns later, and the fifteen other words are read in turn, one default read cycle apart. Every row holds a different word, so a wrong row shows. Gives the wrong bits and the peak current from VDD between RET falling and CE rising. |
+| retention_misuse | 110.6 at ss_cold | From the active mode, a write to word 5 with RET rising 1 ns after WE and CE still high, RET high for 10 ns, then the wake as above, reading the fifteen other words. VDDP does not collapse in 10 ns, so this is the race between the clamps and a word line still driven. |
 | demo (make demo, outside CI) | 15.5 at tt | CE rising, one write and the read of another word at code 1, with no search. |
 
 A larger maximum step saved nothing: the ss_cold measuring transient took 337 s of CPU with
