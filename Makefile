@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings drift loads loads-hold plain ce-pulse we-pulse logic flow model-records datasheet clean
+.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings retention-crossing drift loads loads-hold plain ce-pulse we-pulse logic flow model-records datasheet clean
 
 # PYTHON
 # Recipes and signoff's command benches find python3 in the venv, built from the pinned
@@ -96,7 +96,7 @@ build/trim/sweep_%.log: FORCE
 # the search with five fixed-seed mismatch samples (make -j2 mismatch-search)
 mismatch-search: build/mismatch/ss_cold.log build/mismatch/fs_hot.log
 
-build/mismatch/%.log: FORCE
+build/mismatch/%.log: layout FORCE
 	@mkdir -p build/mismatch
 	$(SIM) search --corner $* --samples 5 --out build/mismatch/$* $(KEEP)
 	$(PYTHON) benches/sample_stats.py build/mismatch/$*/spec/search $* 5 > build/mismatch/$*.stats
@@ -118,6 +118,14 @@ build/crossings/%.log: FORCE
 	@mkdir -p build/crossings
 	$(CROSS) $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	  --out build/crossings/$* $(KEEP)
+
+# the retention rail at the ss 1.08 V 85 C crossing, five fixed-seed mismatch samples
+retention-crossing: build/crossings/retention_hold.ss_hot.samples.log
+
+build/crossings/retention_hold.ss_hot.samples.log: FORCE
+	@mkdir -p build/crossings
+	$(CROSS) retention_hold --corner ss_hot --samples 5 -j 1 \
+	  --out build/crossings/retention_hold.ss_hot.samples $(KEEP)
 
 # search cold and read hot with its code, and the reverse (make -j2 drift)
 drift: build/drift/ss.log build/drift/ff.log

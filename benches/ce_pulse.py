@@ -4,7 +4,7 @@ import numpy as np
 
 import waves
 from macro import (CHECKERBOARD, INVERSE, Op, Program, Session, corner_from_env, deck, figure, figure_cpu,
-                   judge, run_bench)
+                   judge, retry_deck, run_bench)
 from sequences import cycle
 
 WIDTHS = (0.1, 0.2, 0.3)   # ns, CE low pulses with the macro idle
@@ -104,8 +104,9 @@ def main():
     corner = corner_from_env()
     program, windows = program_for(corner.vdd)
     rows = [INVERSE if row == STORED_WORD else CHECKERBOARD for row in range(16)]
-    text = deck(corner, program, "fesram ce_pulse", background=rows, q_start=INVERSE)
-    session = Session(corner.folder, "ce_pulse", text, program.stop)
+    start = {"background": rows, "q_start": INVERSE}
+    session = Session(corner.folder, "ce_pulse", deck(corner, program, "fesram ce_pulse", **start), program.stop,
+                      retry_text=retry_deck(corner, program, "fesram ce_pulse", **start))
     try:
         session.advance(program.stop)
         wave = session.snapshot()

@@ -174,7 +174,8 @@ def probes():
     return names + ["i(vdd)", "i(vdda)"]
 
 
-def deck(corner, program, title, background=0, q_start=None, low_only=False, source_ohms=None, ic=()):
+def deck(corner, program, title, background=0, q_start=None, low_only=False, source_ohms=None, ic=(),
+         latch_bit_only=False):
     """The macro with its pins driven through kit buffers, Q loaded with 10 fF each.
 
     reltol is 3e-4 here, over the header's 1e-4 for the block benches: at tt it cut a
@@ -184,7 +185,8 @@ def deck(corner, program, title, background=0, q_start=None, low_only=False, sou
     sixteen, one a row, and each sense latch `q_start`. With low_only, only each cell's low
     node is set, so the array rail settles where the cells and its switch put it. With
     source_ohms, VDD reaches the macro through that resistance. ic adds .ic settings, as
-    (node, volts) pairs.
+    (node, volts) pairs. latch_bit_only holds each sense latch by its bit node alone, the
+    same state set another way, for the second try of an operating point (retry_deck).
     """
     rows = background if isinstance(background, (list, tuple)) else [background] * WORD_BITS
     if len(rows) != WORD_BITS:
@@ -229,10 +231,22 @@ def deck(corner, program, title, background=0, q_start=None, low_only=False, sou
             bit = (q_start >> column) & 1
             latch = slice_node(flat, column, "xsense", "bit")
             latchn = slice_node(flat, column, "xsense", "bitn")
-            lines.append(f".ic v({latch})={bit * corner.vdd:g} v({latchn})={(1 - bit) * corner.vdd:g}")
+            if latch_bit_only:
+                lines.append(f".ic v({latch})={bit * corner.vdd:g}")
+            else:
+                lines.append(f".ic v({latch})={bit * corner.vdd:g} v({latchn})={(1 - bit) * corner.vdd:g}")
     lines += [f".ic v({node})={volts:g}" for node, volts in ic]
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def retry_deck(corner, program, title, **start):
+    """The second deck for Session: with both nodes of each sense latch held, the operating
+    point of one ss_cold mismatch sample failed in gmin and source stepping; with the bit node
+    alone it solved, and two others failed (doc/failures.rst). None without sense latches set."""
+    if start.get("q_start") is None:
+        return None
+    return deck(corner, program, title, latch_bit_only=True, **start)
 
 
 SPICEINIT = """set num_threads=1
@@ -255,23 +269,33 @@ def write_spiceinit(folder):
 # SESSION
 
 class Session:
-    """ngspice in pipe mode, paused at chosen times so the driver can look and decide."""
+    """ngspice in pipe mode, paused at chosen times so the driver can look and decide.
 
-    def __init__(self, folder, name, text, stop_ns, step_ps=50, saves=()):
+    retry_text is a second deck of the same circuit and start state, set up another way. If
+    the operating point of the first fails, the transient starts again from retry_text, and
+    stderr says so; a failure of the second stops the bench.
+    """
+
+    def __init__(self, folder, name, text, stop_ns, step_ps=50, saves=(), retry_text=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
-        (self.folder / f"{name}.sp").write_text(text)
         self.name = name
         self.stop_ns = stop_ns
         self.step_ps = step_ps
         self.saves = probes() + list(saves)
+        self.retry_text = retry_text
         self.started = False
         self.count = 0
         self.log = open(self.folder / f"{name}.log", "w")
+        self.process = None
+        self.start(f"{name}.sp", text)
+
+    def start(self, deck_name, text):
+        (self.folder / deck_name).write_text(text)
         environment = dict(os.environ, PDK=KIT)
         self.process = subprocess.Popen(
-            ["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
+            ["ngspice", "-p", deck_name], cwd=self.folder, env=environment, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         self.command("echo ready")
 
@@ -305,10 +329,24 @@ class Session:
             self.command(f"stop when time > {time_ns:.4f}n")
         if not self.started:
             self.started = True
-            self.command("save " + " ".join(self.saves))
-            self.command(f"tran {self.step_ps}p {self.stop_ns:.4f}n")
+            try:
+                self.first_run()
+            except BenchError as error:
+                if self.retry_text is None or not operating_point_failed(str(error)):
+                    raise
+                print(f"{self.name}: {error}; starting again from {self.name}_retry.sp",
+                      file=sys.stderr)
+                self.end_process()
+                self.start(f"{self.name}_retry.sp", self.retry_text)
+                if time_ns < self.stop_ns:
+                    self.command(f"stop when time > {time_ns:.4f}n")
+                self.first_run()
         else:
             self.command("resume")
+
+    def first_run(self):
+        self.command("save " + " ".join(self.saves))
+        self.command(f"tran {self.step_ps}p {self.stop_ns:.4f}n")
 
     def snapshot(self):
         raw = self.folder / f"{self.name}.raw"
@@ -317,21 +355,31 @@ class Session:
         self.command(f"write {raw.name}")
         return waves.load_raw(raw)
 
-    def close(self):
+    def end_process(self):
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
         except BrokenPipeError:
             pass
         self.process.wait(timeout=60)
+
+    def close(self):
+        self.end_process()
         self.log.close()
+
+
+def operating_point_failed(message):
+    """Whether an ngspice error is the transient's operating point failing to solve."""
+    lowered = message.lower()
+    return "op failed" in lowered or "initial timepoint" in lowered
 
 
 def simulate(corner, program, name, saves=(), **start):
     """One transient of the whole program; saves adds vectors to probes(), and start passes
     background and q_start to deck."""
     session = Session(corner.folder, name, deck(corner, program, f"fesram {name}", **start),
-                      program.stop, saves=saves)
+                      program.stop, saves=saves,
+                      retry_text=retry_deck(corner, program, f"fesram {name}", **start))
     try:
         session.advance(program.stop)
         return session.snapshot()

@@ -5,7 +5,7 @@ import numpy as np
 import waves
 from macro import (WORD_BITS, BenchError, Op, Program, Session, corner_from_env, deck, figure, figure_cpu,
                    judge, run_bench, simulate, slice_is_flat, slice_node)
-from sequences import cycle, read, write_width
+from sequences import cycle, read, write, write_width
 
 PATTERN = [0x5555 if row % 2 == 0 else 0xAAAA for row in range(WORD_BITS)]
 HEADER_DEVICES = ("xmain", "xweak")
@@ -16,6 +16,9 @@ CODE = 1              # the code that the search keeps at every corner; this ben
 RET_FALL_NS = 1.0
 WAKE_NS = 20.0        # RET falling to the first access: the pin table's wake time
 SOURCE_OHMS = 2.0     # the always-on rail's resistance seen by the macro
+CE_BEFORE_RET_NS = 1.0  # CE falling to RET rising: the pin table's minimum
+ENTRY_WORD = 10       # written just before the second entry, with every bit overturned
+SHORT_RET_NS = 10.0   # the second stay in retention: VDDP and VDDAR have barely moved
 MISUSE_WORD = 5
 MISUSE_RET_NS = 1.0   # RET rises this long after WE does
 MISUSE_HOLD_NS = 10.0
@@ -109,28 +112,49 @@ def hold_figures(wave, nodes, vdd, vdda):
 
 # WAKING
 
-def read_back(program, time, period, skip=None):
-    """CE rising on word 0 at time, then a read of every other word in order but skip."""
-    program.address(time - period / 2, 0)
+def read_back(program, time, period, words, data=None):
+    """CE rising on the first of words at time, then a read of each other one in turn, one
+    period apart; data maps a word to what it holds where that is not WORDS. Returns the time
+    of the last read."""
+    data = data or {}
+    first, *rest = words
+    program.address(time - period / 2, first)
     program.drive("CE", time, 1)
-    program.add(Op("ce", time, 0, WORDS[0], "CE rising on word 0 after the wake time", ("CE",)))
-    for word in range(1, WORD_BITS):
-        if word == skip:
-            continue
+    program.add(Op("ce", time, first, data.get(first, WORDS[first]),
+                   f"CE rising on word {first} after the wake time", ("CE",)))
+    for word in rest:
         time += period
-        read(program, time, word, WORDS[word], f"word {word} read back")
-    program.close(time + period)
-    return program
+        read(program, time, word, data.get(word, WORDS[word]), f"word {word} read back")
+    return time
 
 
 def wake_program(vdd):
-    """From retention: RET falls, and the wake time later every word is read back."""
+    """From retention: RET falls, and the wake time later every word is read back. Then a
+    second entry at the pin table's minima: a write that overturns ENTRY_WORD, CE falling when
+    the read that WE falling starts has ended, RET rising CE_BEFORE_RET_NS later, RET falling
+    SHORT_RET_NS after that, and the wake time later the word written and its neighbours read
+    back."""
+    period = cycle(vdd)
     program = Program()
     program.code(0.0, CODE)
     program.drive("RET", 0.0, 1)
     program.drive("RET", RET_FALL_NS, 0)
-    program.wake = (RET_FALL_NS, RET_FALL_NS + WAKE_NS)
-    return read_back(program, RET_FALL_NS + WAKE_NS, cycle(vdd))
+    program.wake = [(RET_FALL_NS, RET_FALL_NS + WAKE_NS)]
+    time = read_back(program, RET_FALL_NS + WAKE_NS, period, range(WORD_BITS))
+    written = WORDS[ENTRY_WORD] ^ 0xFFFF
+    entry = write(program, time + period, ENTRY_WORD, written, write_width(vdd), f"word {ENTRY_WORD} written")
+    ce_fall = entry.after + period
+    program.drive("CE", ce_fall, 0)
+    ret_rise = ce_fall + CE_BEFORE_RET_NS
+    program.drive("RET", ret_rise, 1)
+    ret_fall = ret_rise + SHORT_RET_NS
+    program.drive("RET", ret_fall, 0)
+    program.wake.append((ret_fall, ret_fall + WAKE_NS))
+    around = [ENTRY_WORD, ENTRY_WORD - 1, ENTRY_WORD + 1]
+    time = read_back(program, ret_fall + WAKE_NS, period, around, {ENTRY_WORD: written})
+    entry.end = ce_fall     # judged as CE falls, not across the stay in retention
+    program.close(time + period)
+    return program
 
 
 def misuse_program(vdd):
@@ -150,16 +174,19 @@ def misuse_program(vdd):
     program.drive("CE", written + write_width(vdd) + 0.5, 0)
     ret_fall = ret_rise + MISUSE_HOLD_NS
     program.drive("RET", ret_fall, 0)
-    program.wake = (ret_fall, ret_fall + WAKE_NS)
-    return read_back(program, ret_fall + WAKE_NS, period, skip=MISUSE_WORD)
+    program.wake = [(ret_fall, ret_fall + WAKE_NS)]
+    others = [word for word in range(WORD_BITS) if word != MISUSE_WORD]
+    program.close(read_back(program, ret_fall + WAKE_NS, period, others) + period)
+    return program
 
 
 def wake_peak(wave, program):
-    """The peak current from VDD (A) between RET falling and the first access."""
+    """The peak current from VDD (A) between RET falling and the first access, the highest
+    over every wake of the program."""
     if "i(vdd)" not in wave:
         raise BenchError("no vector i(vdd) in the waveforms")
-    start, stop = (when * 1e-9 for when in program.wake)
-    return waves.highest(wave["time"], [-wave["i(vdd)"]], start, stop)
+    return max(waves.highest(wave["time"], [-wave["i(vdd)"]], start * 1e-9, stop * 1e-9)
+               for start, stop in program.wake)
 
 
 def wake_figures(wave, program, vdd):

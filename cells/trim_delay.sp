@@ -52,8 +52,11 @@ xu5 c2 VSS cap_cmim w=1.8u l=1.8u
 xu6 c2 VSS cap_cmim w=1.8u l=1.8u
 
 * OUTPUT
-xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.3u l=0.15u
+* IN rising pulls r1 low through xo1r against the ramp's PMOS, so OUT falls inside ATR even
+* when it fired just before ATR rose (a write's read-back) and the ramp is still recharging.
+xo1p r1 ramp VDD VDD sg13_lv_pmos w=0.4u l=0.15u      ; 0.4 um wins back the release time that xo1r's drain adds
 xo1n r1 ramp VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xo1r r1 IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u        ; the clearing device, ratioed to pull r1 to a low against xo1p
 xo2p r2 r1 VDD VDD sg13_lv_pmos w=0.3u l=0.15u
 xo2n r2 r1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xo3p OUT r2 VDD VDD sg13_lv_pmos w=0.6u l=0.15u

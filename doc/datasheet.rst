@@ -100,16 +100,21 @@ header and, in retention, through a thick-oxide PMOS diode alone. A RET stage on
 the header gates and the clamps, one NMOS on each word line and one on each Q.
 
 - Entering: RET rising turns both headers and the array header off and clamps every word
-  line and every Q low at once. VDDP then decays on the periphery's leakage and VDDAR falls
-  to where the array's leakage is what the diode passes.
+  line and every Q low at once. As the main header's gate rises, VDDP first rises with it,
+  by up to 78 mV over VDD at the corners of the wake bench; it then decays on the
+  periphery's leakage, and VDDAR falls to where the array's leakage is what the diode
+  passes.
 - Waking: RET falling turns on the weak header, the array header and releases Q. The main
   header follows after a delay in the RET stage, and its gate falls over a few nanoseconds.
   The word-line clamps let go once an inverter on VDD sees VDDP up, and a delay after, when
   the precharge has restored the bit lines. Q is undefined until the first read.
-- CE must be low before RET rises and stay low until the wake time after RET falls. The
-  wake bench (retention_wake) starts each read-back 20 ns after RET falls and reads right
-  at ss_cold, ff_hot and fs_hot. Smaller wake times have not been tried, so 20 ns is the
-  figure to design to.
+- CE must be low from 1 ns before RET rises until 20 ns after RET falls (the wake time).
+  The wake bench (retention_wake) applies both minima exactly: it wakes from the settled
+  retention state and reads all sixteen words from CE rising 20 ns after RET falls, then
+  enters again 1 ns after CE falls, straight after a write that overturned word 10, and
+  reads that word and its neighbours 20 ns after the second wake. At ss_cold VDDP reached
+  90% of VDD 11.3 ns after RET fell from the settled state and the word-line clamps let go
+  at 15.9 ns. Smaller minima have not been tried, so these are the figures to design to.
 
 .. image:: wake_ss_cold.png
    :alt: RET falling, VDDP and VDDAR coming back, the word-line clamp letting go and the first reads at ss_cold
@@ -189,6 +194,14 @@ and -40 to 85 C.
    * - Q load
      - 10 fF
      - every bench loads each Q with 10 fF of the kit's wire capacitor
+   * - CE falling to RET rising
+     - at least 1 ns
+     - the wake bench enters retention at exactly this time after a write; the word written
+       and its neighbours read back right
+   * - RET falling to the first access (wake time)
+     - at least 20 ns
+     - the wake bench starts both read-backs exactly 20 ns after RET falls, at ss_cold,
+       ff_hot and fs_hot
    * - access time, address edge to the last Q bit
      - at most 4.5 ns
      - 3.52 ns at ss_cold, the slowest corner (rows below)
@@ -503,8 +516,7 @@ Not characterised yet
 - The search logic's power.
 - An address pulse shorter than 0.3 ns that returns to the same word: no bench sweeps its
   width (signoff/pending, address_pulse).
-- How long CE must be low before RET rises (signoff/pending, ce_before_ret), wake times
-  under 20 ns, and the retention rail at the ss 1.08 V 85 C crossing.
+- CE falling to RET rising under 1 ns and wake times under 20 ns.
 
 Known limits
 ------------

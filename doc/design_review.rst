@@ -369,8 +369,9 @@ mode adds four blocks (``cells/ret_stage.sp``, ``cells/periph_header.sp``,
      - The rail has a floor of 0.55 V and no ceiling. The element is a 2 um by 0.5 um
        thick-oxide PMOS diode. The operating point sets only the cells' low nodes, and VDDP
        at 0 V (doc/failures.rst, "A floating VDDP in the retention operating point").
-     - Row retention_rail (retention_hold, every corner, five mismatch samples). The ss_hot
-       crossing has not been run (signoff/pending, retention_rail_ss_hot).
+     - Row retention_rail (retention_hold, every corner, five mismatch samples), and the
+       ss 1.08 V 85 C crossing outside CI (``make retention-crossing``): 0.670 to 0.678 V
+       over five mismatch samples (doc/records.rst, "Retention operating point").
    * - B3
      - medium
      - The area budget left too little outside the slices for the periphery and the
@@ -382,9 +383,10 @@ mode adds four blocks (``cells/ret_stage.sp``, ``cells/periph_header.sp``,
      - The drawn-macro access and energy budgets sat below the measured figures while the
        plan only added load.
      - The fourth round's read-path rework; the header's cost is measured with it in.
-     - The search bench with the header in (doc/records.rst, "The header's cost"). Five
-       mismatch samples at ss_cold have not been run with it (signoff/pending,
-       header_mismatch_search).
+     - The search bench with the header in (doc/records.rst, "The header's cost"), and
+       ``make mismatch-search`` with it: every one of five samples read right at ss_cold and
+       fs_hot, and access at ss_cold stayed within 4.0 ns (doc/records.rst, "Five mismatch
+       samples with the header").
    * - B5
      - high
      - No thin-oxide header meets both the 0.15 uA retention leakage and the 30 mV read drop.

@@ -444,3 +444,62 @@ Oxide and long-channel leakage in the RET stage
   pull-down. The stage now draws 19 nA in retention and 18 nA in the active mode.
 - Run: a deck of the RET stage alone at ff_hot in both states; signoff sim
   signoff/fesram.toml standby --corner ff_hot (0.927 uA).
+
+A stale release after a write
+-----------------------------
+
+- Symptom: with the header in, one of the five mismatch samples of ``make mismatch-search``
+  at ss_cold (sample 4) read two of the four write checks wrong (8 and 16 wrong bits): the
+  read that WE falling starts gave no SEQ pulse and Q kept its old word. The word itself was
+  written, since the bench's last read of word 0 was right.
+- Cause: in a write, the trim delay fires about 0.5 ns before WE falling raises ATR. Its
+  output then falls only after the ramp has recharged and three inverters have followed,
+  about 0.6 ns at ss_cold, against an ATR pulse of about 0.7 ns. In sample 4 DLY was still
+  at 0.26 V as ATR fell, so the release latch set at once, and the sense window had ended
+  when the real release came with WLEN falling. DLY passed mid-supply 67 ps after ATR fell
+  in sample 4, and 9 ps after in sample 1, which read right. The header only changed which
+  mismatch each device drew; the race was there before.
+- Fix: ATR (the trim delay's IN) now pulls the first output node low through a 0.6 um NMOS
+  ratioed against the ramp's PMOS, so DLY falls three stages after ATR rises, without
+  waiting for the ramp. The ramp's PMOS went from 0.3 to 0.4 um to win back the release time
+  that the NMOS's drain adds. In a deck of the trim delay alone with the timing block as
+  load (ATR falling, then rising 3.5 ns later, long after DLY fired; ss MOS at 1.08 V and
+  -40 C with typical passives), DLY fell 376 ps after ATR rose against 556 ps before, and
+  the release came 10 ps later (784 against 774 ps at code 1); with tt MOS at 1.2 V and
+  27 C, 7 ps later. A first try, a NOR of the ramp and IN with a 0.6 um PMOS in series,
+  cleared DLY as early (368 to 376 ps after ATR rose in scratch copies of samples 1 and 4)
+  but delayed the release by 84 ps in the deck of the delay alone, and was not kept.
+- Run: ``signoff sim signoff/fesram.toml search --corner ss_cold --samples 5`` on 3cfecb9;
+  scratch copies of its measuring deck for samples 1 and 4, saving the timing block's nodes,
+  with and without the first try; scratch decks of the trim delay alone with ss, tt and ff
+  MOS for each variant; ``make mismatch-search`` with the fix: every sample at ss_cold and
+  fs_hot read right, sample 4 at ss_cold in 3.718 ns.
+
+Operating point of the ss_cold mismatch samples
+-----------------------------------------------
+
+- Symptom: with the trim delay's clearing device in, the measuring transient of sample 4 of
+  ``make mismatch-search`` at ss_cold stopped at its operating point ("Transient op failed,
+  timestep too small", after dynamic gmin, true gmin and source stepping had failed). A
+  plain ``op`` of the same deck, which leaves out the ``.ic`` lines, solved in 19 s.
+- Cause: not the circuit's DC solution, which the clearing device leaves as it was (ATR
+  high, the ramp at VDD and DLY low whether or not xo1r conducts). Which sample failed moved
+  with changes that keep the solution: with the first try of the fix (a series PMOS) sample
+  4 solved, and with each sense latch held by its bit node alone in place of both nodes,
+  sample 4 solved and samples 1 and 2 failed in their search transients. The warnings of
+  gmin stepping named internal nodes of the slices' transistors (#GP, #NOI) and
+  sense-amplifier nodes. No cause in the circuit was found.
+- Fix: a bench that holds the sense latches starts its transient again from a second deck
+  when the operating point fails: the same circuit and start state, with each latch held by
+  its bit node alone (``retry_deck`` in benches/macro.py), and its stderr says so. Each
+  sample solved one way or the other, and where both solved (samples 3 and 5) every figure
+  agreed to the printed digit. Tried and not kept: 10 TOhm from every node to ground
+  (``.options rshunt=1e13``) solved samples 1 and 4 in scratch decks, then failed sample 1's
+  search transient in ``make mismatch-search``; node sets from the free operating point
+  solved sample 4 but not sample 1; ngspice's transient operating point (``optran``, 10 ps
+  steps for 5 ns) ended with ATR at 0.69 to 0.71 V and Q0 at 0.12 to 0.16 V, not a DC
+  state.
+- Run: ``make mismatch-search`` at ss_cold with each way of holding the latches; scratch
+  copies of the sample decks with a 0.2 ns transient; ``make mismatch-search`` at ss_cold
+  with the second deck: sample 4's measuring transient started again from it and read
+  right, and the five samples gave the figures of the two runs before.

@@ -11,6 +11,11 @@ sense amplifier, four replica paths on the trim ramp with no base capacitor, sho
 ATR). They were not repeated on the present design, except where a section after them says
 so. The sections from "Where the access went" on are of the present design (commit bab7bef
 and its successors up to 3e1bb26, which change no circuit), unless they say otherwise.
+The retention mode (3cfecb9) and then the trim delay's clearing device came after them; the
+clearing device moves the release by 10 ps at ss and 7 ps at tt in a deck of the delay alone
+(doc/failures.rst, "A stale release after a write"). Of the sections of the retention mode,
+only "Five mismatch samples with the header" and the line on tt below its table were run
+with it.
 
 Trim delay against code
 -----------------------
@@ -976,8 +981,7 @@ The retention mode
 
 The first cut of the retention mode, on the schematic periphery with the extracted slice.
 Every figure here is from ``signoff sim signoff/fesram.toml BENCH --corner CORNER`` on the
-committed cells unless a line says otherwise. The wake bench is not built yet, so nothing
-here shows the array read back after retention.
+committed cells unless a line says otherwise.
 
 Retention operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -989,11 +993,15 @@ held by an .ic on each cell's low node only, and VDDP at 0 V.
 Corner   From VDD  From VDDA Header    VDDAR       Five mismatch samples, VDDAR
 ======== ========= ========= ========= =========== ================================
 ss_cold  52 pA     39 pA     10 pA     0.610 V     0.601 to 0.612 V
+ss_hot   1.9 nA    5.1 nA    1.35 nA   0.679 V     0.670 to 0.678 V
 ff_hot   0.036 uA  0.247 uA  0.015 uA  0.844 V     0.828 to 0.840 V (first cut)
 ======== ========= ========= ========= =========== ================================
 
 The ss_cold line is of the first cut of the RET stage; the RET stage does not feed VDDAR.
-Each run took 0.2 to 0.55 CPU minutes.
+Each run took 0.2 to 0.55 CPU minutes. The ss_hot line is the crossing of ss at 1.08 V and
+85 C, outside CI (``make retention-crossing`` on 3cfecb9, 0.9 to 1.3 CPU minutes a sample
+with six other runs beside it). The rail there sits at least 120 mV over its 0.55 V floor,
+60 mV above ss_cold's.
 
 Retention current
 ~~~~~~~~~~~~~~~~~
@@ -1031,6 +1039,42 @@ The 0.9 V case at tt read every bit right with the header in (access 4.90 ns). R
 fell by 0.14 pJ, because the periphery runs a little below VDD. The search at ss_cold took
 7.9 CPU minutes and at tt 6.8.
 
+Five mismatch samples with the header
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch-search``: the search bench on the extracted slice with five fixed-seed
+mismatch samples at ss_cold and at fs_hot, beside the nominal sample. On 3cfecb9, sample 4
+at ss_cold read two of its write checks wrong, a stale release after a write; the trim
+delay's clearing device fixed it (doc/failures.rst, "A stale release after a write").
+
+============================= ============ ================ ============ ============ ==========
+Corner and design              Nominal      Five samples,    Wrong bits   Smallest     Highest
+                               access       access                        split        line over
+                                                                                       VDD
+============================= ============ ================ ============ ============ ==========
+ss_cold, 3cfecb9               3.664 ns     3.672-3.710 ns   24 (s. 4)                 57.6-71.3
+ss_cold, clearing device       3.681 ns     3.655-3.718 ns   0            282.4-299.4  58.2-68.3
+fs_hot, 3cfecb9                3.159 ns     3.154-3.208 ns   0                         45.4-51.1
+fs_hot, clearing device        3.170 ns     3.139-3.207 ns   0            287.8-314.4  47.0-51.4
+============================= ============ ================ ============ ============ ==========
+
+Splits and line levels are in mV, each range over the five samples. The splits of the runs
+on 3cfecb9 were not kept in a form that says which of the bench's two splits they are, so
+they are left out. The access of every sample at ss_cold is within the 4.0 ns that the fourth
+round asks, with 0.28 ns to spare. At ss_cold sample 4's measuring transient failed its
+operating point with both nodes of each sense latch held and started again with the bit
+nodes alone (doc/failures.rst, "Operating point of the ss_cold mismatch samples"); where
+both ways solved, in samples 3 and 5, every figure agreed to the printed digit. The fs_hot
+line is from the bench before the second deck was added; no operating point failed there.
+A sample took 7.2 to 8.2 CPU minutes at ss_cold with seven runs side by side, and sample 4
+13.0 with its failed first try; 6.1 to 7.5 at fs_hot. The 0.9 V case at ss_cold read no code
+right, as before; the 0.9 V row is specified at tt alone. At fs_hot 0.9 V read right in
+4.88 ns.
+
+With the clearing device the search at tt gave 2.422 ns of access (2.408 without it, within
+the 2.45 ns of the fourth round), 366.5 mV of split at the kept code and 6.78 pJ a read, and
+4.92 ns at 0.9 V (``signoff sim signoff/fesram.toml search --corner tt``).
+
 Hold noise margin and standby
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1042,22 +1086,46 @@ Standby at ff_hot with RET low rose from 0.900 to 0.927 uA: 18 nA in the RET sta
 Waking
 ~~~~~~
 
-``retention_wake`` and ``retention_misuse`` at the corners of their rows. The first read
-starts exactly 20 ns after RET falls at every corner. Trim code 1 is applied, the code the
-search keeps at every corner, since these benches do not search.
+``retention_wake`` and ``retention_misuse`` at the corners of their rows. Trim code 1 is
+applied, the code the search keeps at every corner, since these benches do not search. The
+wake bench wakes from the settled retention state and reads all sixteen words from CE rising
+exactly 20 ns after RET falls; then it overturns word 10 by a write, lets CE fall one read
+cycle after WE, raises RET exactly 1 ns after CE falls (the pin table's least), lowers it
+10 ns later and reads words 10, 9 and 11 from CE rising exactly 20 ns after that.
 
 ======== ============ ======================= ======================= ============
 Corner   Wrong bits   Peak from VDD, waking   Misuse, wrong bits      CPU minutes
 ======== ============ ======================= ======================= ============
-ss_cold  0            1.16 mA                 0                       6.4, 8.5
-ff_hot   0            2.03 mA                 0                       5.9, 7.1
-fs_hot   0            1.28 mA                                         6.0
+ss_cold  0            1.16 mA                 0                       11.9, 8.5
+ff_hot   0            2.03 mA                 0                       12.7, 7.1
+fs_hot   0            1.28 mA                                         12.6
 ======== ============ ======================= ======================= ============
 
-At ss_cold (a scratch deck of the same macro) VDDP reached 90% of VDD 11.4 ns after RET fell
-and the word-line clamps let go at 16.1 ns, so the 20 ns wake time has about 4 ns to spare
-there; at ff_hot the same points were at 5.2 and 9.3 ns. The reads after the wake draw up to
-6 mA at ff_hot, as reads do; the 5 mA row holds only while waking.
+The wake figures are of the bench with both entries, on 3cfecb9 with the uncommitted wake
+program (``signoff sim signoff/fesram.toml retention_wake --corner C -j 1``), run eight
+transients side by side on eight cores; its CPU minutes are therefore high against the
+misuse figures, run four side by side. The first wake alone (the bench of 3cfecb9) gave the
+same peaks and took 6.4, 5.9 and 6.0 CPU minutes. From the same raw files:
+
+======== ============================ ============================ =========================
+Corner   VDDP at 90% of VDD, after    Word-line clamps let go,     VDDP's highest in the
+         RET falls (settled, short)   after RET falls              10 ns stay, over VDD
+======== ============================ ============================ =========================
+ss_cold  11.3 ns, 0.01 ns             15.9 ns, 0.43 ns             78 mV
+ff_hot   5.2 ns, 0.00 ns              9.2 ns, 0.22 ns              65 mV
+fs_hot   9.3 ns, 0.01 ns              15.5 ns, 0.36 ns             58 mV
+======== ============================ ============================ =========================
+
+So the 20 ns wake time has about 4 ns to spare at ss_cold. In the 10 ns stay VDDP does not
+decay: it rises above VDD. A scratch copy of the ss_cold deck that saved MAIN_N and the bit
+lines showed MAIN_N rising over about 8 ns (its 4 um pull-up charges the 1600 um header's
+gate), and VDDP and the precharged bit lines rising with it step for step, to 1.158 V on
+1.08 V, as the header's gate-to-drain capacitance would give (no run has isolated it); they
+flow back into VDD through the header when RET falls.
+The periphery's PMOS have their wells on VDDP, so no junction is forward-biased; at ff_hot
+VDDP reached 1.385 V for a few nanoseconds. Left as it is; a wake after a long stay starts
+from VDDP decayed, as the first wake does. The reads after the wake draw up to 6 mA at
+ff_hot, as reads do; the 5 mA row holds only while waking.
 
 A planted fault that wires both headers' gates to WEAK_N was tried for this bench and not
 kept: the weak header's small driver then charges the main header's gate slowly, and the

@@ -269,6 +269,78 @@ def test_session_with_a_broken_deck_fails(tmp_path, monkeypatch):
         run_session(tmp_path, "v1 in 0 pwl(0 0 1n 1)\nx1 in out nosuchcell")
 
 
+class FirstOpFails(macro.Session):
+    """A session whose first operating point fails as ngspice reports it, `failures` times."""
+    failures = 1
+    message = "ngspice: Error: Transient op failed, timestep too small (during 'tran')"
+
+    def first_run(self):
+        if self.failures > 0:
+            self.failures -= 1
+            raise macro.BenchError(self.message)
+        super().first_run()
+
+
+RC_TO_ONE = "session probe\nv1 in 0 pwl(0 0 1n 0 1.1n 1)\nr1 in out 1k\nc1 out 0 100f\n.end\n"
+RC_TO_HALF = "session probe\nv1 in 0 pwl(0 0 1n 0 1.1n 0.5)\nr1 in out 1k\nc1 out 0 100f\n.end\n"
+
+
+def run_failing(tmp_path, monkeypatch, retry_text, failures=1, message=FirstOpFails.message):
+    monkeypatch.setattr(macro, "probes", lambda: ["v(out)"])
+    monkeypatch.setattr(FirstOpFails, "failures", failures)
+    monkeypatch.setattr(FirstOpFails, "message", message)
+    os.environ["HOME"] = str(tmp_path)
+    session = FirstOpFails(tmp_path / "run", "probe", RC_TO_ONE, 2.0, retry_text=retry_text)
+    try:
+        session.advance(1.0)
+        session.advance(2.0)
+        return session.snapshot()
+    finally:
+        session.close()
+
+
+def test_a_failed_operating_point_starts_again_from_the_retry_deck(tmp_path, monkeypatch, capsys):
+    wave = run_failing(tmp_path, monkeypatch, RC_TO_HALF)
+    assert wave["time"][-1] == pytest.approx(2 * NS, rel=1e-3)
+    assert wave["v(out)"][-1] == pytest.approx(0.5, abs=1e-3)
+    assert "probe_retry.sp" in capsys.readouterr().err
+
+
+def test_a_failure_that_is_not_the_operating_point_is_not_retried(tmp_path, monkeypatch):
+    with pytest.raises(macro.BenchError):
+        run_failing(tmp_path, monkeypatch, RC_TO_HALF, message="ngspice: Error: unknown subckt")
+
+
+def test_without_a_retry_deck_a_failed_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(macro.BenchError):
+        run_failing(tmp_path, monkeypatch, None)
+
+
+def test_a_retry_deck_whose_operating_point_fails_too_fails(tmp_path, monkeypatch):
+    with pytest.raises(macro.BenchError):
+        run_failing(tmp_path, monkeypatch, RC_TO_HALF, failures=2)
+
+
+def test_operating_point_failures_are_told_from_other_errors():
+    assert macro.operating_point_failed("ngspice: Error: Transient op failed, timestep too small")
+    assert macro.operating_point_failed("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble")
+    assert not macro.operating_point_failed("ngspice: Error: Transient solution failed at 3e-9")
+
+
+def test_retry_deck_holds_each_latch_by_its_bit_node_alone(tmp_path):
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text(".SUBCKT colslice WL0 Q\nX0 xcell0_q xcell0_qb VSS VSS sg13_lv_nmos\n.ENDS\n")
+    corner = macro.Corner("tt", 1.2, 1.2, tmp_path / "header.spice", netlist, tmp_path)
+    program, _ = sequences.search_program(1.2)
+    both = macro.deck(corner, program, "both", q_start=0x0001)
+    alone = macro.retry_deck(corner, program, "alone", q_start=0x0001)
+    assert ".ic v(xdut.xcol0.xsense_bit)=1.2 v(xdut.xcol0.xsense_bitn)=0" in both
+    assert ".ic v(xdut.xcol0.xsense_bit)=1.2\n" in alone
+    assert ".ic v(xdut.xcol1.xsense_bit)=0\n" in alone
+    assert "xsense_bitn" not in alone
+    assert macro.retry_deck(corner, program, "none") is None
+
+
 # CYCLES AND THE MEASURING SEQUENCE
 
 def test_read_period_follows_the_search_access():

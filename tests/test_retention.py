@@ -99,12 +99,43 @@ def test_a_missing_header_current_fails():
 
 def test_the_wake_reads_every_word_once_after_the_wake_time():
     program = retention.wake_program(1.08)
-    assert [op.address for op in program.ops] == list(range(16))
-    assert [op.expected for op in program.ops] == retention.WORDS
+    first = program.ops[:16]
+    assert [op.address for op in first] == list(range(16))
+    assert [op.expected for op in first] == retention.WORDS
     assert len(set(retention.WORDS)) == 16
-    assert program.ops[0].start == pytest.approx(retention.RET_FALL_NS + retention.WAKE_NS)
+    assert first[0].start == pytest.approx(retention.RET_FALL_NS + retention.WAKE_NS)
     assert program.level("RET", 0.5) == 1 and program.level("RET", retention.RET_FALL_NS + 0.1) == 0
-    assert program.level("CE", program.ops[0].start - 0.1) == 0
+    assert program.level("CE", first[0].start - 0.1) == 0
+
+
+def rises(program, pin):
+    return sorted(when for when, level in program.levels[pin] if level == 1 and when > 0)
+
+
+def falls(program, pin):
+    return sorted(when for when, level in program.levels[pin] if level == 0 and when > 0)
+
+
+def test_the_second_entry_applies_both_minima_exactly():
+    program = retention.wake_program(1.08)
+    entry, *after = program.ops[16:]
+    ce_fall, ret_rise = falls(program, "CE")[-1], rises(program, "RET")[-1]
+    assert ret_rise - ce_fall == pytest.approx(retention.CE_BEFORE_RET_NS)
+    assert ce_fall == pytest.approx(entry.after + 4.9)       # one read period after WE falls
+    assert entry.end == pytest.approx(ce_fall)                # judged as CE falls
+    ret_fall = falls(program, "RET")[-1]
+    assert ret_fall - ret_rise == pytest.approx(retention.SHORT_RET_NS)
+    assert rises(program, "CE")[-1] - ret_fall == pytest.approx(retention.WAKE_NS)
+    assert program.wake[1] == pytest.approx((ret_fall, ret_fall + retention.WAKE_NS))
+
+
+def test_the_second_entry_reads_the_overturned_word_and_its_neighbours():
+    program = retention.wake_program(1.2)
+    entry, *after = program.ops[16:]
+    written = retention.WORDS[retention.ENTRY_WORD] ^ 0xFFFF
+    assert (entry.kind, entry.address, entry.expected) == ("write", retention.ENTRY_WORD, written)
+    assert [(op.kind, op.address) for op in after] == [("ce", 10), ("read", 9), ("read", 11)]
+    assert [op.expected for op in after] == [written, retention.WORDS[9], retention.WORDS[11]]
 
 
 def test_the_misuse_raises_ret_during_the_write_and_skips_its_word():
@@ -113,24 +144,35 @@ def test_the_misuse_raises_ret_during_the_write_and_skips_its_word():
     assert len(program.ops) == 15
     ret_rise = min(when for when, level in program.levels["RET"] if level == 1)
     assert program.level("WE", ret_rise + 0.01) == 1 and program.level("CE", ret_rise + 0.01) == 1
-    assert program.ops[0].start == pytest.approx(program.wake[1])
+    assert program.ops[0].start == pytest.approx(program.wake[0][1])
 
 
 # WAKE FIGURES
 
 def test_the_peak_is_taken_inside_the_wake_window_only():
     program = retention.wake_program(1.2)
-    t = np.linspace(0, 30e-9, 3001)
+    t = np.linspace(0, program.stop * 1e-9, 20001)
     current = np.where((t > 5e-9) & (t < 6e-9), 3e-3, 0.1e-3)        # 3 mA while waking
-    current = np.where(t > 25e-9, 8e-3, current)                      # a read after the window
+    current = np.where((t > 25e-9) & (t < 30e-9), 8e-3, current)      # a read after the window
     current = np.where(t < 0.5e-9, 9e-3, current)                     # before RET falls
     wave = {"time": t, "i(vdd)": -current}                            # as ngspice gives it
     assert retention.wake_peak(wave, program) == pytest.approx(3e-3)
 
 
+@pytest.mark.parametrize("first, second", [(3e-3, 2e-3), (2e-3, 3e-3)])
+def test_the_peak_is_the_higher_of_the_two_wakes(first, second):
+    program = retention.wake_program(1.2)
+    (start1, _), (start2, _) = program.wake
+    t = np.linspace(0, program.stop * 1e-9, 20001)
+    current = np.full_like(t, 0.1e-3)
+    current = np.where((t > (start1 + 2) * 1e-9) & (t < (start1 + 3) * 1e-9), first, current)
+    current = np.where((t > (start2 + 2) * 1e-9) & (t < (start2 + 3) * 1e-9), second, current)
+    assert retention.wake_peak({"time": t, "i(vdd)": -current}, program) == pytest.approx(3e-3)
+
+
 def test_a_current_into_the_source_is_not_a_peak():
     program = retention.wake_program(1.2)
-    t = np.linspace(0, 30e-9, 3001)
+    t = np.linspace(0, program.stop * 1e-9, 20001)
     wave = {"time": t, "i(vdd)": np.where((t > 5e-9) & (t < 6e-9), 3e-3, -0.2e-3)}
     assert retention.wake_peak(wave, program) == pytest.approx(0.2e-3)
 

@@ -104,12 +104,15 @@ Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
 | WE high width | 2.0 ns |
 | address and data set-up to WE rising | 0.1 ns |
 | address hold after WE falling | 0 ns |
+| CE falling to RET rising | 1 ns |
 | RET falling to the first access (wake time) | 20 ns |
 
-CE must be low before RET rises and stay low until the wake time after RET falls. The wake
-bench reads all sixteen words back from CE rising exactly 20 ns after RET falls. How long CE
-must be low before RET rises is not set yet: the wake bench holds CE low throughout, and the
-misuse bench raises RET during a write (signoff/pending, ce_before_ret).
+CE must be low from 1 ns before RET rises until the wake time after RET falls. The wake bench
+applies both minima exactly: from retention it reads all sixteen words back from CE rising
+20 ns after RET falls; then it writes word 10, lets CE fall one read cycle after WE, raises
+RET exactly 1 ns after CE falls, lowers it 10 ns later and reads words 10, 9 and 11 from CE
+rising exactly 20 ns after that. The misuse bench raises RET during a write, a violated
+minimum, and reads the fifteen other words back.
 
 A CE low pulse shorter than the minimum gives either no ATR pulse or a full one (0.1 ns
 gave none and 0.2 ns a full one at ss_cold, `doc/records.rst`). The WE minimum is set by the
@@ -223,7 +226,7 @@ clean-clone CI run of 3e1bb26 (the demo's is from its program).
 | model, macro read | 8.7 at tt | CE rising on word 15 and one read of word 0 at the code the model predicts: the transistor access that the model's access is judged against. The model's other runs are block decks. |
 | standby | 4.0 | The macro with CE low from the operating point: 2 ns to settle, then 2 ns over which the supply current is averaged. |
 | retention_hold | 0.02 | The macro in retention (RET high, CE low) from its operating point, with only each cell's low node and VDDP (at 0 V) set, so that VDDAR settles where the cells and the array switch put it. The figures are those of the operating point; the transient only releases it. |
-| retention_wake | 99.6 at ss_cold | From the retention operating point (as retention_hold), RET falls at 1 ns with VDD fed through 2 ohm, CE rises on word 0 exactly 20 ns later, and the fifteen other words are read in turn, one default read cycle apart. Every row holds a different word, so a wrong row shows. Gives the wrong bits and the peak current from VDD between RET falling and CE rising. |
+| retention_wake | 152.5 at ss_cold | From the retention operating point (as retention_hold), RET falls at 1 ns with VDD fed through 2 ohm, CE rises on word 0 exactly 20 ns later, and the fifteen other words are read in turn, one default read cycle apart. Every row holds a different word, so a wrong row shows. Then the entry at its minimum: word 10 overturned by a write, CE falling one read cycle after WE, RET rising exactly 1 ns later and falling 10 ns after that, and words 10, 9 and 11 read from CE rising exactly 20 ns after RET falls. Gives the wrong bits over all nineteen reads and the peak current from VDD between RET falling and CE rising, the higher of the two wakes. |
 | retention_misuse | 110.6 at ss_cold | From the active mode, a write to word 5 with RET rising 1 ns after WE and CE still high, RET high for 10 ns, then the wake as above, reading the fifteen other words. VDDP does not collapse in 10 ns, so this is the race between the clamps and a word line still driven. |
 | demo (make demo, outside CI) | 15.5 at tt | CE rising, one write and the read of another word at code 1, with no search. |
 
@@ -295,6 +298,7 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make plain` | the macro in a plain deck at ss_cold, KLU, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
 | `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
+| `make retention-crossing` | retention_hold at ss 1.08 V 85 C with wcs passives, the nominal sample and five fixed-seed mismatch samples: the array rail's floor where leakage is highest in the slow corner |
 | `make drift` | a search at -40 C then reads at 85 C with its code, and the reverse, at ss and ff |
 | `make loads` | the trim sweep at tt with the loads never cut, against the macro as it is |
 | `make model-records` | the model bench at every corner, with the macro read at codes 0, 3 and 7 too; writes `doc/model_curves.csv`, `doc/model_points.csv` and `tb/model_tables.csv` |
@@ -304,10 +308,11 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make loads-hold` | the bit lines after a read and over a 1 us idle, with the dynamic loads and with them held off, at every corner |
 
 Their results are in `doc/records.rst`, each with the commit it ran on. Those made before the
-read path was reworked for margin (commit 6dfcdac and before) say so; the mismatch search,
-the sixteen-sample split, the energy breakdown and the model records are of the present
-design. With mismatch (five samples at ss_cold and at fs_hot) every sample kept code 1 and
-read right, with at least 235.6 mV of split and at most 3.55 ns of access; over sixteen
+read path was reworked for margin (commit 6dfcdac and before) say so; the mismatch search
+is of the present design, and the sixteen-sample split, the energy breakdown and the model
+records are of the design before the retention mode. With mismatch (five samples at ss_cold
+and at fs_hot, retention header and trim delay's clearing device in) every sample kept code
+1 and read right, with at least 282.4 mV of split and at most 3.72 ns of access; over sixteen
 samples at fs_hot the worst column's split was 309.6 mV in the mean with a sigma of 20.5 mV
 (mean minus three sigma 248.2 mV). The model's access agrees with the macro's within 1.4% at
 every corner at codes 0, 1, 3 and 7. The crossings, drift, trim sweep, CE and WE pulse and
