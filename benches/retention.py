@@ -20,6 +20,10 @@ CE_BEFORE_RET_NS = 1.0  # CE falling to RET rising: the pin table's minimum
 ENTRY_WORD = 10       # written just before the second entry, with every bit overturned
 SHORT_RET_NS = 10.0   # the second stay in retention: VDDP and VDDAR have barely moved
 MISUSE_WORD = 5
+# Row retention_rail's floor. Above it a cell that does not hold is a fault of the operating
+# point and stops the bench; under it the cells are not asked to hold, and the low rail (and
+# cells_lost) are the figures.
+RAIL_FLOOR_V = 0.55
 MISUSE_RET_NS = 1.0   # RET rises this long after WE does
 MISUSE_HOLD_NS = 10.0
 
@@ -100,14 +104,15 @@ def hold_figures(wave, nodes, vdd, vdda):
     rail = float(wave["v(xdut.vddar)"][0])
     levels = {key: (float(wave[f"v({q})"][0]), float(wave[f"v({qb})"][0])) for key, (q, qb) in nodes.items()}
     wrong = wrong_cells(levels, rail)
-    if wrong:
-        raise BenchError(f"{len(wrong)} cells do not hold at the operating point, first {wrong[0]}")
+    if wrong and rail >= RAIL_FLOOR_V:
+        raise BenchError(f"{len(wrong)} cells do not hold at the operating point with the rail at "
+                         f"{rail:.3f} V, first {wrong[0]}")
     from_vdd = -float(wave["i(vdd)"][0])
     from_vdda = -float(wave["i(vdda)"][0])
     header = sum(abs(float(wave[name][0])) for name in header_waves())
     return {"i_retention_ua": (from_vdd + from_vdda) * 1e6, "i_vdd_ua": from_vdd * 1e6,
             "i_vdda_ua": from_vdda * 1e6, "i_header_ua": header * 1e6, "vddar_v": rail,
-            "p_retention_uw": (from_vdd * vdd + from_vdda * vdda) * 1e6}
+            "p_retention_uw": (from_vdd * vdd + from_vdda * vdda) * 1e6, "cells_lost": len(wrong)}
 
 
 # WAKING

@@ -503,3 +503,19 @@ Operating point of the ss_cold mismatch samples
   copies of the sample decks with a 0.2 ns transient; ``make mismatch-search`` at ss_cold
   with the second deck: sample 4's measuring transient started again from it and read
   right, and the five samples gave the figures of the two runs before.
+
+A planted fault that stopped its bench
+--------------------------------------
+
+- Symptom: in the clean-clone CI run of c3966e8 the faults check failed for
+  retention_diode_gate: with the retention diode cut, retention_hold exited with "99 cells do
+  not hold at the operating point" in 16 of 25 runs, so row retention_rail gave no value
+  rather than failing. In the same run row hold_snm_0v5 stopped because its deck never uses
+  the corners' VDD.
+- Cause: the hold bench treated any cell that did not hold as a broken operating point,
+  even with the rail collapsed, where the cells are not asked to hold. The snm_hold deck
+  holds the array at 0.50 V at every corner, and the row did not say so.
+- Fix: the bench stops on a lost cell only with the rail at or above the 0.55 V floor; under
+  it, the rail and the count of lost cells (cells_lost) are its figures. The row's reason
+  now says that the corners set the process and temperature, not the supply.
+- Run: the clean-clone CI of c3966e8, then that of the next commit.

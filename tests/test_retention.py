@@ -88,6 +88,30 @@ def test_a_lost_cell_fails_the_bench():
         retention.hold_figures(wave, nodes, 1.32, 1.32)
 
 
+def test_under_the_floor_lost_cells_are_a_figure_not_a_stop():
+    rail = 0.0046                                                # the rail with the diode's gate cut
+    levels = held_levels(rail)
+    levels[(5, 5)] = (0.002, 0.002)
+    levels[(6, 6)] = (0.002, 0.002)
+    wave, nodes = wave_of(levels, rail=rail)
+    figures = retention.hold_figures(wave, nodes, 1.32, 1.32)
+    assert figures["vddar_v"] == pytest.approx(rail)
+    assert figures["cells_lost"] == 2
+
+
+def test_at_the_floor_a_lost_cell_still_stops_the_bench():
+    levels = held_levels(0.55)
+    levels[(1, 1)] = (0.3, 0.3)
+    wave, nodes = wave_of(levels, rail=0.55)
+    with pytest.raises(BenchError, match="1 cells do not hold"):
+        retention.hold_figures(wave, nodes, 1.32, 1.32)
+
+
+def test_a_held_array_loses_no_cell():
+    wave, nodes = wave_of(held_levels())
+    assert retention.hold_figures(wave, nodes, 1.32, 1.32)["cells_lost"] == 0
+
+
 def test_a_missing_header_current_fails():
     wave, nodes = wave_of(held_levels())
     del wave[retention.header_waves()[0]]
