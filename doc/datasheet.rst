@@ -13,7 +13,7 @@ is trimmed by a 3-bit code. The code comes from a search that runs at power-up i
 logic block beside the macro.
 
 Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
-commit 3e1bb26, on the macro with its sixteen column slices extracted from the drawn layout
+commit 9c9346f, on the macro with its sixteen column slices extracted from the drawn layout
 (capacitance only) and the other blocks on schematic transistors. We call that source
 "extracted" below.
 
@@ -53,8 +53,8 @@ word line may be on, so a late edge never reaches the decoder while the lines ca
 .. figure:: read_ss_cold.png
 
    The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
-   0x5555, every address bit falling), code 1, extracted. Access is 3.52 ns, the slowest
-   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 3e1bb26.
+   0x5555, every address bit falling), code 1, extracted. Access is 3.68 ns, the slowest
+   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 9c9346f.
 
 Write
 -----
@@ -204,7 +204,7 @@ and -40 to 85 C.
        ff_hot and fs_hot
    * - access time, address edge to the last Q bit
      - at most 4.5 ns
-     - 3.52 ns at ss_cold, the slowest corner (rows below)
+     - 3.68 ns at ss_cold, the slowest corner (rows below)
 
 The WE minimum is set by the ATR pulse that WE rising starts, because the write is enabled
 only once that pulse has ended. Note that a CE low pulse shorter than 0.3 ns gives either no
@@ -316,7 +316,7 @@ asserted asynchronously and released through a two-flop synchronizer. Through th
 stock OpenROAD flow (``flow/run.py``) it synthesizes to 122 cells, 25 of them flip-flops,
 and is placed and routed as 200 cells with 2,834 um2 of cell area and no violation. Its
 worst slack over the slow and fast corners with a 5% derate is 0.42 ns for setup and
-0.06 ns for hold (flow bench, clean-clone CI of 3e1bb26; the cell counts are from the run of
+0.06 ns for hold (flow bench, clean-clone CI of 9c9346f; the cell counts are from the run of
 28fa6e3, on the same logic). Q is constrained as an input that arrives 4.5 ns after the
 address that the logic drives, sampled two cycles later. Its testbench (``tb/``, cocotb in
 Icarus) runs the search around a stand-in of the macro built from the model's pass and
@@ -338,35 +338,35 @@ The search on the transistors, which the corner benches run, gives:
    * - tt
      - 0
      - 1
-     - 331 mV
-     - 350 mV
-     - 2.34 ns
+     - 347 mV
+     - 367 mV
+     - 2.42 ns
    * - ss_cold
      - 0
      - 1
-     - 315 mV
-     - 331 mV
-     - 3.52 ns
+     - 332 mV
+     - 363 mV
+     - 3.68 ns
    * - ff_hot
      - 0
      - 1
-     - 360 mV
-     - 401 mV
-     - 1.77 ns
+     - 372 mV
+     - 413 mV
+     - 1.82 ns
    * - sf_cold
      - 0
      - 1
-     - 297 mV
-     - 306 mV
-     - 2.85 ns
+     - 312 mV
+     - 335 mV
+     - 2.96 ns
    * - fs_hot
      - 0
      - 1
-     - 311 mV
-     - 354 mV
-     - 3.06 ns
+     - 325 mV
+     - 368 mV
+     - 3.17 ns
 
-Search bench at each corner, extracted, clean-clone CI of 3e1bb26. Split is the smallest
+Search bench at each corner, extracted, clean-clone CI of 9c9346f. Split is the smallest
 over every column, polarity and read of the bench, and access the slowest.
 
 Results
@@ -382,14 +382,15 @@ and the model's rows are the model. Note that the run's own table words the macr
 
 .. include:: rows.rst
 
-The run met every row that gates, and both stretch rows: the access time at typical is
-2.34 ns against the 2.5 ns stretch, and at 0.9 V and tt the macro read every bit right, with
-an access of 4.73 ns.
+The run met every row that gates but one, the current in retention (0.283 uA at ff_hot
+against 0.25 uA), which is on ``signoff/pending``, so the macro is not signed off. It met
+both stretch rows: the access time at typical is 2.42 ns against the 2.5 ns stretch, and at
+0.9 V and tt the macro read every bit right, with an access of 4.92 ns.
 
 .. figure:: butterfly_fs_hot.png
 
    Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
-   samples of the snm bench in the clean-clone CI run of 3e1bb26, and the red pair is the
+   samples of the snm bench in the clean-clone CI run of 9c9346f, and the red pair is the
    sample with the smallest margin (157 mV). The black pair is the same bench with no
    mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
    Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
@@ -400,8 +401,8 @@ Read energy
 
 The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes 10
 ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
-VDD and VDDA together, at tt and code 1 (search bench: 6.92 pJ in the clean-clone CI of
-3e1bb26, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
+VDD and VDDA together, at tt and code 1 (search bench: 6.78 pJ in the clean-clone CI of
+9c9346f, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
 the top from a supply of its own for the same read (commit bab7bef; the pin buffers are left
 out):
 
@@ -522,12 +523,13 @@ Known limits
 ------------
 
 - The bit lines rise above VDD in a read: 35 to 60 mV as PRE_N turns the precharge off at
-  every read, and up to 101 mV in a read whose address moves late in development, at
-  ss_cold (bl_over_vdd_mv of the search bench, 65 to 89 mV over the corners of the CI run
-  and 75 to 101 mV over the mismatch samples of ``make mismatch-search``). Development then
+  every read (figures of the design before the retention mode), and more in a read whose
+  address moves late in development (bl_over_vdd_mv of the search bench: 37 to 61 mV over
+  the corners of the clean-clone CI of 9c9346f, and 58 to 68 mV over the ss_cold mismatch
+  samples of ``make mismatch-search`` with the retention header in). Development then
   starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
 - The current in retention at ff_hot is over its 0.25 uA budget (signoff/pending,
   fesram:spec:retention_current), because the cells leak about 0.85 nA each there whatever
   their rail.
-- Read energy is 6.92 pJ at tt against the 8 pJ limit; the budget of 6 pJ that would leave
+- Read energy is 6.78 pJ at tt against the 8 pJ limit; the budget of 6 pJ that would leave
   room for the whole macro's wiring is open in signoff/pending (read_energy_budget).

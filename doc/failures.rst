@@ -518,4 +518,5 @@ A planted fault that stopped its bench
 - Fix: the bench stops on a lost cell only with the rail at or above the 0.55 V floor; under
   it, the rail and the count of lost cells (cells_lost) are its figures. The row's reason
   now says that the corners set the process and temperature, not the supply.
-- Run: the clean-clone CI of c3966e8, then that of the next commit.
+- Run: the clean-clone CI of c3966e8; that of 9c9346f passed all four faults, and hold_snm_0v5
+  at every corner (161.6 mV at sf_cold, the least).

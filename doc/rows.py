@@ -60,7 +60,7 @@ def source(row):
         return "model"
     if row.get("cell") == "colslice":
         return "extracted"
-    if bench in ("snm", "sa_offset"):
+    if bench in ("snm", "snm_hold", "sa_offset"):
         return "schematic"
     if bench == "logic":
         return "RTL around the model"

@@ -140,3 +140,9 @@ def test_values_with_no_rows_fail(tmp_path):
 def test_row_of_an_unknown_bench_fails():
     with pytest.raises(rows.RowsError):
         rows.source({"name": "gain", "figure": "ac.gain_db", "max": 1})
+
+
+def test_sources_of_the_deck_benches_and_the_extracted_ones():
+    assert rows.source({"name": "hold_snm_0v5", "figure": "snm_hold.snm_mv", "min": 50}) == "schematic"
+    assert rows.source({"name": "retention_rail", "figure": "retention_hold.vddar_v", "min": 0.55,
+                        "cell": "colslice"}) == "extracted"

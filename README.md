@@ -40,41 +40,46 @@ in `flow/`. The datasheet for a chip team that integrates the macro is
 made the figure. "Extracted" means the macro with its sixteen column slices extracted from
 the drawn layout (capacitance only) and the rest on schematic transistors.
 
-Every figure below comes from the clean-clone CI run of commit 3e1bb26, whose read path has
-a faster word line, SEQ and sense amplifier and four replica paths on the trim ramp (fourth
-round of `doc/design_review.rst`). The full table at every corner is in
-`doc/datasheet.rst`.
+Every figure below comes from the clean-clone CI run of commit 9c9346f: the read path of the
+fourth round of `doc/design_review.rst`, the retention mode with its periphery header, and
+the trim delay's clearing device. The full table at every corner is in `doc/datasheet.rst`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 3.52 ns | ss_cold (worst of five) | extracted | search at each corner |
-| bit-line split at release | at least 90 mV | 306 mV | sf_cold (worst of five) | extracted | search at each corner |
+| access time | at most 4.5 ns | 3.68 ns | ss_cold (worst of five) | extracted | search at each corner |
+| bit-line split at release | at least 90 mV | 335 mV | sf_cold (worst of five) | extracted | search at each corner |
 | sense offset sigma | at most 12 mV | 9.1 mV | tt, 50 samples | schematic | sa_offset at tt |
 | read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
-| standby leakage | at most 1.0 uA | 0.90 uA | ff_hot | extracted | standby at ff_hot |
-| read energy | at most 8 pJ | 6.92 pJ | tt | extracted | search at tt |
+| standby leakage | at most 1.0 uA | 0.93 uA | ff_hot | extracted | standby at ff_hot |
+| read energy | at most 8 pJ | 6.78 pJ | tt | extracted | search at tt |
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
 | function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
-| model's access against the macro's | at most 10% | 1.3% | ss_cold (worst of five) | model against extracted | model at each corner |
-| model's access (project row) | at most 4.5 ns | 3.59 ns | ss_cold | model | model at ss_cold |
+| model's access against the macro's | at most 10% | 2.6% | ss_cold (worst of five) | model against extracted | model at each corner |
+| model's access (project row) | at most 4.5 ns | 3.61 ns | ss_cold | model | model at ss_cold |
 | search logic's bench | 0 failed checks | 0 | one run | RTL in Icarus | logic |
 | search logic after reset | 0 unknown outputs | 0 | one run | RTL in Icarus | logic |
 | flow violations | 0 | 0 | routed | stock OpenROAD flow | flow |
 | flow setup slack | at least 0 | 0.42 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
 | flow hold slack | at least 0 | 0.06 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
-| access time at typical (stretch) | at most 2.5 ns | 2.34 ns, met | tt | extracted | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 4.73 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
+| access time at typical (stretch) | at most 2.5 ns | 2.42 ns, met | tt | extracted | search at tt |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 4.92 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
+| hold SNM at 0.50 V, mean minus 3 sigma (project row) | at least 50 mV | 161.6 mV | sf_cold (worst of five), 50 samples | schematic | snm_hold at each corner |
+| array rail in retention (project row) | at least 0.55 V | 0.577 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
+| current in retention (project row) | at most 0.25 uA | 0.283 uA, not met (signoff/pending) | ff_hot | extracted | retention_hold at ff_hot |
+| wrong bits after waking (project row) | 0 | 0 | ss_cold, ff_hot, fs_hot | extracted | retention_wake |
+| peak current from VDD while waking (project row) | at most 5 mA | 2.03 mA | ff_hot | extracted | retention_wake at ff_hot |
+| wrong bits after RET rises in a write (project row) | 0 | 0 | ss_cold, ff_hot | extracted | retention_misuse |
 
 The search keeps the first passing code plus one step at each corner:
 
 | Corner | First code | Kept code | Split at first code | Access | Split at kept code | Highest bit line over VDD |
 |---|---|---|---|---|---|---|
-| tt | 0 | 1 | 331 mV | 2.34 ns | 350 mV | 82 mV |
-| ss_cold | 0 | 1 | 315 mV | 3.52 ns | 331 mV | 89 mV |
-| ff_hot | 0 | 1 | 360 mV | 1.77 ns | 401 mV | 66 mV |
-| sf_cold | 0 | 1 | 297 mV | 2.85 ns | 306 mV | 72 mV |
-| fs_hot | 0 | 1 | 311 mV | 3.06 ns | 354 mV | 75 mV |
+| tt | 0 | 1 | 347 mV | 2.42 ns | 367 mV | 52 mV |
+| ss_cold | 0 | 1 | 332 mV | 3.68 ns | 363 mV | 61 mV |
+| ff_hot | 0 | 1 | 372 mV | 1.82 ns | 413 mV | 37 mV |
+| sf_cold | 0 | 1 | 312 mV | 2.96 ns | 335 mV | 53 mV |
+| fs_hot | 0 | 1 | 325 mV | 3.17 ns | 368 mV | 46 mV |
 
 Access is the slowest and split the smallest over every read of the measuring transient
 that ends on a new word, which includes the first read after CE rises, reads right after
@@ -189,19 +194,22 @@ configurations side by side, each into `build/NAME.signoff.log`), prints
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
 
-The clean-clone CI run of commit 3e1bb26 ended SIGNOFF PASS on both configurations: all
-sixteen rows of fesram at their corners and its three planted faults, and the slice's DRC,
-LVS, extraction, read row and planted fault. The CI run has no `../shared/lock` beside it,
-so there the lock check is not applicable. `signoff run signoff/fesram.toml --release` on
+The clean-clone CI run of commit 9c9346f ended SIGNOFF OPEN for fesram: 21 of its 22 rows
+and all four planted faults passed, and the one that failed, the current in retention
+(0.283 uA against 0.25 at ff_hot), is on `signoff/pending`. The slice ended SIGNOFF PASS
+(DRC, LVS, extraction, read row and planted fault). So fesram is not signed off. The CI run
+has no `../shared/lock` beside it, so there the lock check is not applicable. The run before
+the retention mode, of 3e1bb26, ended SIGNOFF PASS on both configurations. `signoff run signoff/fesram.toml --release` on
 commit 0da8564, from this working tree beside the locked limits in `../shared/lock` (so its
 lock check compared them), ended SIGNOFF PASS: the lock (2 of 2), all sixteen rows and the
 three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
 `signoff run signoff/colslice.toml --release` on the same commit ended SIGNOFF PASS too.
 
-`signoff/pending` holds four of the project's own rows, none of them a row of the
-specification: the 6 pJ read-energy budget (6.92 pJ, three attempts), the bit lines' rise
-above VDD (75 to 101 mV against 30 mV), CI's CPU minutes against 65% of 6dfcdac's (139.0
-against 86.5), and address pulses under 0.3 ns that no bench sweeps.
+`signoff/pending` holds five rows: the current in retention (0.283 uA against 0.25 uA,
+best 0.267 uA, three attempts), and four of the project's own budgets: the 6 pJ read-energy
+budget (6.91 pJ, three attempts), the bit lines' rise above VDD (37 to 61 mV against 30 mV),
+CI's CPU minutes against 65% of 6dfcdac's (149.7 against 86.5), and address pulses under
+0.3 ns that no bench sweeps.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
@@ -236,53 +244,58 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 3e1bb26 on a clean clone with an empty HOME (8
+CPU minutes of each bench in the CI run of 9c9346f on a clean clone with an empty HOME (8
 cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside the same
-for commit 6dfcdac, the design before the rework for margin, run the same way on the same
-machine the same day. 3e1bb26 took 26.6 minutes of wall time and 139.0 CPU minutes (8,254 s
-user, 87 s system); 6dfcdac took 25.2 minutes and 133.0 CPU minutes (7,906 s user, 74 s
-system). The sign-off of fesram took 20.3 minutes for its rows and 6.0 for its three faults
-(6dfcdac: 20.9 and 3.9). The tests run beside the sign-off, and the two configurations are
-signed off side by side. The command benches print their own `cpu_min`; the deck benches
-(snm, sa_offset) do not, and their figure below is the sum of their runs' wall times, an
-upper bound on their CPU.
+for 3e1bb26 (the design before the retention mode) and for 6dfcdac (the design before the
+rework for margin), each run the same way on this machine kind, 6dfcdac and 3e1bb26 the
+same day, 9c9346f on another. 9c9346f took 23.0 minutes of wall time and 149.7 CPU minutes
+(8,888 s user, 97 s system); 3e1bb26 took 26.6 minutes and 139.0 CPU minutes; 6dfcdac 25.2 minutes and 133.0.
+The sign-off of fesram took 19.0 minutes for its rows and 3.7 for its four faults. The
+tests run beside the sign-off, and the two configurations are signed off side by side. The
+command benches print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do
+not, and their figure below is the sum of their runs' wall times, an upper bound on their
+CPU.
 
-| Bench | Corner | CPU minutes, 3e1bb26 | Wall time, 3e1bb26 (minutes) | CPU minutes, 6dfcdac |
+| Bench | Corner | CPU minutes, 9c9346f | CPU minutes, 3e1bb26 | CPU minutes, 6dfcdac |
 |---|---|---|---|---|
-| search | tt | 7.6 | 8.0 | 8.4 |
-| search | tt at 0.9 V (stretch row) | 6.7 | 6.7 | 7.3 |
-| search | ss_cold | 6.4 | 6.9 | 7.4 |
-| search | ff_hot | 7.8 | 8.3 | 8.0 |
-| search | sf_cold | 7.1 | 7.6 | 8.5 |
-| search | fs_hot | 6.4 | 6.8 | 8.2 |
-| pattern | tt (its own search, then two passes side by side) | 20.0 | 11.4 | 19.7 |
-| model | tt | 6.2 | 6.4 | 4.4 |
-| model | ss_cold | 5.4 | 5.7 | 4.3 |
-| model | ff_hot | 5.9 | 6.1 | 4.5 |
-| model | sf_cold | 6.1 | 6.4 | 4.4 |
-| model | fs_hot | 5.6 | 5.8 | 4.4 |
-| sa_offset | tt, 50 samples | at most 30.8 | | at most 30.0 |
-| snm | five corners, 50 samples each | at most 1.6 | | at most 1.5 |
-| standby | ff_hot | 1.1 | 1.2 | 1.0 |
-| flow | one run | 1.6 | 1.4 | 1.5 |
-| logic | one run | under 0.1 | | under 0.1 |
-| faults | the model at ss_cold (ATD fault), snm at five corners (cell fault), logic | 5.6, at most 1.6, under 0.1 | 6.0 in all | 3.8, at most 1.5, under 0.1 |
+| search | tt | 6.4 | 7.6 | 8.4 |
+| search | tt at 0.9 V (stretch row) | 5.5 | 6.7 | 7.3 |
+| search | ss_cold | 5.4 | 6.4 | 7.4 |
+| search | ff_hot | 5.8 | 7.8 | 8.0 |
+| search | sf_cold | 5.9 | 7.1 | 8.5 |
+| search | fs_hot | 5.8 | 6.4 | 8.2 |
+| pattern | tt (its own search, then two passes side by side) | 16.3 | 20.0 | 19.7 |
+| model | tt | 4.1 | 6.2 | 4.4 |
+| model | ss_cold | 4.2 | 5.4 | 4.3 |
+| model | ff_hot | 4.0 | 5.9 | 4.5 |
+| model | sf_cold | 4.0 | 6.1 | 4.4 |
+| model | fs_hot | 4.7 | 5.6 | 4.4 |
+| sa_offset | tt, 50 samples | at most 20.1 | at most 30.8 | at most 30.0 |
+| snm | five corners, 50 samples each | at most 0.9 | at most 1.6 | at most 1.5 |
+| standby | ff_hot | 0.8 | 1.1 | 1.0 |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 9.8 | | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 5.9, 5.6, 5.6 | | |
+| retention_misuse | ss_cold, ff_hot | 6.1, 5.0 | | |
+| snm_hold | five corners, 50 samples each | at most 0.9 | | |
+| flow | one run | 1.2 | 1.6 | 1.5 |
+| logic | one run | under 0.1 | under 0.1 | under 0.1 |
+| faults | four planted faults | 3.7 minutes of wall time in all | 6.0 minutes of wall time | |
 
-In the run of 3e1bb26 the pattern bench started 9 minutes into the sign-off with the model
-benches, standby and flow, once the first five searches had ended, and the search at 0.9 V
-started after it; the faults came last. Every bench ended well inside its time-out (search 40
-minutes, pattern 60, model 20, flow 10).
+In the run of 9c9346f the searches and the sense-offset samples started first; the pattern
+bench, the longest (9.6 minutes of wall time), started 6.6 minutes into the sign-off with
+the model benches, standby and flow; the retention benches came after them, the wake and
+misuse benches starting at 12.7 minutes and ending at 19.0; the faults came last. Every
+bench ended well inside its time-out.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 133.0 on this machine
-is 86.5 CPU minutes, and 3e1bb26 took 139.0, 4.5% more than 6dfcdac. No scale is applied,
-because both ran here. (Scaled by the search at tt on 6dfcdac alone, 7.53 CPU minutes here
-against 8.0 in the README's run of 2dfc855, the estimate would have been 115 CPU minutes for
-6dfcdac; the direct run gave 133.) The searches got cheaper by 5.8 CPU minutes with the
-shorter read periods of the rework; the model benches cost 7.2 more, most of it their new
-mismatch samples (1.1 to 1.4 CPU minutes a corner); the ATD fault's model run 1.8 more. The
-sense-offset bench's 50 samples, each eight transients of 8.8 ns with a slice's sixteen cells
-on the lines, take a fifth of the run. The attempts are in `doc/records.rst` ("Cost of the
-macro transients") and the row ci_cpu of `signoff/pending` holds the gap.
+kind is 86.5 CPU minutes, and 9c9346f took 149.7. The retention benches add 38.9 CPU
+minutes (retention_hold 9.8, retention_wake 17.1, retention_misuse 11.1, snm_hold at most
+0.9). The rest of the run (the benches that 3e1bb26 had, the faults, the tests and the
+set-up) took 110.8 CPU minutes against 139.0 for all of 3e1bb26's run, with no change to
+what those transients simulate; the runs were on different days, and machines of one kind
+differ in speed by up to twofold, so the drop is not a saving of the design. No scale is
+applied. The attempts are in `doc/records.rst` ("Cost of the macro transients")
+and the row ci_cpu of `signoff/pending` holds the gap.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
 1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
@@ -324,6 +337,7 @@ plain-deck records are of 6dfcdac or earlier and were not repeated on the presen
 search bench at tt in an earlier design (schematic slice); `make demo` makes the same plot
 of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the drawn slice
 (`make layout-plot`). The datasheet's plots (`doc/read_ss_cold.png`,
-`doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`, `doc/failure.png`) and its
-table of rows (`doc/rows.rst`) are generated by `doc/plots.py` and `doc/rows.py` through
-`make datasheet`, from the CI run of 3e1bb26 and from `make model-records` on c35643a.
+`doc/wake_ss_cold.png`, `doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`,
+`doc/failure.png`) and its table of rows (`doc/rows.rst`) are generated by `doc/plots.py`
+and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of 9c9346f and from
+`make model-records` on c35643a.
