@@ -3,8 +3,8 @@ import sys
 import numpy as np
 
 import waves
-from macro import (CHECKERBOARD, INVERSE, Op, Program, Session, corner_from_env, deck, figure, figure_cpu,
-                   judge, retry_deck, run_bench)
+from macro import (CHECKERBOARD, INVERSE, Op, Program, corner_from_env, figure, figure_cpu, judge,
+                   macro_session, run_bench)
 from sequences import cycle
 
 WIDTHS = (0.1, 0.2, 0.3)   # ns, CE low pulses with the macro idle
@@ -104,9 +104,7 @@ def main():
     corner = corner_from_env()
     program, windows = program_for(corner.vdd)
     rows = [INVERSE if row == STORED_WORD else CHECKERBOARD for row in range(16)]
-    start = {"background": rows, "q_start": INVERSE}
-    session = Session(corner.folder, "ce_pulse", deck(corner, program, "fesram ce_pulse", **start), program.stop,
-                      retry_text=retry_deck(corner, program, "fesram ce_pulse", **start))
+    session = macro_session(corner, program, "ce_pulse", background=rows, q_start=INVERSE)
     try:
         session.advance(program.stop)
         wave = session.snapshot()

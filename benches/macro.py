@@ -325,8 +325,7 @@ class Session:
     def advance(self, time_ns):
         """Run the transient on to time_ns."""
         self.command("delete all")
-        if time_ns < self.stop_ns:
-            self.command(f"stop when time > {time_ns:.4f}n")
+        self.stop_at(time_ns)
         if not self.started:
             self.started = True
             try:
@@ -338,11 +337,14 @@ class Session:
                       file=sys.stderr)
                 self.end_process()
                 self.start(f"{self.name}_retry.sp", self.retry_text)
-                if time_ns < self.stop_ns:
-                    self.command(f"stop when time > {time_ns:.4f}n")
+                self.stop_at(time_ns)
                 self.first_run()
         else:
             self.command("resume")
+
+    def stop_at(self, time_ns):
+        if time_ns < self.stop_ns:
+            self.command(f"stop when time > {time_ns:.4f}n")
 
     def first_run(self):
         self.command("save " + " ".join(self.saves))
@@ -374,12 +376,18 @@ def operating_point_failed(message):
     return "op failed" in lowered or "initial timepoint" in lowered
 
 
+def macro_session(corner, program, name, saves=(), **start):
+    """A Session on the whole program's deck, with its retry deck; start passes background
+    and q_start to deck."""
+    title = f"fesram {name}"
+    return Session(corner.folder, name, deck(corner, program, title, **start), program.stop,
+                   saves=saves, retry_text=retry_deck(corner, program, title, **start))
+
+
 def simulate(corner, program, name, saves=(), **start):
     """One transient of the whole program; saves adds vectors to probes(), and start passes
     background and q_start to deck."""
-    session = Session(corner.folder, name, deck(corner, program, f"fesram {name}", **start),
-                      program.stop, saves=saves,
-                      retry_text=retry_deck(corner, program, f"fesram {name}", **start))
+    session = macro_session(corner, program, name, saves=saves, **start)
     try:
         session.advance(program.stop)
         return session.snapshot()

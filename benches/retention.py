@@ -20,12 +20,12 @@ CE_BEFORE_RET_NS = 1.0  # CE falling to RET rising: the pin table's minimum
 ENTRY_WORD = 10       # written just before the second entry, with every bit overturned
 SHORT_RET_NS = 10.0   # the second stay in retention: VDDP and VDDAR have barely moved
 MISUSE_WORD = 5
+MISUSE_RET_NS = 1.0   # RET rises this long after WE does
+MISUSE_HOLD_NS = 10.0
 # Row retention_rail's floor. Above it a cell that does not hold is a fault of the operating
 # point and stops the bench; under it the cells are not asked to hold, and the low rail (and
 # cells_lost) are the figures.
 RAIL_FLOOR_V = 0.55
-MISUSE_RET_NS = 1.0   # RET rises this long after WE does
-MISUSE_HOLD_NS = 10.0
 
 
 # OPERATING POINT IN RETENTION

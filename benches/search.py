@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 import waves
-from macro import (WORD_BITS, BenchError, Session, corner_from_env, deck, figure, figure_cpu, judge,
-                   kept_code, q_list, releases, retry_deck, run_bench, simulate, splits, start_edge)
+from macro import (WORD_BITS, BenchError, corner_from_env, figure, figure_cpu, judge, kept_code,
+                   macro_session, q_list, releases, run_bench, simulate, splits, start_edge)
 from macro import word_at as macro_word
 from sequences import (MEASURE_Q_START, SEARCH_Q_START, measure_background, measure_program, read_period,
                        search_background, search_program)
@@ -14,9 +14,7 @@ from sequences import (MEASURE_Q_START, SEARCH_Q_START, measure_background, meas
 def search(corner):
     """Fastest code first; stop at the first code that reads both words right."""
     program, pairs = search_program(corner.vdd)
-    start = {"background": search_background(), "q_start": SEARCH_Q_START}
-    session = Session(corner.folder, "search", deck(corner, program, "fesram search", **start), program.stop,
-                      retry_text=retry_deck(corner, program, "fesram search", **start))
+    session = macro_session(corner, program, "search", background=search_background(), q_start=SEARCH_Q_START)
     try:
         for code, first, second in pairs:
             session.advance(second.end)
