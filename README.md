@@ -42,7 +42,9 @@ the drawn layout (capacitance only) and the rest on schematic transistors.
 
 Every figure below comes from the clean-clone CI run of commit 9c9346f: the read path of the
 fourth round of `doc/design_review.rst`, the retention mode with its periphery header, and
-the trim delay's clearing device. The full table at every corner is in `doc/datasheet.rst`.
+the trim delay's clearing device. The run of c3e6a33, which changes only how the benches
+build their sessions, gave every figure the same. The full table at every corner is in
+`doc/datasheet.rst`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -165,8 +167,8 @@ Each works alone on a fresh clone: both first build the Python venv in `build/ve
 `requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
 needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
 reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
-bit lines and Q). On a fresh clone of 3e1bb26 with an empty HOME and 8 cores it took 2.3
-minutes in all.
+bit lines and Q). On a fresh clone of c3e6a33 with an empty HOME and 8 cores it took 2.8
+minutes in all, beside a CI run.
 
 `make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
 search logic's testbench in Icarus and `make flow` its pass through the stock OpenROAD flow
@@ -198,7 +200,8 @@ The clean-clone CI run of commit 9c9346f ended SIGNOFF OPEN for fesram: 21 of it
 and all four planted faults passed, and the one that failed, the current in retention
 (0.283 uA against 0.25 at ff_hot), is on `signoff/pending`. The slice ended SIGNOFF PASS
 (DRC, LVS, extraction, read row and planted fault). So fesram is not signed off. The CI run
-has no `../shared/lock` beside it, so there the lock check is not applicable. The run before
+has no `../shared/lock` beside it, so there the lock check is not applicable. The run of
+c3e6a33 ended the same, with the same figures. The run before
 the retention mode, of 3e1bb26, ended SIGNOFF PASS on both configurations. `signoff run signoff/fesram.toml --release` on
 commit 0da8564, from this working tree beside the locked limits in `../shared/lock` (so its
 lock check compared them), ended SIGNOFF PASS: the lock (2 of 2), all sixteen rows and the
@@ -208,7 +211,7 @@ three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
 `signoff/pending` holds five rows: the current in retention (0.283 uA against 0.25 uA,
 best 0.267 uA, three attempts), and four of the project's own budgets: the 6 pJ read-energy
 budget (6.91 pJ, three attempts), the bit lines' rise above VDD (37 to 61 mV against 30 mV),
-CI's CPU minutes against 65% of 6dfcdac's (149.7 against 86.5), and address pulses under
+CI's CPU minutes against 65% of 6dfcdac's (147.6 against 62.4 on one machine), and address pulses under
 0.3 ns that no bench sweeps.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
@@ -244,58 +247,58 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 9c9346f on a clean clone with an empty HOME (8
+CPU minutes of each bench in the CI run of c3e6a33 on a clean clone with an empty HOME (8
 cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside the same
-for 3e1bb26 (the design before the retention mode) and for 6dfcdac (the design before the
-rework for margin), each run the same way on this machine kind, 6dfcdac and 3e1bb26 the
-same day, 9c9346f on another. 9c9346f took 23.0 minutes of wall time and 149.7 CPU minutes
-(8,888 s user, 97 s system); 3e1bb26 took 26.6 minutes and 139.0 CPU minutes; 6dfcdac 25.2 minutes and 133.0.
-The sign-off of fesram took 19.0 minutes for its rows and 3.7 for its four faults. The
-tests run beside the sign-off, and the two configurations are signed off side by side. The
-command benches print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do
-not, and their figure below is the sum of their runs' wall times, an upper bound on their
-CPU.
+for 6dfcdac, the design that the cost budget is set against, run the same way on the same
+machine the same day. c3e6a33 took 22.6 minutes of wall time and 147.6 CPU minutes (8,766 s
+user, 92 s system); 6dfcdac took 19.5 minutes and 96.0 CPU minutes (5,702 s user, 56 s
+system). The sign-off of fesram took 18.5 minutes for its rows and 3.8 for its four faults
+(6dfcdac: 16.3 and 2.9 for three). The tests run beside the sign-off, and the two
+configurations are signed off side by side. The command benches print their own `cpu_min`;
+the deck benches (snm, snm_hold, sa_offset) do not, and their figure below is the sum of
+their runs' wall times, an upper bound on their CPU.
 
-| Bench | Corner | CPU minutes, 9c9346f | CPU minutes, 3e1bb26 | CPU minutes, 6dfcdac |
-|---|---|---|---|---|
-| search | tt | 6.4 | 7.6 | 8.4 |
-| search | tt at 0.9 V (stretch row) | 5.5 | 6.7 | 7.3 |
-| search | ss_cold | 5.4 | 6.4 | 7.4 |
-| search | ff_hot | 5.8 | 7.8 | 8.0 |
-| search | sf_cold | 5.9 | 7.1 | 8.5 |
-| search | fs_hot | 5.8 | 6.4 | 8.2 |
-| pattern | tt (its own search, then two passes side by side) | 16.3 | 20.0 | 19.7 |
-| model | tt | 4.1 | 6.2 | 4.4 |
-| model | ss_cold | 4.2 | 5.4 | 4.3 |
-| model | ff_hot | 4.0 | 5.9 | 4.5 |
-| model | sf_cold | 4.0 | 6.1 | 4.4 |
-| model | fs_hot | 4.7 | 5.6 | 4.4 |
-| sa_offset | tt, 50 samples | at most 20.1 | at most 30.8 | at most 30.0 |
-| snm | five corners, 50 samples each | at most 0.9 | at most 1.6 | at most 1.5 |
-| standby | ff_hot | 0.8 | 1.1 | 1.0 |
-| retention_hold | five corners, five samples each, and ff_hot nominal | 9.8 | | |
-| retention_wake | ss_cold, ff_hot, fs_hot | 5.9, 5.6, 5.6 | | |
-| retention_misuse | ss_cold, ff_hot | 6.1, 5.0 | | |
-| snm_hold | five corners, 50 samples each | at most 0.9 | | |
-| flow | one run | 1.2 | 1.6 | 1.5 |
-| logic | one run | under 0.1 | under 0.1 | under 0.1 |
-| faults | four planted faults | 3.7 minutes of wall time in all | 6.0 minutes of wall time | |
+| Bench | Corner | CPU minutes, c3e6a33 | CPU minutes, 6dfcdac |
+|---|---|---|---|
+| search | tt | 6.3 | 6.5 |
+| search | tt at 0.9 V (stretch row) | 5.5 | 5.5 |
+| search | ss_cold | 5.0 | 5.9 |
+| search | ff_hot | 5.6 | 6.2 |
+| search | sf_cold | 5.6 | 6.1 |
+| search | fs_hot | 5.7 | 6.1 |
+| pattern | tt (its own search, then two passes side by side) | 16.3 | 15.6 |
+| model | tt | 4.0 | 2.9 |
+| model | ss_cold | 4.1 | 2.9 |
+| model | ff_hot | 4.0 | 3.0 |
+| model | sf_cold | 4.0 | 3.1 |
+| model | fs_hot | 4.6 | 3.0 |
+| sa_offset | tt, 50 samples | at most 19.3 | at most 21.4 |
+| snm | five corners, 50 samples each | at most 0.9 | at most 1.0 |
+| standby | ff_hot | 0.8 | 0.7 |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 9.2 | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 6.0, 5.8, 5.7 | |
+| retention_misuse | ss_cold, ff_hot | 6.1, 5.1 | |
+| snm_hold | five corners, 50 samples each | at most 1.0 | |
+| flow | one run | 1.2 | 1.0 |
+| logic | one run | under 0.1 | under 0.1 |
+| faults | planted faults | 3.8 minutes of wall time, four | 2.9 minutes of wall time, three |
 
-In the run of 9c9346f the searches and the sense-offset samples started first; the pattern
-bench, the longest (9.6 minutes of wall time), started 6.6 minutes into the sign-off with
-the model benches, standby and flow; the retention benches came after them, the wake and
-misuse benches starting at 12.7 minutes and ending at 19.0; the faults came last. Every
-bench ended well inside its time-out.
+In the run of 9c9346f, on the same circuits, the searches and the sense-offset samples
+started first; the pattern bench, the longest (9.6 minutes of wall time), started 6.6 minutes
+into the sign-off with the model benches, standby and flow; the retention benches came after
+them, the wake and misuse benches starting at 12.7 minutes and ending at 19.0; the faults
+came last. Every bench ended well inside its time-out (search 40 minutes, pattern 60, model
+20, flow 10).
 
-The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 133.0 on this machine
-kind is 86.5 CPU minutes, and 9c9346f took 149.7. The retention benches add 38.9 CPU
-minutes (retention_hold 9.8, retention_wake 17.1, retention_misuse 11.1, snm_hold at most
-0.9). The rest of the run (the benches that 3e1bb26 had, the faults, the tests and the
-set-up) took 110.8 CPU minutes against 139.0 for all of 3e1bb26's run, with no change to
-what those transients simulate; the runs were on different days, and machines of one kind
-differ in speed by up to twofold, so the drop is not a saving of the design. No scale is
-applied. The attempts are in `doc/records.rst` ("Cost of the macro transients")
-and the row ci_cpu of `signoff/pending` holds the gap.
+The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
+is 62.4 CPU minutes, and c3e6a33 took 147.6. The retention benches add 38.8 CPU minutes
+(retention_hold 9.2, retention_wake 17.5, retention_misuse 11.2, snm_hold at most 1.0); the
+rest of the run took 108.8, 13% more than all of 6dfcdac's, most of it the model benches'
+mismatch samples (1.0 to 1.6 CPU minutes a corner more). An earlier machine of this kind ran
+6dfcdac in 133.0 CPU minutes and 3e1bb26 in 139.0, so machines differ by a third here; no
+scale is applied, because both runs above are from one machine. The attempts are in
+`doc/records.rst` ("Cost of the macro transients") and the row ci_cpu of `signoff/pending`
+holds the gap.
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
 1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
