@@ -45,12 +45,18 @@ signoff: layout venv
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# THE DRAWN COLUMN SLICE
+# THE DRAWN BLOCKS
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# Every script in layout/ but the shared drawing code and the plot draws one block into build/.
+DRAWN := $(filter-out draw plot,$(basename $(notdir $(wildcard layout/*.py))))
 
 layout:
 	@mkdir -p build
-	$(KLAYOUT) -rd out=build/colslice.gds -r layout/colslice.py
+	@for block in $(DRAWN); do \
+	  echo "layout/$$block.py -> build/$$block.gds"; \
+	  $(KLAYOUT) -rd out=build/$$block.gds -r layout/$$block.py || exit 1; \
+	done
 
 layout-plot: layout
 	$(KLAYOUT) -rd gds=build/colslice.gds -rd png=doc/colslice.png -r layout/plot.py
