@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings retention-crossing drift loads loads-hold plain ce-pulse we-pulse logic flow model-records datasheet clean
+.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings retention-crossing drift loads loads-hold plain ce-pulse address-pulse we-pulse logic flow model-records datasheet clean
 
 # PYTHON
 # Recipes and signoff's command benches find python3 in the venv, built from the pinned
@@ -181,6 +181,13 @@ ce-pulse: $(foreach c,ss_cold tt fs_hot,build/ce_pulse/$(c).log)
 build/ce_pulse/%.log: FORCE
 	@mkdir -p build/ce_pulse
 	$(SIM) ce_pulse --corner $* --out build/ce_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# address pulses of 0.1 to 0.3 ns that return to the word being read (make -j4 address-pulse)
+address-pulse: $(foreach c,ss_cold tt ff_hot fs_hot,build/address_pulse/$(c).log)
+
+build/address_pulse/%.log: FORCE
+	@mkdir -p build/address_pulse
+	$(SIM) address_pulse --corner $* --out build/address_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
 
 # writes with WE high from 1.0 to 2.5 ns, for the least that writes (make -j4 we-pulse)
 we-pulse: $(foreach c,ss_cold sf_cold tt fs_hot,build/we_pulse/$(c).log)

@@ -45,19 +45,34 @@ def time_above(t, v, level, start, stop):
     return float(np.sum(np.diff(edges)[np.interp(middles, times, values) > level]))
 
 
-def pulse_response(wave, start, stop, vdd):
-    """What one CE low pulse did in [start, stop]: its width at the pin, ATR and WLEN."""
+def pulse_response(wave, start, stop, vdd, pin="ce", polarity="low"):
+    """What one pulse on pin did in [start, stop]: its width at the pin, ATR and WLEN. polarity
+    is the pulse's level, low for CE and high for an address bit that leaves its word and returns."""
+    if polarity not in ("low", "high"):
+        raise ValueError(f"polarity {polarity!r} is neither low nor high")
     t = wave["time"]
     _, atr = _window(t, wave["v(xdut.atr)"], start, stop)
     _, wlen = _window(t, wave["v(xdut.wlen)"], start, stop)
-    ce_high = time_above(t, wave["v(ce)"], vdd / 2, start, stop)
+    high = time_above(t, wave[f"v({pin})"], vdd / 2, start, stop)
     return {
-        "ce_low_ns": (stop - start - ce_high) * 1e9,
+        f"{pin}_{polarity}_ns": (high if polarity == "high" else stop - start - high) * 1e9,
         "atr_peak_v": float(atr.max()),
         "atr_high_ns": time_above(t, wave["v(xdut.atr)"], vdd / 2, start, stop) * 1e9,
         "wlen_min_v": float(wlen.min()),
         "wlen_max_v": float(wlen.max()),
     }
+
+
+def figure_pulses(wave, windows, vdd, polarity="low"):
+    """Each pulse's response as figures named after its window. windows: (name, pin, start,
+    stop) in ns."""
+    responses = []
+    for name, pin, start, stop in windows:
+        response = pulse_response(wave, start * 1e-9, stop * 1e-9, vdd, pin=pin, polarity=polarity)
+        responses.append(response)
+        for key, value in response.items():
+            figure(f"{key}_{name}", value)
+    return responses
 
 
 def runts(responses, vdd):
@@ -115,12 +130,7 @@ def main():
     for result in results:
         print(f"{result['op'].label}: {result['errors']} wrong, access {result['access']}, "
               f"glitches {result['glitches']}", file=sys.stderr)
-    responses = []
-    for name, start, stop in windows:
-        response = pulse_response(wave, start * 1e-9, stop * 1e-9, corner.vdd)
-        responses.append(response)
-        for key, value in response.items():
-            figure(f"{key}_{name}", value)
+    responses = figure_pulses(wave, [(name, "ce", start, stop) for name, start, stop in windows], corner.vdd)
     after = results[-1]
     if after["access"] is None:
         raise ValueError(f"{after['op'].label}: the read after the minimum pulse was not timed")

@@ -208,7 +208,10 @@ and -40 to 85 C.
 
 The WE minimum is set by the ATR pulse that WE rising starts, because the write is enabled
 only once that pulse has ended. Note that a CE low pulse shorter than 0.3 ns gives either no
-ATR pulse or a full one, never a runt, in the ``make ce-pulse`` record.
+ATR pulse or a full one, never a runt, in the ``make ce-pulse`` record. An address pulse of
+0.1 to 0.3 ns that returns to the word being read can give a partial ATR, and once (ff_hot,
+all four bits for 0.1 ns) a partial WLEN of 0.77 V, but Q held and every word read right in
+the ``make address-pulse`` record at ss_cold, tt, ff_hot and fs_hot.
 
 .. figure:: timing.png
 
@@ -515,8 +518,6 @@ Not characterised yet
 - Standby current away from ff_hot, where the row is specified.
 - The macro's area and outline, and the slice's resistance (extraction is capacitance only).
 - The search logic's power.
-- An address pulse shorter than 0.3 ns that returns to the same word: no bench sweeps its
-  width (signoff/pending, address_pulse).
 - CE falling to RET rising under 1 ns and wake times under 20 ns.
 
 Known limits

@@ -330,9 +330,12 @@ port or signal between blocks.
        ATR rose fully at every corner at the nominal supplies (1.09 V of 1.08 V at ss_cold)
        and not at all at tt and ss_cold at 0.9 V, where Q held; the reported runt was not
        found again there. No bench sweeps the width of an address pulse.
-     - None yet; a row of signoff/pending (address_pulse).
-     - The search bench's measuring transient (glitches and errors at every corner); the ATR
-       peaks were read from its waveforms on commit c35643a.
+     - None to the circuit. The address_pulse bench sweeps A0 from 0.1 to 0.3 ns and all
+       four bits at 0.1 and 0.3 ns: partial ATR pulses at tt, ff_hot and fs_hot and one
+       partial WLEN (0.77 V, ff_hot), with Q held, no wrong bit and the words the pulses
+       reached read back right at every corner swept.
+     - make address-pulse on commit df1c2f2 (doc/records.rst, "Address pulses"); the search
+       bench's measuring transient (glitches and errors at every corner).
 
 The retention mode
 ------------------

@@ -179,6 +179,68 @@ minutes a corner. Its tt run first stopped because the last window ended exactly
 of the transient and fell outside the data by rounding; the transient now runs 0.2 ns past
 it.
 
+Address pulses
+--------------
+
+``make address-pulse`` runs the address_pulse bench at ss_cold, tt, ff_hot and fs_hot, code
+4, extracted slice, schematic periphery, on commit df1c2f2 with the bench added. The macro
+reads word 0 (the checkerboard) and each address pulse leaves word 0 and returns to it: A0
+alone high for 0.1 to 0.3 ns, and all four bits high for 0.1 and 0.3 ns. Words 1 and 15, which
+the pulses reach, hold the inverse, so a pulse that reached the decoder moves Q; both are read
+back at the end. Width is at the macro's pin, ATR and WLEN are the highest levels in the
+pulse's cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - ss_cold: ATR peak (V), WLEN highest (V)
+     - tt
+     - ff_hot
+     - fs_hot
+   * - A0, 0.10 ns
+     - 0.001, 0.000
+     - 0.001, 0.000
+     - 0.024, 0.001
+     - 0.000, 0.000
+   * - A0, 0.15 ns
+     - 0.000, 0.000
+     - 0.076, 0.001
+     - 0.683, 0.007
+     - 0.002, 0.000
+   * - A0, 0.20 ns
+     - 0.003, 0.000
+     - 0.909, 0.004
+     - 1.327, 1.318
+     - 0.156, 0.002
+   * - A0, 0.25 ns
+     - 0.043, 0.001
+     - 1.213, 1.218
+     - 1.328, 1.319
+     - 0.597, 0.004
+   * - A0, 0.30 ns
+     - 1.049, 1.113
+     - 1.210, 1.218
+     - 1.329, 1.316
+     - 1.091, 1.090
+   * - A0 to A3, 0.10 ns
+     - 0.003, 0.001
+     - 0.194, 0.002
+     - 0.978, 0.772
+     - 0.003, 0.001
+   * - A0 to A3, 0.30 ns
+     - 1.095, 1.113
+     - 1.213, 1.217
+     - 1.329, 1.319
+     - 1.089, 1.090
+
+Every read was right and Q never moved at any corner (errors = 0, glitches = 0), and words 15
+and 1 read back right after the pulses. A band of widths just under the one that gives a full
+ATR gives a partial one (runts = 2 at tt, ff_hot and fs_hot, 0 at ss_cold): ATR to 0.68 V at
+ff_hot for 0.15 ns on A0, to 0.60 V at fs_hot for 0.25 ns, to 0.91 V at tt for 0.20 ns. Only
+one partial ATR went on to a partial WLEN, 0.77 V at ff_hot for a 0.1 ns pulse on all four
+bits, and that read still held Q. The bench took 2.2 to 2.7 CPU minutes a corner.
+
 Plain deck
 ----------
 

@@ -57,6 +57,21 @@ def test_pulse_response_of_a_full_atr_pulse():
     assert ce_pulse.runts([response], VDD) == 0
 
 
+def test_pulse_response_of_an_address_pulse_high():
+    wave = macro_wave(atr=(2.3, 3.5), wlen=pulse(T, 3.7, 4.6))
+    wave["v(a0)"] = pulse(T, 2.0, 2.2)
+    response = ce_pulse.pulse_response(wave, 1.5 * NS, 6.0 * NS, VDD, pin="a0", polarity="high")
+    assert response["a0_high_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert response["atr_high_ns"] == pytest.approx(1.2, abs=1e-3)
+    low = ce_pulse.pulse_response(wave, 1.5 * NS, 6.0 * NS, VDD, pin="a0", polarity="low")
+    assert low["a0_low_ns"] == pytest.approx(4.3, abs=1e-3)
+
+
+def test_a_polarity_that_is_neither_low_nor_high_fails():
+    with pytest.raises(ValueError):
+        ce_pulse.pulse_response(macro_wave(), 1.5 * NS, 6.0 * NS, VDD, polarity="rising")
+
+
 def test_pulse_response_shows_a_runt():
     wave = macro_wave(atr_peak=0.47, wlen=VDD - pulse(T, 2.2, 2.7, high=0.45))
     response = ce_pulse.pulse_response(wave, 1.5 * NS, 6.0 * NS, VDD)

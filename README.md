@@ -208,11 +208,10 @@ lock check compared them), ended SIGNOFF PASS: the lock (2 of 2), all sixteen ro
 three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
 `signoff run signoff/colslice.toml --release` on the same commit ended SIGNOFF PASS too.
 
-`signoff/pending` holds five rows: the current in retention (0.283 uA against 0.25 uA,
-best 0.267 uA, three attempts), and four of the project's own budgets: the 6 pJ read-energy
+`signoff/pending` holds four rows: the current in retention (0.283 uA against 0.25 uA,
+best 0.267 uA, three attempts), and three of the project's own budgets: the 6 pJ read-energy
 budget (6.91 pJ, three attempts), the bit lines' rise above VDD (37 to 61 mV against 30 mV),
-CI's CPU minutes against 65% of 6dfcdac's (147.6 against 62.4 on one machine), and address pulses under
-0.3 ns that no bench sweeps.
+and CI's CPU minutes against 65% of 6dfcdac's (147.6 against 62.4 on one machine).
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
@@ -310,6 +309,7 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 |---|---|
 | `make trim-sweep` | delay, split and access against code at ss_cold and ff_hot |
 | `make ce-pulse` | CE low pulses of 0.1 to 0.3 ns at ss_cold, tt and fs_hot |
+| `make address-pulse` | address pulses of 0.1 to 0.3 ns that return to the word being read, on A0 and on all four bits, at ss_cold, tt, ff_hot and fs_hot |
 | `make we-pulse` | writes with WE high from 1.0 to 2.5 ns at ss_cold, sf_cold, tt and fs_hot |
 | `make plain` | the macro in a plain deck at ss_cold, KLU, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
@@ -331,8 +331,10 @@ and at fs_hot, retention header and trim delay's clearing device in) every sampl
 1 and read right, with at least 282.4 mV of split and at most 3.72 ns of access; over sixteen
 samples at fs_hot the worst column's split was 309.6 mV in the mean with a sigma of 20.5 mV
 (mean minus three sigma 248.2 mV). The model's access agrees with the macro's within 1.4% at
-every corner at codes 0, 1, 3 and 7. The crossings, drift, trim sweep, CE and WE pulse and
-plain-deck records are of 6dfcdac or earlier and were not repeated on the present design.
+every corner at codes 0, 1, 3 and 7. The address-pulse record is of the present design: Q held and every word read right at
+the four corners swept, with partial ATR pulses for some widths under 0.3 ns. The crossings,
+drift, trim sweep, CE and WE pulse and plain-deck records are of 6dfcdac or earlier and were
+not repeated on the present design.
 
 ## Plots
 
