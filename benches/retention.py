@@ -1,4 +1,6 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -8,7 +10,7 @@ from macro import (WORD_BITS, BenchError, Op, Program, Session, corner_from_env,
 from sequences import cycle, read, write, write_width
 
 PATTERN = [0x5555 if row % 2 == 0 else 0xAAAA for row in range(WORD_BITS)]
-HEADER_DEVICES = ("xmain", "xweak")
+HEADER_DEVICES = ("xmain", "xweak")   # on the schematic
 HOLD_STOP_NS = 0.02    # the figures are those of the operating point; the transient only releases it
 
 WORDS = [0x5555 ^ (0x1111 * row) for row in range(WORD_BITS)]   # a different word in every row
@@ -30,13 +32,30 @@ RAIL_FLOOR_V = 0.55
 
 # OPERATING POINT IN RETENTION
 
-def header_vectors():
-    return [f"@n.xdut.xhead.{device}.nsg13_hv_pmos[ids]" for device in HEADER_DEVICES]
+def header_devices(netlist):
+    """The thick-oxide PMOS instances of periph_header in the configured netlist: xmain and
+    xweak on the schematic, one a finger once the header is drawn and extracted."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise BenchError(f"{netlist}: can't read the netlist ({error})") from error
+    found = re.search(r"^\.subckt periph_header\b(.*?)^\.ends", text, re.M | re.S)
+    if not found:
+        raise BenchError(f"{netlist}: no periph_header subcircuit")
+    devices = tuple(line.split()[0] for line in found.group(1).splitlines()
+                    if line.startswith("x") and "sg13_hv_pmos" in line.split())
+    if not devices:
+        raise BenchError(f"{netlist}: periph_header holds no thick-oxide PMOS")
+    return devices
 
 
-def header_waves():
+def header_vectors(devices=HEADER_DEVICES):
+    return [f"@n.xdut.xhead.{device}.nsg13_hv_pmos[ids]" for device in devices]
+
+
+def header_waves(devices=HEADER_DEVICES):
     """The names under which the raw file holds the header currents saved by header_vectors."""
-    return [f"i({vector})" for vector in header_vectors()]
+    return [f"i({vector})" for vector in header_vectors(devices)]
 
 
 def cell_nodes(flat):
@@ -80,9 +99,10 @@ def hold(corner):
     program.stop = HOLD_STOP_NS
     flat = slice_is_flat(corner.netlist)
     nodes = cell_nodes(flat)
+    devices = header_devices(corner.netlist)
     text = deck(corner, program, "fesram retention hold", background=PATTERN, low_only=True,
                 ic=[("xdut.vddp", 0.0)])
-    saves = ["v(xdut.vddar)", "v(xdut.vddp)"] + header_vectors()
+    saves = ["v(xdut.vddar)", "v(xdut.vddp)"] + header_vectors(devices)
     saves += [f"v({node})" for pair in nodes.values() for node in pair]
     session = Session(corner.folder, "hold", text, program.stop, step_ps=1, saves=saves)
     try:
@@ -93,12 +113,12 @@ def hold(corner):
     log_text = (corner.folder / "hold.log").read_text()
     if not converged_directly(log_text):
         raise BenchError("the retention operating point did not converge; ngspice fell back to a transient")
-    return wave, nodes
+    return wave, nodes, devices
 
 
-def hold_figures(wave, nodes, vdd, vdda):
+def hold_figures(wave, nodes, vdd, vdda, devices=HEADER_DEVICES):
     """Figures of the operating point, from the first point of the transient."""
-    for name in ["time", "i(vdd)", "i(vdda)", "v(xdut.vddar)"] + header_waves():
+    for name in ["time", "i(vdd)", "i(vdda)", "v(xdut.vddar)"] + header_waves(devices):
         if name not in wave:
             raise BenchError(f"no vector {name} in the waveforms")
     rail = float(wave["v(xdut.vddar)"][0])
@@ -109,7 +129,7 @@ def hold_figures(wave, nodes, vdd, vdda):
                          f"{rail:.3f} V, first {wrong[0]}")
     from_vdd = -float(wave["i(vdd)"][0])
     from_vdda = -float(wave["i(vdda)"][0])
-    header = sum(abs(float(wave[name][0])) for name in header_waves())
+    header = sum(abs(float(wave[name][0])) for name in header_waves(devices))
     return {"i_retention_ua": (from_vdd + from_vdda) * 1e6, "i_vdd_ua": from_vdd * 1e6,
             "i_vdda_ua": from_vdda * 1e6, "i_header_ua": header * 1e6, "vddar_v": rail,
             "p_retention_uw": (from_vdd * vdd + from_vdda * vdda) * 1e6, "cells_lost": len(wrong)}
@@ -218,8 +238,8 @@ def main():
     corner = corner_from_env()
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode == "hold":
-        wave, nodes = hold(corner)
-        figures = hold_figures(wave, nodes, corner.vdd, corner.vdda)
+        wave, nodes, devices = hold(corner)
+        figures = hold_figures(wave, nodes, corner.vdd, corner.vdda, devices)
     elif mode in ("wake", "misuse"):
         figures = wake(corner, mode == "misuse")
     else:

@@ -200,6 +200,5 @@ xq1p ATR sumx VDD VDD sg13_lv_pmos w=1.6u l=0.15u   ; the trim delay, timing and
 xq2p ATR sumy VDD VDD sg13_lv_pmos w=1.6u l=0.15u
 xq2n ATR sumy atm VSS sg13_lv_nmos w=1.6u l=0.13u
 xq1n atm sumx VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-xcatr ATR VSS cparasitic c=8f   ; about 60 um of Metal2
 
 .ends atd

@@ -71,6 +71,7 @@ xcwl12 WL12 VSS cparasitic c=2f
 xcwl13 WL13 VSS cparasitic c=2f
 xcwl14 WL14 VSS cparasitic c=2f
 xcwl15 WL15 VSS cparasitic c=2f
+xcatr ATR VSS cparasitic c=8f        ; about 60 um of Metal2 from the ATD to the timing block and trim delay
 xcpre_n PRE_N VSS cparasitic c=2f
 xcofq OFQ VSS cparasitic c=2f
 xcseq SEQ VSS cparasitic c=2f

@@ -6,7 +6,6 @@ xen1p off WLEN VDD VDD sg13_lv_pmos w=8u l=0.15u      ; sixteen NOR2 inputs and 
 xen1n off WLEN VSS VSS sg13_lv_nmos w=6u l=0.13u
 xen2p hold off VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 xen2n hold off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xcoff off VSS cparasitic c=6f                          ; about 40 um of Metal1 along the drivers
 
 * ADDRESS LATCHES
 * Open while WLEN is low and closed while a word line may be on, so an address edge

@@ -397,3 +397,96 @@ mode adds four blocks (``cells/ret_stage.sp``, ``cells/periph_header.sp``,
        than a thin-oxide one of any length tried (0.13 to 1 um).
      - Row retention_current prints the header's own current (i_header_ua). The search at
        ss_cold with the header costs 0.15 ns (doc/records.rst, "The header's cost").
+
+The leaves drawn
+----------------
+
+Drawing the periphery's leaves (``layout/*.py``, each with its own configuration in
+``signoff/``) and simulating them extracted against their schematics found these faults. Each
+block's own row and the schematic's figure for it are in ``doc/records.rst`` ("The leaves
+drawn").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Delay chains of 0.15 um devices sized for 1 to 2 fF a node picked up 5 to 28 fF of
+       track and trunk wiring when drawn as generic rows: the bias start pulse grew from 0.8
+       to 2.6 ns, the trim delay's code 0 from 0.47 to 0.91 ns at tt, ATR from 0.53 to 0.92
+       ns at ss_cold, the sense window from 1.04 to 6.08 ns at ss_cold, and the clamps'
+       release in the retention stage from 13.7 to 20.8 ns at ss_cold, past the 20 ns wake
+       time.
+     - Each chain drawn by hand as a compact row, stages abutted and joined on Metal1 and
+       poly, its nodes at 0.5 to 2.5 fF. The ATD still misses atr_width and ce_pulse at
+       ss_cold (0.894 and 1.433 ns), and is not yet in the macro (D4).
+     - Each block's row (bias_settling, trim_span, atr_width, ce_pulse, timing_wlen_to_seq,
+       clamp_release) on the extracted block at tt, ss_cold and ff_hot.
+   * - D2
+     - high
+     - The retention stage named its buffered RET ``ret``. SPICE node names ignore case, so
+       the buffer drove the pin RET itself and the input stage was a latch on RET.
+     - The node is ``retd`` (doc/failures.rst, "The RET input stage's buffer drove its own
+       input").
+     - LVS of the drawn stage, which found it.
+   * - D3
+     - high
+     - The drawn row decoder's address latches drive 17 to 28 fF of drawn wiring through two
+       series 0.4 um PMOS. In the macro at tt a latch output was at half the supply when WLEN
+       rose, and no word line rose: the power-up search read 8 wrong bits at every code. Its
+       block bench held the address still.
+     - Open. Latches beside their predecoders with 1/0.15 um PMOS and 0.6 um NMOS stacks
+       fixed the latch path on the block, but in the macro at ss_cold a write whose address
+       moves 0.5 ns after WE falls then left Q undecided, so the decoder stays on its
+       schematic in the macro.
+     - Row word_line_after_address of the decoder's bench (address changes with the latches
+       open, then WLEN); a transient of the macro at tt; the search bench at ss_cold;
+       signoff/pending.
+   * - D4
+     - medium
+     - The ATD's chain nodes are about 0.5 fF of gate each, so any wiring moves the pulse
+       width. Its schematic also gives 0.62 to 0.76 ns from a single address edge to ATR at
+       ss_cold, against the plan's 0.4 ns.
+     - Open. Chain PMOS of 0.18 um for the drawn wiring met atr_width (0.76 ns), but in the
+       macro at ss_cold the read whose address moves just after ATR falls then released
+       with a 60.6 mV split, under bl_split's 90 mV, so the ATD stays on its 0.25 um
+       schematic in the macro and its drawn rows are open.
+     - Rows atr_width and ce_pulse; the search bench at ss_cold; signoff/pending.
+   * - D5
+     - medium
+     - The drawn blocks sum to more than the area budget allows for the periphery: the
+       periphery header alone is 2,631 um2, and the row decoder's latches and predecoders
+       take 94 um of height below its driver column.
+     - Open until the whole macro is drawn (B3).
+     - The blocks' area_um2 figures; signoff/pending.
+   * - D6
+     - low
+     - layout/draw.py meant to leave 0.45 um around a tie in a row, but its test compared
+       the name with a tuple's members and never matched, so every gap was 0.25 um. A tie at
+       the left end of a well's lowest row then fails NBL.a.
+     - The constant now says what the rows do (0.25 um, ties included); ties at a well's
+       row end are avoided in the block scripts.
+     - DRC of every drawn block.
+   * - D7
+     - high
+     - The drawn timing block starts a write 0.23 ns later than its schematic at ss_cold
+       (WE rising to wrn falling 1.24 against 1.01 ns), mostly on wrn's wiring and the
+       qualifier chain's own 0.66 fF a node. With it in the macro, writes at the 2.0 ns WE
+       minimum wrote nothing at ss_cold.
+     - Open: the block passes its rows (timing_we_enable at most 1.25 ns) and stays on its
+       schematic in the macro.
+     - Rows timing_we_enable and timing_wlen_to_seq; the search bench at ss_cold;
+       signoff/pending.
+   * - D8
+     - medium
+     - The decoder's word line rises in 0.50 ns at ss_cold on the schematic (0.52 drawn)
+       through two 3 um PMOS in series, against the plan's 0.2 ns.
+     - Open: a single-PMOS driver either loads WLEN with more than twice the gate or leaks
+       more than standby can take (signoff/pending).
+     - Row word_line_rise.

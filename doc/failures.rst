@@ -520,3 +520,37 @@ A planted fault that stopped its bench
   now says that the corners set the process and temperature, not the supply.
 - Run: the clean-clone CI of c3966e8; that of 9c9346f passed all four faults, and hold_snm_0v5
   at every corner (161.6 mV at sf_cold, the least).
+
+The RET input stage's buffer drove its own input
+------------------------------------------------
+
+- Symptom: LVS of the first drawn retention stage found one net fewer in the schematic than
+  in the layout: the pin RET carried the gates that the buffered node was meant to drive.
+- Cause: cells/ret_stage.sp named the buffered node ``ret`` beside the pin ``RET``. SPICE
+  node names ignore case, so the second inverter of the input stage drove the pin, and the
+  two inverters formed a latch on RET that its driver had to overturn at every edge. Every
+  macro bench since the retention mode simulated that latch.
+- Fix: the buffered node is ``retd``. No other block has an internal node that equals one of
+  its ports but for case (a scan of every subcircuit in cells/).
+- Run: ``signoff run signoff/ret_stage.toml`` on the first drawn stage (LVS failed); the
+  same after the rename, LVS matched.
+
+Drawn leaves that broke the macro
+---------------------------------
+
+- Symptom: with the drawn ATD in the macro, single-bit address changes read the previous
+  word (36 wrong bits in retention_misuse at ss_cold) while its chain PMOS were 0.18 um on the
+  schematic that the macro still used; once the drawn ATD itself was in, the read whose address
+  moves just after ATR falls released with a 60.6 mV split at ss_cold. With the drawn timing
+  block in, three of the search bench's four writes wrote nothing at ss_cold. With the drawn
+  decoder in, no word line rose after an address change at tt (8 wrong bits at every code of
+  the power-up search), and with its latches resized a write whose address moves 0.5 ns after
+  WE falls left Q undecided at ss_cold.
+- Cause: slow nodes drawn with more wiring than their schematic was sized for: the ATD's and
+  the write qualifier's chains and the decoder's latch outputs (12 to 28 fF through two
+  series 0.4 um PMOS). Each block passed its own rows, which did not hold the case that broke.
+- Fix: none yet. The three blocks stay on their schematics in the macro, their drawn
+  configurations land with the rows not met on signoff/pending, and the decoder's bench now
+  holds the address change (row word_line_after_address).
+- Run: the search bench at ss_cold and tt and retention_misuse at ss_cold with each block's
+  layout key in signoff/fesram.toml; a transient of the macro at tt with the word lines saved.

@@ -1193,3 +1193,111 @@ A planted fault that wires both headers' gates to WEAK_N was tried for this benc
 kept: the weak header's small driver then charges the main header's gate slowly, and the
 peak fell to 1.23 mA. The kept fault (retention_diode_gate) turns the retention diode into
 an off PMOS, and VDDAR then sits at 4.6 mV at ff_hot.
+
+The leaves drawn
+----------------
+
+Each drawn leaf has its own configuration in ``signoff/`` (DRC, LVS, capacitance extraction
+and one or two rows from a short block bench at tt, ss_cold and ff_hot). The figures below
+are from ``signoff run signoff/BLOCK.toml`` on the drawn block (extracted) and from
+``signoff sim ... --schematic`` on the same deck (schematic), run while the blocks were drawn
+on commit df1c2f2 and its successors in the working tree; the clean-clone CI run of the
+landing commit repeats the extracted ones (README, "Results").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row (limit)
+     - tt, extracted / schematic
+     - ss_cold
+     - ff_hot
+   * - sa_bias
+     - bias_settling: time to spare from VB within 5% to SAE rising (at least 0)
+     - 0.188 / 0.525 ns
+     - 0.952 / 1.109 ns
+     - 0.009 / 0.236 ns
+   * - trim_delay
+     - trim_span: code 7 less code 0 (0.15 to 0.8 ns)
+     - 0.239 / 0.250 ns
+     - 0.444 / 0.460 ns
+     - 0.170 / 0.178 ns
+   * - timing
+     - timing_wlen_to_seq: WLEN falling to SEQ falling (at most 0.4 ns)
+     - 0.195 / 0.186 ns
+     - 0.311 / 0.287 ns
+     - 0.136 / 0.133 ns
+   * - atd
+     - atr_width: ATR for one A0 edge, the wider of the two (at most 0.8 ns); chain PMOS
+       0.25 um, as on the schematic the macro uses
+     - see below
+     - 0.894 ns extracted, not met; 0.66 ns schematic
+     - see below
+   * - atd
+     - ce_pulse: CE rising to the end of its ATR pulse (at most 1.35 ns)
+     - see below
+     - 1.433 ns extracted, not met; 1.20 ns schematic
+     - see below
+   * - timing
+     - timing_we_enable: WE rising to wrn falling (at most 1.25 ns)
+     - 0.865 / 0.727 ns
+     - 1.241 / 1.009 ns
+     - 0.696 / 0.604 ns
+   * - ret_stage
+     - clamp_release: RET falling to CLAMP falling, VDDP ramped over 10 ns (10 to 18 ns)
+     - 12.74 / 12.17 ns
+     - 14.45 / 13.71 ns
+     - 12.53 / 12.02 ns
+   * - periph_header
+     - header_leakage (at most 0.15 uA); header_drop at 1.5 mA (at most 30 mV, ss_cold)
+     - 0.00007 uA; 15.5 mV
+     - 0.0000003 uA; 24.6 mV
+     - 0.0148 uA; 12.1 mV
+   * - array_switch
+     - switch_rail: VDDAR in retention with the 256 cells (at least 0.55 V)
+     - 0.769 V
+     - 0.606 V
+     - 0.836 V
+   * - clamps
+     - clamp_load: a clamp's load on its word line (at most 1 fF)
+     - 0.713 fF
+     - 0.721 fF
+     - 0.706 fF
+   * - rowdec
+     - word_line_rise: WLEN 50% to WL at 90% (at most 0.35 ns)
+     - 0.381 / 0.365 ns, not met
+     - 0.524 / 0.497 ns, not met
+     - 0.288 / 0.278 ns
+   * - rowdec
+     - word_line_after_address: the new word line after an address change, the old one
+       low (at most 0.35 ns)
+     - not met
+     - 0.995 ns extracted, not met
+     - not met
+
+Other figures of the block benches, extracted against schematic at ss_cold: the trim
+delay's code 0 0.922 against 0.771 ns and code 7 1.366 against 1.231 ns, with unequal steps
+of 44 to 88 ps against 61 to 69 ps in a scratch run of all eight codes (coupling between the
+switched capacitor lines); the timing block's sense window 1.207 against 1.043 ns and its
+write enable (WE rising to wrn falling) 1.328 against 1.009 ns; the retention stage's RET
+falling to MAIN_N falling 9.10 against 8.55 ns; the ATD's edge to ATR rising 0.68 and 0.86
+ns for the two A0 edges against 0.62 and 0.76 ns on the schematic at 0.25 um.
+
+Each block was first drawn as draw.py rows alone, and its slow chains were then redrawn by
+hand. Figures of those first cuts at ss_cold: the bias start pulse 2.6 ns against 0.8 ns;
+the trim delay's code 0 0.91 ns against 0.47 ns at tt; ATR 0.92 and 1.08 ns; the sense
+window 6.08 ns; the clamps' release 20.8 ns.
+
+Three leaves were tried in the macro and taken out again. The ATD with its chain PMOS at
+0.18 um met atr_width (0.761 and 0.722 ns at ss_cold, 0.466 and 0.438 at tt, 0.337 and 0.328 at
+ff_hot) and, with its CE row drawn by hand and xdc1p 0.15 um long, ce_pulse (1.307 ns); in the
+search bench at ss_cold the read whose address moves just after ATR falls then released with a
+60.6 mV split (access 4.31 ns, no wrong bit). The timing block drawn as above left three of the
+search bench's four writes unwritten at ss_cold. The decoder with latch stacks of 1/0.15 um
+PMOS and 0.6 um NMOS gave word_line_after_address 0.527 ns at ss_cold on the block, and in the
+macro the search bench stopped on a write whose address moves 0.5 ns after WE falls, Q
+undecided. With the seven other leaves drawn and these three on their schematics, the search
+at ss_cold read right with access 3.868 ns, the model bench agreed within 3.87% (model access
+3.739 ns), and retention_wake and retention_misuse at ss_cold read 0 wrong bits, in scratch
+copies of the working tree.
+

@@ -253,21 +253,10 @@ for index, (name, (top_net, bottom_net, w, l)) in enumerate(CAPS.items()):
     points.setdefault(bottom_net, []).append(y0 + l / 2)
     points.setdefault(top_net, []).append(y0 - 1.2)
 
-trunks = periphery.wire(points)
+periphery.wire(points)
 
 # capacitor plates
 for name, (top_net, bottom_net, w, l) in CAPS.items():
-    x0, y0 = sites[name]
-    place(pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x0, y0)
-    x, y = trunks[bottom_net], y0 + l / 2
-    via("Metal4", "Metal5", x, y, turn=True)
-    rect("Metal5", min(x - 0.1, x0), y - 0.1, max(x + 0.1, x0 + w), y + 0.1)
-    x, y = trunks[top_net], y0 - 1.2
-    via("Metal4", "Metal5", x, y, turn=True)
-    rect("Metal5", min(x - 0.1, x0 + w / 2), y - 0.1, max(x + 0.1, x0 + w / 2), y + 0.1)
-    top_via = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
-                    vt1_columns=1, vt1_rows=1)
-    place(top_via, x0 + w / 2, y)
-    rect("TopMetal1", x0 + w / 2 - 0.82, y - 0.82, x0 + w / 2 + 0.82, y0 + l + 0.06)
+    periphery.capacitor(top_net, bottom_net, w, l, *sites[name])
 
 sheet.write(out)

@@ -10,8 +10,8 @@ IDENTITY = pya.DTrans()
 
 # PITCHES AND CLEARANCES OF THE PERIPHERY ROWS (um)
 EDGE = 0.15          # first device from the block edge
-GAP = 0.25           # between devices in a row
-TAP_GAP = 0.45       # around a tie, clear of the implant edges
+GAP = 0.25           # between devices in a row, ties included
+TAP_GAP = 0.45       # around a tie placed by hand, clear of the implant edges
 TRACK = 0.46         # Metal3 track pitch
 TRUNK = 0.42         # Metal4 trunk pitch
 DROP = 0.5           # shortest Metal2 drop, for Metal2 area
@@ -99,10 +99,11 @@ class Row:
         x = EDGE
         for index, name in enumerate(names):
             if index:
-                x += TAP_GAP if "tap" in (name, names[index - 1]) else GAP
+                x += GAP
             self.slots.append((name, x))
             if name.endswith("tap"):
-                self.up.append(("VDD" if name == "ntap" else "VSS", x + periphery.width_of(name) / 2, 0.39))
+                self.up.append((periphery.ties[0] if name == "ntap" else periphery.ties[1],
+                                x + periphery.width_of(name) / 2, 0.39))
             else:
                 left, gate_net, right = devices[name][:3]
                 _, strips, gates, _ = sheet.outline(*devices[name][3:])
@@ -136,7 +137,7 @@ class Row:
                 for gate in device.gates:
                     centre = gate.center().x
                     pad = base - PAD
-                    half = min(gate.width(), 0.3) / 2
+                    half = min(gate.width(), 0.5 if model.endswith("HV") else 0.3) / 2   # Gat.a4
                     sheet.rect("GatPoly", centre - half, pad, centre + half, gate.bottom + 0.05)
                     sheet.via("GatPoly", "Metal1", centre, pad)
                     sheet.rect("Metal1", centre - 0.13, pad - 0.18, centre + 0.13, pad + 0.18)
@@ -151,10 +152,11 @@ class Row:
 class Periphery:
     """Rows of devices placed downward from top_track, and their tracks and trunks."""
 
-    def __init__(self, sheet, devices, rows, width, shared=(), labelled=()):
+    def __init__(self, sheet, devices, rows, width, shared=(), labelled=(), ties=("VDD", "VSS")):
         self.sheet = sheet
         self.devices = devices
         self.width = width
+        self.ties = ties                  # nets of the ntap and ptap ties
         self.shared = list(shared)        # nets whose first track crosses the whole width
         self.labelled = list(labelled)    # nets labelled on their first track
         self.rows = [Row(self, model, names) for model, names in rows]
@@ -309,3 +311,20 @@ class Periphery:
                     sheet.label(net, "Metal3", low + 0.15, y)
         self.trunks = trunks
         return trunks
+
+    def capacitor(self, top_net, bottom_net, w, l, x0, y0):
+        """A MIM capacitor on Metal5 over the rows, its lower-left corner at (x0, y0). Its bottom
+        plate is reached from its net's trunk at y0 + l / 2 and its top plate through TopMetal1
+        from its net's trunk at y0 - 1.2, so wire() must have been given both as points."""
+        sheet = self.sheet
+        sheet.place(sheet.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x0, y0)
+        x, y = self.trunks[bottom_net], y0 + l / 2
+        sheet.via("Metal4", "Metal5", x, y, turn=True)
+        sheet.rect("Metal5", min(x - 0.1, x0), y - 0.1, max(x + 0.1, x0 + w), y + 0.1)
+        x, y = self.trunks[top_net], y0 - 1.2
+        sheet.via("Metal4", "Metal5", x, y, turn=True)
+        sheet.rect("Metal5", min(x - 0.1, x0 + w / 2), y - 0.1, max(x + 0.1, x0 + w / 2), y + 0.1)
+        top_via = sheet.pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                              vt1_columns=1, vt1_rows=1)
+        sheet.place(top_via, x0 + w / 2, y)
+        sheet.rect("TopMetal1", x0 + w / 2 - 0.82, y - 0.82, x0 + w / 2 + 0.82, y0 + l + 0.06)

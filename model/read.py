@@ -76,8 +76,11 @@ def split(release_ns, early_ns, edges, currents, lines):
     couples onto the other line.
 
     edges holds the word line and PRE_N after ATR falls at code 7 (wordline_ns, wordline_v,
-    precharge_v); lines holds (capacitance, coupling) for BL and for BLB.
+    precharge_v); lines holds (capacitance, coupling) for BL and for BLB. A code whose delay
+    would end before ATR falls releases with ATR, before any development, so its split is 0.
     """
+    if release_ns <= 0:
+        return 0.0 * lines_split(STEP_NS, np.zeros(2), np.zeros(2), currents, lines)
     times = np.arange(0.0, release_ns + STEP_NS, STEP_NS)
     pulse = wordline(times, edges.wordline_ns, edges.wordline_v, early_ns)
     precharge = np.interp(times, edges.wordline_ns, edges.precharge_v)

@@ -93,6 +93,14 @@ def test_split_takes_off_the_coupling():
     assert coupled == pytest.approx(0.9 * whole)
 
 
+def test_a_release_before_atr_falls_develops_nothing():
+    currents = flat_currents(cell=25e-6)
+    lines = [(25e-15, 0.0), (25e-15, 0.0)]
+    assert read.split(-0.3, 0.0, steady_edges(), currents, lines) == 0.0
+    assert read.split(0.0, 0.0, steady_edges(), currents, lines) == 0.0
+    assert read.sense_delay(1e3 * read.split(-0.3, 0.0, steady_edges(), currents, lines), (0.5, 20.0)) == float("inf")
+
+
 def test_split_takes_the_worse_line_either_way():
     currents = flat_currents(cell=25e-6)
     light, heavy = (25e-15, 0.0), (50e-15, 0.0)

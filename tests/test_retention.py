@@ -212,3 +212,63 @@ def test_a_wave_that_ends_before_the_first_access_fails():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError):
         retention.wake_peak({"time": t, "i(vdd)": np.zeros_like(t)}, program)
+
+
+# HEADER DEVICES IN THE NETLIST
+
+HEADER_SCHEMATIC = """.subckt periph_header WEAK_N MAIN_N VDD VDDP
+xweak VDDP WEAK_N VDD VDD sg13_hv_pmos w=32u l=0.45u ng=4
+xmain VDDP MAIN_N VDD VDD sg13_hv_pmos w=1600u l=0.45u ng=160
+.ends periph_header
+.subckt array_switch ARR_N VDDA VDDAR
+xdiode VDDAR VDDAR VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+.ends array_switch
+"""
+
+HEADER_EXTRACTED = """.subckt periph_header WEAK_N MAIN_N VDD VDDP
+X0 VDDP MAIN_N VDD VDD sg13_hv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.45u
+X1 VDD MAIN_N VDDP VDD sg13_hv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.45u
+Cw1 VDDP MAIN_N 1f
+X2 VDDP WEAK_N VDD VDD sg13_hv_pmos ad=1.5p pd=8.38u as=1.5p ps=8.38u w=8u l=0.45u
+.ends
+"""
+
+
+def test_header_devices_on_the_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(HEADER_SCHEMATIC)
+    assert retention.header_devices(netlist) == ("xweak", "xmain")
+
+
+def test_header_devices_one_a_finger_once_extracted(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(HEADER_EXTRACTED)
+    assert retention.header_devices(netlist) == ("x0", "x1", "x2")
+    assert retention.header_waves(("x0",)) == ["i(@n.xdut.xhead.x0.nsg13_hv_pmos[ids])"]
+
+
+def test_a_netlist_without_the_header_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(HEADER_SCHEMATIC.split(".subckt array_switch")[0].replace("periph_header", "other"))
+    with pytest.raises(retention.BenchError):
+        retention.header_devices(netlist)
+    with pytest.raises(retention.BenchError):
+        retention.header_devices(tmp_path / "missing.spice")
+
+
+def test_a_header_with_no_thick_oxide_device_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(HEADER_SCHEMATIC.replace("sg13_hv_pmos", "sg13_lv_pmos"))
+    with pytest.raises(retention.BenchError):
+        retention.header_devices(netlist)
+
+
+def test_the_header_current_sums_every_finger_whichever_way_it_is_drawn():
+    devices = ("x0", "x1", "x2")
+    nodes = {(0, 0): ("q", "qb")}
+    wave = {"time": np.array([0.0, 1e-12]), "i(vdd)": np.array([-50e-9] * 2), "i(vdda)": np.array([-200e-9] * 2),
+            "v(xdut.vddar)": np.array([0.8] * 2), "v(q)": np.array([0.8] * 2), "v(qb)": np.array([0.0] * 2)}
+    for name, current in zip(retention.header_waves(devices), (10e-9, -20e-9, 1e-9)):
+        wave[name] = np.array([current] * 2)
+    figures = retention.hold_figures(wave, nodes, 1.32, 1.32, devices)
+    assert figures["i_header_ua"] == pytest.approx(0.031)

@@ -141,6 +141,41 @@ The sense amplifier's input and regeneration pairs are flanked by dummy copies, 
 appear in `cells/colslice.sp` with every terminal on a rail. `signoff/colslice.toml` holds
 the slice alone to zero DRC errors, an LVS match and one read row on its extracted netlist.
 
+## The drawn blocks
+
+Every leaf is drawn by its own short KLayout script in `layout/` (the kit's parametric cells
+placed one at a time, wired on fixed tracks; `layout/draw.py` holds the drawing code that
+they share), and `make layout` builds each into `build/`. Each has a configuration of kind
+analog in `signoff/` with zero DRC errors, an LVS match, capacitance extraction and its own
+rows from a short block bench at tt, ss_cold and ff_hot (`doc/records.rst`, "The leaves
+drawn"). The top level is not drawn yet: the macro's benches join the extracted leaves through
+`cells/fesram.sp`, whose wire loads between blocks are still estimates.
+
+| Block | Size (um) | Area (um2) | Devices | Block rows | In the macro |
+|---|---|---|---|---|---|
+| colslice (each of 16) | 7.40 x 102.4 (7.56 with its wells) | 773.8 | 159 | slice_read | extracted |
+| rowdec | 17.4 x 132.3 | 2,303.4 | 244 | word_line_rise, word_line_after_address: not met | schematic |
+| atd | 26.4 x 25.2 | 665.6 | 174 | atr_width, ce_pulse: not met | schematic |
+| trim_delay | 23.8 x 35.5 | 843.7 | 37 and 7 MIM | trim_span | extracted |
+| timing | 16.3 x 51.1 | 834.5 | 87 | timing_wlen_to_seq, timing_we_enable | schematic |
+| sa_bias | 15.3 x 16.5 | 253.6 | 32 | bias_settling | extracted |
+| ret_stage | 21.1 x 8.3 | 175.2 | 32 and 4 MIM | clamp_release | extracted |
+| periph_header | 47.6 x 55.3 | 2,631.3 | 2 thick-oxide PMOS (164 fingers) | header_leakage, header_drop | extracted |
+| array_switch | 6.5 x 6.7 | 43.2 | 2 | switch_rail | extracted |
+| clamps | 10.0 x 20.3 | 202.7 | 32 | clamp_load | extracted |
+
+Seven leaves are simulated extracted in every macro bench. The ATD, the timing block and the
+decoder are drawn and checked on their own, but the macro still simulates their schematics,
+because each broke a case of the macro when it went in (signoff/pending, drawn_leaves_in_macro):
+the ATD tuned for its drawn wiring left one read's split at 60.6 mV at ss_cold, the drawn
+timing block enables a write 0.23 ns late there, and the drawn decoder's address latches
+were too slow for WLEN until they were resized, after which a write case failed. The rows of
+the ATD and the decoder that are not met are on `signoff/pending` with their attempts.
+
+The leaves alone come to 20,335 um2 (the sixteen slices 12,381), over the 18,000 um2 that the
+whole macro is budgeted, before any top-level wiring: the header and the decoder's latches and
+predecoders are the places to win it back (signoff/pending).
+
 ## Using the macro in a deck
 
 A deck around the macro needs the kit's corner libraries, the OSDI models (`pre_osdi` or a
