@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from macro import (CHECKERBOARD, INVERSE, KIT, ROOT, BenchError, Op, Program, corner_from_env, figure,
-                   figure_cpu, judge, kit_folder, run_bench, simulate, write_spiceinit)
+                   figure_cpu, judge, kit_folder, operating_point_failed, run_bench, simulate,
+                   write_spiceinit)
 from sequences import SEARCH_WORDS, cycle, read
 
 from model import blocks, mismatch, predict
@@ -89,8 +90,21 @@ def _set_params(line, params):
     return re.sub(r"(\w+)=(\S+)", replace, line)
 
 
+SHUNT = ".options rshunt=1e12"   # 1 pA a volt from every node, for an operating point that fails
+
+
+def with_shunt(text):
+    """The deck with SHUNT after its title line."""
+    title, _, rest = text.partition("\n")
+    return f"{title}\n{SHUNT}\n{rest}"
+
+
 def simulate_block(folder, name, text, may_fail=()):
-    """Run one block deck in batch mode; its log, or BenchError on an ngspice error."""
+    """Run one block deck in batch mode; its log, or BenchError on an ngspice error.
+
+    Where the transient's operating point fails (seen in a mismatch sample of the delay deck,
+    sixteen copies of the extracted trim delay, timing block and decoder), the deck runs once
+    more with a shunt of 1 TOhm on every node, which adds picoamperes to nanosecond edges."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -99,6 +113,10 @@ def simulate_block(folder, name, text, may_fail=()):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             env=dict(os.environ, PDK=KIT))
     (folder / f"{name}.log").write_text(result.stdout)
+    if SHUNT not in text and operating_point_failed(result.stdout):
+        print(f"{name}: the operating point failed; running again with {SHUNT}", file=sys.stderr)
+        (folder / f"{name}.log").rename(folder / f"{name}_unshunted.log")
+        return simulate_block(folder, name, with_shunt(text), may_fail)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")
     for line in result.stdout.splitlines():

@@ -161,3 +161,48 @@ def test_window_codes():
     for bad in ("8", "x", "2,,3"):
         with pytest.raises(BenchError):
             model_bench.window_codes({"FESRAM_WINDOW_CODES": bad})
+
+
+# OPERATING POINT RETRY
+
+def test_with_shunt_goes_after_the_title():
+    text = model_bench.with_shunt("delay deck\n.include x\n.end\n")
+    assert text.splitlines()[:2] == ["delay deck", model_bench.SHUNT]
+    assert text.endswith(".include x\n.end\n")
+
+
+class FakeRun:
+    def __init__(self, outputs):
+        self.outputs = list(outputs)
+        self.decks = []
+
+    def __call__(self, command, cwd, **_):
+        self.decks.append((Path(cwd) / command[-1]).read_text())
+        output, code = self.outputs.pop(0)
+        return type("Result", (), {"stdout": output, "returncode": code})()
+
+
+def test_a_failed_operating_point_runs_once_more_with_the_shunt(tmp_path, monkeypatch):
+    fake = FakeRun([("Error: Transient op failed, timestep too small\n", 1), ("sample 1 1e-9 2e-10\n", 0)])
+    monkeypatch.setattr(model_bench.subprocess, "run", fake)
+    log = model_bench.simulate_block(tmp_path, "delay", "delay deck\n.end\n")
+    assert log == "sample 1 1e-9 2e-10\n"
+    assert model_bench.SHUNT not in fake.decks[0] and model_bench.SHUNT in fake.decks[1]
+    assert (tmp_path / "delay_unshunted.log").read_text().startswith("Error: Transient op failed")
+
+
+def test_a_shunted_deck_that_still_fails_stops(tmp_path, monkeypatch):
+    failed = ("Error: Transient op failed, timestep too small\n", 1)
+    fake = FakeRun([failed, failed, failed])
+    monkeypatch.setattr(model_bench.subprocess, "run", fake)
+    with pytest.raises(BenchError):
+        model_bench.simulate_block(tmp_path, "delay", "delay deck\n.end\n")
+    assert len(fake.decks) == 2
+
+
+def test_other_errors_are_not_retried(tmp_path, monkeypatch):
+    fake = FakeRun([("Error: no such vector v(atr1)\n", 1)])
+    monkeypatch.setattr(model_bench.subprocess, "run", fake)
+    with pytest.raises(BenchError):
+        model_bench.simulate_block(tmp_path, "delay", "delay deck\n.end\n")
+    assert len(fake.decks) == 1
