@@ -13,8 +13,9 @@ is trimmed by a 3-bit code. The code comes from a search that runs at power-up i
 logic block beside the macro.
 
 Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
-commit 9c9346f, on the macro with its sixteen column slices extracted from the drawn layout
-(capacitance only) and the other blocks on schematic transistors. We call that source
+commit c00304e, on the macro with its sixteen column slices, trim delay, bias, retention
+stage, periphery header, array switch and clamps extracted from their drawn layouts
+(capacitance only), and the ATD, timing block and decoder on schematic transistors. We call that source
 "extracted" below.
 
 Read
@@ -54,7 +55,7 @@ word line may be on, so a late edge never reaches the decoder while the lines ca
 
    The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
    0x5555, every address bit falling), code 1, extracted. Access is 3.68 ns, the slowest
-   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of 9c9346f.
+   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of c00304e.
 
 Write
 -----
@@ -341,35 +342,35 @@ The search on the transistors, which the corner benches run, gives:
    * - tt
      - 0
      - 1
-     - 347 mV
-     - 367 mV
-     - 2.42 ns
+     - 484 mV
+     - 414 mV
+     - 2.53 ns
    * - ss_cold
      - 0
      - 1
-     - 332 mV
-     - 363 mV
-     - 3.68 ns
+     - 453 mV
+     - 476 mV
+     - 3.87 ns
    * - ff_hot
      - 0
      - 1
-     - 372 mV
-     - 413 mV
-     - 1.82 ns
+     - 500 mV
+     - 530 mV
+     - 1.89 ns
    * - sf_cold
      - 0
      - 1
-     - 312 mV
-     - 335 mV
-     - 2.96 ns
+     - 414 mV
+     - 430 mV
+     - 3.09 ns
    * - fs_hot
      - 0
      - 1
-     - 325 mV
-     - 368 mV
-     - 3.17 ns
+     - 463 mV
+     - 501 mV
+     - 3.32 ns
 
-Search bench at each corner, extracted, clean-clone CI of 9c9346f. Split is the smallest
+Search bench at each corner, extracted, clean-clone CI of c00304e. Split is the smallest
 over every column, polarity and read of the bench, and access the slowest.
 
 Results
@@ -386,14 +387,15 @@ and the model's rows are the model. Note that the run's own table words the macr
 .. include:: rows.rst
 
 The run met every row that gates but one, the current in retention (0.283 uA at ff_hot
-against 0.25 uA), which is on ``signoff/pending``, so the macro is not signed off. It met
-both stretch rows: the access time at typical is 2.42 ns against the 2.5 ns stretch, and at
-0.9 V and tt the macro read every bit right, with an access of 4.92 ns.
+against 0.25 uA), which is on ``signoff/pending``, so the macro is not signed off. Of the
+two stretch rows it met one: at 0.9 V and tt the macro read every bit right, with an access
+of 5.17 ns, but the access time at typical is 2.53 ns against the 2.5 ns stretch (2.42 ns
+before the leaves were drawn), also on ``signoff/pending``.
 
 .. figure:: butterfly_fs_hot.png
 
    Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
-   samples of the snm bench in the clean-clone CI run of 9c9346f, and the red pair is the
+   samples of the snm bench in the clean-clone CI run of c00304e, and the red pair is the
    sample with the smallest margin (157 mV). The black pair is the same bench with no
    mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
    Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
@@ -405,7 +407,7 @@ Read energy
 The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes 10
 ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
 VDD and VDDA together, at tt and code 1 (search bench: 6.78 pJ in the clean-clone CI of
-9c9346f, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
+c00304e, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
 the top from a supply of its own for the same read (commit bab7bef; the pin buffers are left
 out):
 
@@ -525,8 +527,8 @@ Known limits
 
 - The bit lines rise above VDD in a read: 35 to 60 mV as PRE_N turns the precharge off at
   every read (figures of the design before the retention mode), and more in a read whose
-  address moves late in development (bl_over_vdd_mv of the search bench: 37 to 61 mV over
-  the corners of the clean-clone CI of 9c9346f, and 58 to 68 mV over the ss_cold mismatch
+  address moves late in development (bl_over_vdd_mv of the search bench: 37 to 63 mV over
+  the corners of the clean-clone CI of c00304e, and 58 to 68 mV over the ss_cold mismatch
   samples of ``make mismatch-search`` with the retention header in). Development then
   starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
 - The current in retention at ff_hot is over its 0.25 uA budget (signoff/pending,

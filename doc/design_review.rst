@@ -490,3 +490,10 @@ drawn").
      - Open: a single-PMOS driver either loads WLEN with more than twice the gate or leaks
        more than standby can take (signoff/pending).
      - Row word_line_rise.
+   * - D9
+     - medium
+     - With the seven leaves extracted, access at tt rose from 2.42 to 2.53 ns, over the
+       2.5 ns stretch row and the 2.45 ns budget, and at ss_cold from 3.68 to 3.87 ns; the
+       drawn trim delay releases later at every code.
+     - Open (signoff/pending, access_typical_stretch).
+     - The search bench at every corner in the clean-clone CI of c00304e.

@@ -554,3 +554,21 @@ Drawn leaves that broke the macro
   holds the address change (row word_line_after_address).
 - Run: the search bench at ss_cold and tt and retention_misuse at ss_cold with each block's
   layout key in signoff/fesram.toml; a transient of the macro at tt with the word lines saved.
+
+Two checks that stopped seeing the drawn blocks
+-----------------------------------------------
+
+- Symptom: in the clean-clone CI run of 72a34ac the model bench stopped at sf_cold ("delay:
+  ngspice exited with 1"): the transient's operating point of one mismatch sample of the delay
+  deck (sixteen copies of the trim delay, timing block and decoder) failed. In the same run
+  the planted fault retention_diode_gate was not caught: retention_rail passed with it.
+- Cause: the delay deck now holds sixteen copies of the extracted trim delay, and one seed at
+  sf_cold had no operating point that ngspice found. The fault patched cells/array_switch.sp,
+  which the macro no longer simulates once the switch is drawn and extracted.
+- Fix: a block deck of the model bench whose operating point fails runs once more with 1 TOhm
+  from every node (``.options rshunt=1e12``), and says so on stderr; a scratch copy of the
+  failing sample solved with it, while more gmin and source steps did not. The fault now
+  patches layout/array_switch.py and the schematic alike (LVS still matches), and
+  retention_hold at ss_cold then gave a rail of 0.008 V in all five samples.
+- Run: the clean-clone CI of 72a34ac; the failing deck and its variants in scratch copies;
+  retention_hold at ss_cold on a patched copy; the clean-clone CI of c00304e.

@@ -1301,3 +1301,10 @@ at ss_cold read right with access 3.868 ns, the model bench agreed within 3.87% 
 3.739 ns), and retention_wake and retention_misuse at ss_cold read 0 wrong bits, in scratch
 copies of the working tree.
 
+In the clean-clone CI run of c00304e, with those seven leaves extracted, the search kept code
+1 at every corner with access 2.531 ns at tt (2.422 before the leaves were drawn), 3.868 ns at
+ss_cold (3.681), 1.892 ns at ff_hot (1.821), 3.095 ns at sf_cold (2.960) and 3.315 ns at
+fs_hot (3.170), and a split of at least 414 mV (tt); the read energy stayed 6.78 pJ, standby
+0.928 uA, the current in retention 0.283 uA, and the wake peak at ff_hot rose from 2.03 to
+2.43 mA. ``make mismatch-search`` was not run on this design.
+

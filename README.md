@@ -37,19 +37,21 @@ in `flow/`. The datasheet for a chip team that integrates the macro is
 ## Results
 
 "Run" names the bench and corner of the `signoff run` in `.ci/run` on a clean clone that
-made the figure. "Extracted" means the macro with its sixteen column slices extracted from
-the drawn layout (capacitance only) and the rest on schematic transistors.
+made the figure. "Extracted" means the macro with its sixteen column slices and seven of its
+other leaves (trim delay, bias, retention stage, periphery header, array switch and clamps)
+extracted from their drawn layouts (capacitance only), and the ATD, the timing block and the
+decoder on schematic transistors.
 
-Every figure below comes from the clean-clone CI run of commit 9c9346f: the read path of the
-fourth round of `doc/design_review.rst`, the retention mode with its periphery header, and
-the trim delay's clearing device. The run of c3e6a33, which changes only how the benches
-build their sessions, gave every figure the same. The full table at every corner is in
-`doc/datasheet.rst`.
+Every figure below comes from the clean-clone CI run of commit c00304e, the first with the
+drawn leaves in the macro; the full table at every corner is in `doc/datasheet.rst`. Against
+the run of 9c9346f (before the other leaves were drawn) access rose by 0.07 to
+0.19 ns, the split by 41 to 117 mV (the drawn trim delay releases later at every code), and
+the access at tt went from 2.42 to 2.53 ns, over the 2.5 ns stretch row.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 3.68 ns | ss_cold (worst of five) | extracted | search at each corner |
-| bit-line split at release | at least 90 mV | 335 mV | sf_cold (worst of five) | extracted | search at each corner |
+| access time | at most 4.5 ns | 3.87 ns | ss_cold (worst of five) | extracted | search at each corner |
+| bit-line split at release | at least 90 mV | 414 mV | tt (worst of five) | extracted | search at each corner |
 | sense offset sigma | at most 12 mV | 9.1 mV | tt, 50 samples | schematic | sa_offset at tt |
 | read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
 | standby leakage | at most 1.0 uA | 0.93 uA | ff_hot | extracted | standby at ff_hot |
@@ -57,31 +59,31 @@ build their sessions, gave every figure the same. The full table at every corner
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
 | function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
-| model's access against the macro's | at most 10% | 2.6% | ss_cold (worst of five) | model against extracted | model at each corner |
-| model's access (project row) | at most 4.5 ns | 3.61 ns | ss_cold | model | model at ss_cold |
+| model's access against the macro's | at most 10% | 3.9% | ss_cold (worst of five) | model against extracted | model at each corner |
+| model's access (project row) | at most 4.5 ns | 3.74 ns | ss_cold | model | model at ss_cold |
 | search logic's bench | 0 failed checks | 0 | one run | RTL in Icarus | logic |
 | search logic after reset | 0 unknown outputs | 0 | one run | RTL in Icarus | logic |
 | flow violations | 0 | 0 | routed | stock OpenROAD flow | flow |
 | flow setup slack | at least 0 | 0.42 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
 | flow hold slack | at least 0 | 0.06 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
-| access time at typical (stretch) | at most 2.5 ns | 2.42 ns, met | tt | extracted | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 4.92 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
+| access time at typical (stretch) | at most 2.5 ns | 2.53 ns, not met (signoff/pending) | tt | extracted | search at tt |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.17 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
 | hold SNM at 0.50 V, mean minus 3 sigma (project row) | at least 50 mV | 161.6 mV | sf_cold (worst of five), 50 samples | schematic | snm_hold at each corner |
-| array rail in retention (project row) | at least 0.55 V | 0.577 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
+| array rail in retention (project row) | at least 0.55 V | 0.583 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
 | current in retention (project row) | at most 0.25 uA | 0.283 uA, not met (signoff/pending) | ff_hot | extracted | retention_hold at ff_hot |
 | wrong bits after waking (project row) | 0 | 0 | ss_cold, ff_hot, fs_hot | extracted | retention_wake |
-| peak current from VDD while waking (project row) | at most 5 mA | 2.03 mA | ff_hot | extracted | retention_wake at ff_hot |
+| peak current from VDD while waking (project row) | at most 5 mA | 2.43 mA | ff_hot | extracted | retention_wake at ff_hot |
 | wrong bits after RET rises in a write (project row) | 0 | 0 | ss_cold, ff_hot | extracted | retention_misuse |
 
 The search keeps the first passing code plus one step at each corner:
 
 | Corner | First code | Kept code | Split at first code | Access | Split at kept code | Highest bit line over VDD |
 |---|---|---|---|---|---|---|
-| tt | 0 | 1 | 347 mV | 2.42 ns | 367 mV | 52 mV |
-| ss_cold | 0 | 1 | 332 mV | 3.68 ns | 363 mV | 61 mV |
-| ff_hot | 0 | 1 | 372 mV | 1.82 ns | 413 mV | 37 mV |
-| sf_cold | 0 | 1 | 312 mV | 2.96 ns | 335 mV | 53 mV |
-| fs_hot | 0 | 1 | 325 mV | 3.17 ns | 368 mV | 46 mV |
+| tt | 0 | 1 | 484 mV | 2.53 ns | 414 mV | 53 mV |
+| ss_cold | 0 | 1 | 453 mV | 3.87 ns | 476 mV | 63 mV |
+| ff_hot | 0 | 1 | 500 mV | 1.89 ns | 530 mV | 37 mV |
+| sf_cold | 0 | 1 | 414 mV | 3.09 ns | 430 mV | 53 mV |
+| fs_hot | 0 | 1 | 463 mV | 3.32 ns | 501 mV | 47 mV |
 
 Access is the slowest and split the smallest over every read of the measuring transient
 that ends on a new word, which includes the first read after CE rises, reads right after
@@ -231,22 +233,27 @@ configurations side by side, each into `build/NAME.signoff.log`), prints
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
 
-The clean-clone CI run of commit 9c9346f ended SIGNOFF OPEN for fesram: 21 of its 22 rows
+The clean-clone CI run of commit c00304e ended SIGNOFF OPEN for fesram: 21 of its 22 rows
 and all four planted faults passed, and the one that failed, the current in retention
-(0.283 uA against 0.25 at ff_hot), is on `signoff/pending`. The slice ended SIGNOFF PASS
-(DRC, LVS, extraction, read row and planted fault). So fesram is not signed off. The CI run
-has no `../shared/lock` beside it, so there the lock check is not applicable. The run of
-c3e6a33 ended the same, with the same figures. The run before
+(0.283 uA against 0.25 at ff_hot), is on `signoff/pending`; the stretch row of access at tt
+(2.53 ns against 2.5) was missed and is on the list too. The slice and seven other leaves
+ended SIGNOFF PASS (DRC, LVS, extraction and their rows, and the planted faults of the slice
+and the trim delay), and the ATD and the decoder SIGNOFF OPEN, their unmet rows on the list.
+So fesram is not signed off. The CI run has no `../shared/lock` beside it, so there the lock
+check is not applicable. The run before
 the retention mode, of 3e1bb26, ended SIGNOFF PASS on both configurations. `signoff run signoff/fesram.toml --release` on
 commit 0da8564, from this working tree beside the locked limits in `../shared/lock` (so its
 lock check compared them), ended SIGNOFF PASS: the lock (2 of 2), all sixteen rows and the
 three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
 `signoff run signoff/colslice.toml --release` on the same commit ended SIGNOFF PASS too.
 
-`signoff/pending` holds four rows: the current in retention (0.283 uA against 0.25 uA,
-best 0.267 uA, three attempts), and three of the project's own budgets: the 6 pJ read-energy
-budget (6.91 pJ, three attempts), the bit lines' rise above VDD (37 to 61 mV against 30 mV),
-and CI's CPU minutes against 65% of 6dfcdac's (147.6 against 62.4 on one machine).
+`signoff/pending` holds the current in retention (0.283 uA against 0.25 uA, best 0.267 uA,
+three attempts); the ATD's and the decoder's unmet block rows with their attempts; the three
+leaves that the macro does not yet simulate extracted; the top level, which is not drawn
+(with the area budget); the access at tt against the 2.5 ns stretch row; and three of the
+project's own budgets: the 6 pJ read-energy budget (6.91 pJ, three attempts), the bit lines'
+rise above VDD (37 to 63 mV against 30 mV), and CI's CPU minutes against 65% of 6dfcdac's
+(202.3 against 62.4 on one machine).
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
@@ -281,58 +288,52 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of c3e6a33 on a clean clone with an empty HOME (8
-cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside the same
-for 6dfcdac, the design that the cost budget is set against, run the same way on the same
-machine the same day. c3e6a33 took 22.6 minutes of wall time and 147.6 CPU minutes (8,766 s
-user, 92 s system); 6dfcdac took 19.5 minutes and 96.0 CPU minutes (5,702 s user, 56 s
-system). The sign-off of fesram took 18.5 minutes for its rows and 3.8 for its four faults
-(6dfcdac: 16.3 and 2.9 for three). The tests run beside the sign-off, and the two
-configurations are signed off side by side. The command benches print their own `cpu_min`;
-the deck benches (snm, snm_hold, sa_offset) do not, and their figure below is the sum of
-their runs' wall times, an upper bound on their CPU.
+CPU minutes of each bench in the CI run of c00304e on a clean clone with an empty HOME (8
+cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside those of
+c3e6a33 and of 6dfcdac, the design that the cost budget is set against, which ran the same
+way on this machine a day earlier. c00304e took 30.8 minutes of wall time and 202.3 CPU
+minutes (11,996 s user, 145 s system); c3e6a33 took 22.6 and 147.6; 6dfcdac 19.5 and 96.0.
+The sign-off of fesram took 25.1 minutes for its rows and 5.0 for its four faults; the tests
+and the other ten configurations run beside it, each configuration into its own log. The
+command benches print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do
+not, and their figure below is the sum of their runs' wall times, an upper bound on their
+CPU.
 
-| Bench | Corner | CPU minutes, c3e6a33 | CPU minutes, 6dfcdac |
-|---|---|---|---|
-| search | tt | 6.3 | 6.5 |
-| search | tt at 0.9 V (stretch row) | 5.5 | 5.5 |
-| search | ss_cold | 5.0 | 5.9 |
-| search | ff_hot | 5.6 | 6.2 |
-| search | sf_cold | 5.6 | 6.1 |
-| search | fs_hot | 5.7 | 6.1 |
-| pattern | tt (its own search, then two passes side by side) | 16.3 | 15.6 |
-| model | tt | 4.0 | 2.9 |
-| model | ss_cold | 4.1 | 2.9 |
-| model | ff_hot | 4.0 | 3.0 |
-| model | sf_cold | 4.0 | 3.1 |
-| model | fs_hot | 4.6 | 3.0 |
-| sa_offset | tt, 50 samples | at most 19.3 | at most 21.4 |
-| snm | five corners, 50 samples each | at most 0.9 | at most 1.0 |
-| standby | ff_hot | 0.8 | 0.7 |
-| retention_hold | five corners, five samples each, and ff_hot nominal | 9.2 | |
-| retention_wake | ss_cold, ff_hot, fs_hot | 6.0, 5.8, 5.7 | |
-| retention_misuse | ss_cold, ff_hot | 6.1, 5.1 | |
-| snm_hold | five corners, 50 samples each | at most 1.0 | |
-| flow | one run | 1.2 | 1.0 |
-| logic | one run | under 0.1 | under 0.1 |
-| faults | planted faults | 3.8 minutes of wall time, four | 2.9 minutes of wall time, three |
+| Bench | Corner | c00304e | c3e6a33 | 6dfcdac |
+|---|---|---|---|---|
+| search | tt | 13.7 | 6.3 | 6.5 |
+| search | tt at 0.9 V (stretch row) | 6.7 | 5.5 | 5.5 |
+| search | ss_cold | 7.2 | 5.0 | 5.9 |
+| search | ff_hot | 6.5 | 5.6 | 6.2 |
+| search | sf_cold | 6.7 | 5.6 | 6.1 |
+| search | fs_hot | 6.1 | 5.7 | 6.1 |
+| pattern | tt (its own search, then two passes side by side) | 22.4 | 16.3 | 15.6 |
+| model | tt | 9.9 | 4.0 | 2.9 |
+| model | ss_cold | 4.8 | 4.1 | 2.9 |
+| model | ff_hot | 4.4 | 4.0 | 3.0 |
+| model | sf_cold | 13.0 (one delay deck run twice) | 4.0 | 3.1 |
+| model | fs_hot | 4.6 | 4.6 | 3.0 |
+| sa_offset | tt, 50 samples | at most 24.4 | at most 19.3 | at most 21.4 |
+| snm | five corners, 50 samples each | at most 0.9 | at most 0.9 | at most 1.0 |
+| standby | ff_hot | 0.7 | 0.8 | 0.7 |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 10.4 | 9.2 | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 6.6, 6.8, 6.5 | 6.0, 5.8, 5.7 | |
+| retention_misuse | ss_cold, ff_hot | 7.1, 5.8 | 6.1, 5.1 | |
+| snm_hold | five corners, 50 samples each | at most 1.1 | at most 1.0 | |
+| flow | one run | 1.1 | 1.2 | 1.0 |
+| logic | one run | under 0.1 | under 0.1 | under 0.1 |
+| faults | planted faults | 5.0 minutes of wall time, four | 3.8, four | 2.9, three |
 
-In the run of 9c9346f, on the same circuits, the searches and the sense-offset samples
-started first; the pattern bench, the longest (9.6 minutes of wall time), started 6.6 minutes
-into the sign-off with the model benches, standby and flow; the retention benches came after
-them, the wake and misuse benches starting at 12.7 minutes and ending at 19.0; the faults
-came last. Every bench ended well inside its time-out (search 40 minutes, pattern 60, model
-20, flow 10).
+The block configurations (DRC, LVS, extraction and three corners of a short bench each) end
+within the first ten minutes. The extracted leaves made each macro transient dearer; the tt
+search and model benches, which start first beside the sign-off's other first benches, rose
+most (13.7 and 9.9 against 7.2 and 4.8 at ss_cold), which the transients' lengths do not
+explain, and was not looked into. The wall time, 30.8 minutes, is over the 30 minutes that
+CI aims at on 8 cores.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
-is 62.4 CPU minutes, and c3e6a33 took 147.6. The retention benches add 38.8 CPU minutes
-(retention_hold 9.2, retention_wake 17.5, retention_misuse 11.2, snm_hold at most 1.0); the
-rest of the run took 108.8, 13% more than all of 6dfcdac's, most of it the model benches'
-mismatch samples (1.0 to 1.6 CPU minutes a corner more). An earlier machine of this kind ran
-6dfcdac in 133.0 CPU minutes and 3e1bb26 in 139.0, so machines differ by a third here; no
-scale is applied, because both runs above are from one machine. The attempts are in
-`doc/records.rst` ("Cost of the macro transients") and the row ci_cpu of `signoff/pending`
-holds the gap.
+is 62.4 CPU minutes, and c00304e took 202.3 (row ci_cpu of `signoff/pending`). The attempts
+are in `doc/records.rst` ("Cost of the macro transients").
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
 1e-4 and moved access by 20 ps and split by 3 mV. The model's timing decks run at the same
@@ -379,5 +380,5 @@ of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the dra
 (`make layout-plot`). The datasheet's plots (`doc/read_ss_cold.png`,
 `doc/wake_ss_cold.png`, `doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`,
 `doc/failure.png`) and its table of rows (`doc/rows.rst`) are generated by `doc/plots.py`
-and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of 9c9346f and from
+and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of c00304e and from
 `make model-records` on c35643a.
