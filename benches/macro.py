@@ -73,12 +73,17 @@ def corner_from_env(environ=None):
 # NODES INSIDE THE SLICE
 # An extracted slice is flat, so the schematic's xcell0.q is the net xcell0_q there.
 
-def slice_is_flat(netlist):
-    """True when the configured colslice is an extracted, flat netlist."""
+def netlist_text(netlist):
+    """The configured netlist in lower case, as ngspice reads names."""
     try:
-        text = Path(netlist).read_text().lower()
+        return Path(netlist).read_text().lower()
     except OSError as error:
         raise BenchError(f"{netlist}: can't read the netlist ({error})") from error
+
+
+def slice_is_flat(netlist):
+    """True when the configured colslice is an extracted, flat netlist."""
+    text = netlist_text(netlist)
     if ".subckt colslice" not in text:
         raise BenchError(f"{netlist}: no colslice subcircuit")
     return re.search(r"\bxcell0_q\b", text) is not None

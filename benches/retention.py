@@ -1,12 +1,11 @@
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import waves
 from macro import (WORD_BITS, BenchError, Op, Program, Session, corner_from_env, deck, figure, figure_cpu,
-                   judge, run_bench, simulate, slice_is_flat, slice_node)
+                   judge, netlist_text, run_bench, simulate, slice_is_flat, slice_node)
 from sequences import cycle, read, write, write_width
 
 PATTERN = [0x5555 if row % 2 == 0 else 0xAAAA for row in range(WORD_BITS)]
@@ -35,11 +34,7 @@ RAIL_FLOOR_V = 0.55
 def header_devices(netlist):
     """The thick-oxide PMOS instances of periph_header in the configured netlist: xmain and
     xweak on the schematic, one a finger once the header is drawn and extracted."""
-    try:
-        text = Path(netlist).read_text().lower()
-    except OSError as error:
-        raise BenchError(f"{netlist}: can't read the netlist ({error})") from error
-    found = re.search(r"^\.subckt periph_header\b(.*?)^\.ends", text, re.M | re.S)
+    found = re.search(r"^\.subckt periph_header\b(.*?)^\.ends", netlist_text(netlist), re.M | re.S)
     if not found:
         raise BenchError(f"{netlist}: no periph_header subcircuit")
     devices = tuple(line.split()[0] for line in found.group(1).splitlines()

@@ -147,8 +147,7 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def width_of(model, w, l, fingers=1):
-    return sheet.outline(model, w, l, fingers)[3]
+width_of = sheet.width
 
 
 def gate_poly(rect, devices, jog, pad_x):

@@ -65,6 +65,10 @@ class Sheet:
         assert len(strips) == fingers + 1 and len(gates) == fingers, (model, w, l)
         return cell, strips, gates, cell.dbbox_per_layer(self.layers["Activ"]).width()
 
+    def width(self, model, w, l, fingers=1):
+        """A transistor's Activ width, for placing it in a row."""
+        return self.outline(model, w, l, fingers)[3]
+
     def write(self, path):
         self.layout.write(path)
 
@@ -166,7 +170,7 @@ class Periphery:
             return 1.0
         if name == "ptap":
             return 0.78
-        return self.sheet.outline(*self.devices[name][3:])[3]
+        return self.sheet.width(*self.devices[name][3:])
 
     def place(self, above=(), top_track=-0.4):
         """Rows and channels. above: (net, x, y) contacts that drop into the first channel."""

@@ -80,7 +80,7 @@ sheet = Sheet("ret_stage")
 
 
 def width_of(*names):
-    return max(sheet.outline(*DEVICES[name][3:])[3] for name in names)
+    return max(sheet.width(*DEVICES[name][3:]) for name in names)
 
 
 class Frame:

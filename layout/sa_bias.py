@@ -93,8 +93,8 @@ def stage(x0, pmos, nmos):
     for name in nmos:
         model, w, l = DEVICES[name][3:6]
         downs.append(Device(sheet, model, w, l, x, BASE + NMOS_Y))
-        x += sheet.outline(model, w, l)[3] + GAP
-    right = max(x - GAP, x0 + sheet.outline(*DEVICES[pmos][3:6])[3])
+        x += sheet.width(model, w, l) + GAP
+    right = max(x - GAP, x0 + sheet.width(*DEVICES[pmos][3:6]))
     jog = BASE + JOG_Y
 
     # sources to the rails, stack nodes across

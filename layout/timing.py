@@ -184,7 +184,7 @@ class Frame:
 
 
 def width_of(spec):
-    return sheet.outline(*spec)[3]
+    return sheet.width(*spec)
 
 
 def gate_row(frame, columns, gaps, stages=0):

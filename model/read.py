@@ -80,7 +80,7 @@ def split(release_ns, early_ns, edges, currents, lines):
     would end before ATR falls releases with ATR, before any development, so its split is 0.
     """
     if release_ns <= 0:
-        return 0.0 * lines_split(STEP_NS, np.zeros(2), np.zeros(2), currents, lines)
+        return 0.0 * currents.cell_at(0.0, 0.0)   # zero, one a sample where they are stacked
     times = np.arange(0.0, release_ns + STEP_NS, STEP_NS)
     pulse = wordline(times, edges.wordline_ns, edges.wordline_v, early_ns)
     precharge = np.interp(times, edges.wordline_ns, edges.precharge_v)
