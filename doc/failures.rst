@@ -572,3 +572,21 @@ Two checks that stopped seeing the drawn blocks
   retention_hold at ss_cold then gave a rail of 0.008 V in all five samples.
 - Run: the clean-clone CI of 72a34ac; the failing deck and its variants in scratch copies;
   retention_hold at ss_cold on a patched copy; the clean-clone CI of c00304e.
+
+First cuts of the leaves drawn as generic rows
+----------------------------------------------
+
+- Symptom: drawn entirely as layout/draw.py rows, every leaf with a slow chain missed its own
+  row or its schematic by far: the bias start pulse 2.6 ns against 0.8 ns, the trim delay's
+  code 0 0.91 against 0.47 ns at tt, ATR 0.92 and 1.08 ns at ss_cold against 0.53 and 0.66,
+  the sense window 6.08 against 1.04 ns, the clamps' release 20.8 against 13.7 ns. The
+  retention stage's first cut also failed DRC NBL.a beside a tie at the start of a row.
+- Cause: each net of a row gets its own Metal3 track and Metal4 trunk, 5 to 28 fF, on chain
+  nodes sized for 1 to 2 fF; tracks of a stage's input and output run side by side. The tie
+  gap that draw.py meant to leave (0.45 um) was never applied, because its test compared a
+  name with a tuple's members.
+- Fix: the chains drawn by hand as compact rows joined on Metal1 and poly (doc/records.rst,
+  "The leaves drawn"); draw.py now says that ties stand 0.25 um from their neighbours, and the
+  block scripts keep ties off the left end of a well's lowest row.
+- Run: ``signoff run signoff/BLOCK.toml`` on each first cut and each redraw, with
+  ``signoff sim ... --schematic`` for the schematic's figures.

@@ -204,8 +204,9 @@ Each works alone on a fresh clone: both first build the Python venv in `build/ve
 `requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
 needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
 reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
-bit lines and Q). On a fresh clone of c3e6a33 with an empty HOME and 8 cores it took 2.8
-minutes in all, beside a CI run.
+bit lines and Q). On a fresh clone of 8f8d386 with an empty HOME and 8 cores it took 2.7
+minutes in all (2 min 44 s of wall time, venv and layouts included), with the tests running
+beside it.
 
 `make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
 search logic's testbench in Icarus and `make flow` its pass through the stock OpenROAD flow
@@ -288,51 +289,53 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of c00304e on a clean clone with an empty HOME (8
+CPU minutes of each bench in the CI run of 8f8d386 on a clean clone with an empty HOME (8
 cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside those of
 c3e6a33 and of 6dfcdac, the design that the cost budget is set against, which ran the same
-way on this machine a day earlier. c00304e took 30.8 minutes of wall time and 202.3 CPU
-minutes (11,996 s user, 145 s system); c3e6a33 took 22.6 and 147.6; 6dfcdac 19.5 and 96.0.
-The sign-off of fesram took 25.1 minutes for its rows and 5.0 for its four faults; the tests
+way on this machine a day earlier. 8f8d386 (the circuits of c00304e, whose run took 202.3
+CPU minutes and 30.8 of wall time) took 29.4 minutes of wall time and 195.7 CPU minutes
+(11,611 s user, 129 s system); c3e6a33 took 22.6 and 147.6; 6dfcdac 19.5 and 96.0. The
+sign-off of fesram took 24.1 minutes for its rows and 4.6 for its four faults; the tests
 and the other ten configurations run beside it, each configuration into its own log. The
 command benches print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do
 not, and their figure below is the sum of their runs' wall times, an upper bound on their
 CPU.
 
-| Bench | Corner | c00304e | c3e6a33 | 6dfcdac |
+| Bench | Corner | 8f8d386 | c3e6a33 | 6dfcdac |
 |---|---|---|---|---|
-| search | tt | 13.7 | 6.3 | 6.5 |
-| search | tt at 0.9 V (stretch row) | 6.7 | 5.5 | 5.5 |
-| search | ss_cold | 7.2 | 5.0 | 5.9 |
-| search | ff_hot | 6.5 | 5.6 | 6.2 |
-| search | sf_cold | 6.7 | 5.6 | 6.1 |
-| search | fs_hot | 6.1 | 5.7 | 6.1 |
-| pattern | tt (its own search, then two passes side by side) | 22.4 | 16.3 | 15.6 |
-| model | tt | 9.9 | 4.0 | 2.9 |
-| model | ss_cold | 4.8 | 4.1 | 2.9 |
-| model | ff_hot | 4.4 | 4.0 | 3.0 |
-| model | sf_cold | 13.0 (one delay deck run twice) | 4.0 | 3.1 |
-| model | fs_hot | 4.6 | 4.6 | 3.0 |
-| sa_offset | tt, 50 samples | at most 24.4 | at most 19.3 | at most 21.4 |
+| search | tt | 13.6 | 6.3 | 6.5 |
+| search | tt at 0.9 V (stretch row) | 6.8 | 5.5 | 5.5 |
+| search | ss_cold | 7.0 | 5.0 | 5.9 |
+| search | ff_hot | 6.4 | 5.6 | 6.2 |
+| search | sf_cold | 6.8 | 5.6 | 6.1 |
+| search | fs_hot | 5.9 | 5.7 | 6.1 |
+| pattern | tt (its own search, then two passes side by side) | 21.8 | 16.3 | 15.6 |
+| model | tt | 9.8 | 4.0 | 2.9 |
+| model | ss_cold | 4.7 | 4.1 | 2.9 |
+| model | ff_hot | 4.3 | 4.0 | 3.0 |
+| model | sf_cold | 12.5 (one delay deck run twice), against its 20 minute time-out | 4.0 | 3.1 |
+| model | fs_hot | 4.3 | 4.6 | 3.0 |
+| sa_offset | tt, 50 samples | at most 23.3 | at most 19.3 | at most 21.4 |
 | snm | five corners, 50 samples each | at most 0.9 | at most 0.9 | at most 1.0 |
 | standby | ff_hot | 0.7 | 0.8 | 0.7 |
-| retention_hold | five corners, five samples each, and ff_hot nominal | 10.4 | 9.2 | |
-| retention_wake | ss_cold, ff_hot, fs_hot | 6.6, 6.8, 6.5 | 6.0, 5.8, 5.7 | |
-| retention_misuse | ss_cold, ff_hot | 7.1, 5.8 | 6.1, 5.1 | |
-| snm_hold | five corners, 50 samples each | at most 1.1 | at most 1.0 | |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 10.8 | 9.2 | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 6.2, 6.5, 6.0 | 6.0, 5.8, 5.7 | |
+| retention_misuse | ss_cold, ff_hot | 6.6, 5.5 | 6.1, 5.1 | |
+| snm_hold | five corners, 50 samples each | at most 1.0 | at most 1.0 | |
 | flow | one run | 1.1 | 1.2 | 1.0 |
 | logic | one run | under 0.1 | under 0.1 | under 0.1 |
-| faults | planted faults | 5.0 minutes of wall time, four | 3.8, four | 2.9, three |
+| faults | planted faults | 4.6 minutes of wall time, four | 3.8, four | 2.9, three |
 
 The block configurations (DRC, LVS, extraction and three corners of a short bench each) end
 within the first ten minutes. The extracted leaves made each macro transient dearer; the tt
 search and model benches, which start first beside the sign-off's other first benches, rose
-most (13.7 and 9.9 against 7.2 and 4.8 at ss_cold), which the transients' lengths do not
-explain, and was not looked into. The wall time, 30.8 minutes, is over the 30 minutes that
-CI aims at on 8 cores.
+most (13.6 and 9.8 against 7.0 and 4.7 at ss_cold), which the transients' lengths do not
+explain, and was not looked into. The wall time, 29.4 minutes (30.8 in the run of c00304e),
+is at the 30 minutes that CI aims at on 8 cores, and the model bench at sf_cold uses 12.5 of
+its 20 minutes.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
-is 62.4 CPU minutes, and c00304e took 202.3 (row ci_cpu of `signoff/pending`). The attempts
+is 62.4 CPU minutes, and 8f8d386 took 195.7 (row ci_cpu of `signoff/pending`). The attempts
 are in `doc/records.rst` ("Cost of the macro transients").
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
