@@ -487,10 +487,9 @@ The column slice
    * - bit-line wire, extracted
      - BL 19.8 fF, BLB 20.5 fF
 
-The slice is clean in DRC and matches in LVS (``signoff/colslice.toml``). The row decoder,
-the edge detectors, the trim delay, the timing block and the bias are not drawn yet, so the
-macro's outline and area are not known. Sixteen slices side by side take 118.4 um by
-102.36 um.
+The slice is clean in DRC and matches in LVS (``signoff/colslice.toml``). Every leaf is
+drawn, but the top level is not, so the macro's outline and area are not known. Sixteen
+slices side by side take 118.4 um by 102.36 um.
 
 Using the macro in a deck
 -------------------------
