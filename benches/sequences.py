@@ -10,6 +10,8 @@ A_SETUP_MIN = 0.1    # ns, address and data ahead of WE rising
 WE_HIGH_MIN = 2.0    # ns; 1.75 ns was the least that wrote at ss_cold
 CE_LOW_MIN = 0.3     # ns
 
+LATE_EDGE = 1.35     # ns, one address bit behind the others: at tt it lands as WLEN rises
+
 
 def cycle(vdd):
     """Read cycle in ns when no access is known yet: 4 ns at 1.2 V, stretched as the square
@@ -45,6 +47,14 @@ def moved_read(program, time, word, new_word, expected, delay, label):
     program.address(time + delay, new_word)
     pins = tuple(f"A{bit}" for bit in range(4) if ((word ^ new_word) >> bit) & 1)
     return program.add(Op("read", time, new_word, expected, label, pins))
+
+
+def late_read(program, time, word, expected, late_bit, lateness, label):
+    """A read of word whose address bits move at time, all but late_bit, which follows lateness
+    ns later; it is timed from that late edge."""
+    for bit in range(4):
+        program.drive(f"A{bit}", time + (lateness if bit == late_bit else 0.0), (word >> bit) & 1)
+    return program.add(Op("read", time, word, expected, label, (f"A{late_bit}",)))
 
 
 def write(program, time, word, data, width, label, setup=SETUP, next_word=None, next_data=None,
@@ -118,8 +128,8 @@ def measure_background():
 
 
 def measure_program(vdd, code, atr_fall, release, period=None, energy_spacing=None):
-    """Reads and writes at the kept code: four words overwritten with opposite data, the
-    mode-change cases, and one read of the checkerboard alternation for the energy.
+    """Reads and writes at the kept code: five writes, each overturning every cell of its word,
+    the mode-change cases, and one read of the checkerboard alternation for the energy.
 
     atr_fall and release are the delays in ns from an address edge to ATR falling and to
     release, as the search saw them at this corner. period is the read cycle.
@@ -164,6 +174,16 @@ def measure_program(vdd, code, atr_fall, release, period=None, energy_spacing=No
     program.drive("CE", time + atr_fall + 0.2 + CE_LOW_MIN, 1)
     program.ops[-1].pins = ("CE",)
     time += atr_fall + 0.2 + CE_LOW_MIN + period
+
+    # ADDRESS EDGES AS THE LATCHES CLOSE
+    write(program, time, 5, 0x3C3C, width, "word 5 written, address at its minimum set-up, moves to 1 as WE falls",
+          setup=A_SETUP_MIN, next_word=1, next_data=MEASURE_BACKGROUND.get(1, 0x0000))
+    time += A_SETUP_MIN + width + period
+    read(program, time, 0, CHECKERBOARD, "word 0 ahead of a late A0")
+    time += period
+    late_read(program, time, 15, INVERSE, 0, LATE_EDGE, f"A0 {LATE_EDGE:g} ns after A1 to A3, word 0 to 15")
+    time += LATE_EDGE + period
+
     # ENERGY
     # One access of the alternation, word 15 then word 0, over one whole period. The read of
     # word 15 before it comes the same spacing earlier, so no part of it falls in the window.

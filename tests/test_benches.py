@@ -389,11 +389,31 @@ def test_search_reads_the_held_words_at_each_code_with_every_bit_moving():
 
 def test_measuring_writes_overturn_their_words():
     program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
-    background = sequences.measure_background()
+    held = sequences.measure_background()
     writes = writes_of(program)
-    assert len(writes) == 4
+    assert len(writes) == 5
     for word, data in writes:
-        assert background[word] ^ data == 0xFFFF, f"word {word}"
+        assert held[word] ^ data == 0xFFFF, f"word {word}"
+        held[word] = data
+
+
+def test_late_read_moves_one_bit_behind_the_others():
+    program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
+    late = next(op for op in program.ops if "after A1 to A3" in op.label)
+    assert program.word_at(late.start - 0.01) == 0
+    assert program.word_at(late.start + 0.1) == 14
+    assert program.word_at(late.start + sequences.LATE_EDGE + 0.01) == 15
+    assert late.expected == sequences.INVERSE
+
+
+def test_write_whose_address_moves_as_we_falls_reads_the_new_word():
+    program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
+    op = next(op for op in program.ops if "moves to 1 as WE falls" in op.label)
+    fall = max(when for when, level in program.levels["WE"] if level == 0 and when < op.end)
+    assert op.after == pytest.approx(fall)
+    assert program.word_at(fall - 0.01) == 5 and program.word_at(fall + 0.06) == 1
+    assert program.level("WE", fall - 2.0 + 0.01) == 1
+    assert op.pins == ("A2",) and op.expected == sequences.measure_background()[1]
 
 
 def test_energy_read_is_one_spacing_after_the_read_before_it():
