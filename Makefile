@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= search
 
-.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings retention-crossing drift loads loads-hold plain ce-pulse address-pulse we-pulse logic flow model-records datasheet clean
+.PHONY: check test signoff venv layout layout-plot demo bench trim-sweep mismatch-search split-mismatch crossings retention-crossing drift loads loads-hold plain ce-pulse address-pulse we-pulse late-edge access-crossings logic flow model-records datasheet clean
 
 # PYTHON
 # Recipes and signoff's command benches find python3 in the venv, built from the pinned
@@ -125,6 +125,11 @@ build/crossings/%.log: FORCE
 	$(CROSS) $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	  --out build/crossings/$* $(KEEP)
 
+# the search at every crossing of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C that is
+# not a corner of CI, for the access (make -j8 access-crossings)
+ACCESS_CORNERS := ss_hot ss_cold_high ss_hot_high tt_cold_low tt_hot_low tt_cold_high tt_hot_high ff_hot_low ff_cold ff_cold_low
+access-crossings: $(foreach c,$(ACCESS_CORNERS),build/crossings/search.$(c).log)
+
 # the retention rail at the ss 1.08 V 85 C crossing, five fixed-seed mismatch samples
 retention-crossing: build/crossings/retention_hold.ss_hot.samples.log
 
@@ -195,6 +200,18 @@ we-pulse: $(foreach c,ss_cold sf_cold tt fs_hot,build/we_pulse/$(c).log)
 build/we_pulse/%.log: FORCE
 	@mkdir -p build/we_pulse
 	$(SIM) we_pulse --corner $* --out build/we_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
+
+# reads whose last address bit follows the others late, and writes whose address moves on
+# after WE falls, at the five corners and at ss 1.08 V 85 C (make -j3 late-edge)
+late-edge: $(foreach c,ss_cold tt ff_hot sf_cold fs_hot ss_hot,build/late_edge/$(c).log)
+
+build/late_edge/ss_hot.log: FORCE
+	@mkdir -p build/late_edge
+	$(CROSS) late_edge --corner ss_hot --out build/late_edge/ss_hot $(KEEP)
+
+build/late_edge/%.log: FORCE
+	@mkdir -p build/late_edge
+	$(SIM) late_edge --corner $* --out build/late_edge/$* $(KEEP)
 
 # the model bench at every corner, with the macro read at codes 0, 3 and 7 too; its curves,
 # transistor points and the logic bench's tables are collected into committed files

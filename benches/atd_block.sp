@@ -5,6 +5,8 @@ address-transition detector alone: ATR after single address edges, with the macr
 
 .param vdd=1.2
 .param tr=50p
+* KLU: with the default solver the operating point of the drawn block failed at ss_cold
+.options klu
 
 * SUPPLY AND INPUTS
 * CE rises first, and its own pulse has ended before A0 rises at 6 ns and falls at 10 ns.

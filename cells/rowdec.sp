@@ -4,129 +4,136 @@
 * ENABLE BUFFERS
 xen1p off WLEN VDD VDD sg13_lv_pmos w=8u l=0.15u      ; sixteen NOR2 inputs and about 40 um of wire (PMOS at 0.15 um leak half as much at ff_hot)
 xen1n off WLEN VSS VSS sg13_lv_nmos w=6u l=0.13u
-xen2p hold off VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-xen2n hold off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* LATCH CLOCKS
+* open and openb follow WLEN falling in one and two fast stages, and WLEN rising a few tenths
+* of a nanosecond later, through the narrow NMOS. An address edge that lands as WLEN rises
+* then still reaches the decoder, and the latch never closes on a half-flipped bit.
+xop1 open WLEN VDD VDD sg13_lv_pmos w=3u l=0.15u
+xon1 open WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; sets how long the latches stay open after WLEN rises
+xop2 openb open VDD VDD sg13_lv_pmos w=1u l=0.15u
+xon2 openb open VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * ADDRESS LATCHES
 * Open while WLEN is low and closed while a word line may be on, so an address edge
 * late in a write or a read cannot reach the decoder before ATR turns the word line off.
-xl0t1 t0 AF0 lp0t VDD sg13_lv_pmos w=0.4u l=0.2u
-xl0t2 lp0t hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl0t3 t0 AF0 ln0t VSS sg13_lv_nmos w=0.3u l=0.13u
-xl0t4 ln0t off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xl0f1 f0 AT0 lp0f VDD sg13_lv_pmos w=0.4u l=0.2u
-xl0f2 lp0f hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl0f3 f0 AT0 ln0f VSS sg13_lv_nmos w=0.3u l=0.13u
-xl0f4 ln0f off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl0t1 t0 AF0 lp0t VDD sg13_lv_pmos w=1u l=0.15u     ; 12 to 17 fF of drawn wiring on t and f
+xl0t2 lp0t openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl0t3 t0 AF0 ln0t VSS sg13_lv_nmos w=0.8u l=0.13u
+xl0t4 ln0t open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xl0f1 f0 AT0 lp0f VDD sg13_lv_pmos w=1u l=0.15u
+xl0f2 lp0f openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl0f3 f0 AT0 ln0f VSS sg13_lv_nmos w=0.8u l=0.13u
+xl0f4 ln0f open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xk0t1 t0 f0 kp0t VDD sg13_lv_pmos w=0.3u l=0.2u
-xk0t2 kp0t off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk0t2 kp0t open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk0t3 t0 f0 kn0t VSS sg13_lv_nmos w=0.15u l=0.13u
-xk0t4 kn0t hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk0t4 kn0t openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xk0f1 f0 t0 kp0f VDD sg13_lv_pmos w=0.3u l=0.2u
-xk0f2 kp0f off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk0f2 kp0f open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk0f3 f0 t0 kn0f VSS sg13_lv_nmos w=0.15u l=0.13u
-xk0f4 kn0f hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk0f4 kn0f openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-xl1t1 t1 AF1 lp1t VDD sg13_lv_pmos w=0.4u l=0.2u
-xl1t2 lp1t hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl1t3 t1 AF1 ln1t VSS sg13_lv_nmos w=0.3u l=0.13u
-xl1t4 ln1t off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xl1f1 f1 AT1 lp1f VDD sg13_lv_pmos w=0.4u l=0.2u
-xl1f2 lp1f hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl1f3 f1 AT1 ln1f VSS sg13_lv_nmos w=0.3u l=0.13u
-xl1f4 ln1f off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl1t1 t1 AF1 lp1t VDD sg13_lv_pmos w=1u l=0.15u
+xl1t2 lp1t openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl1t3 t1 AF1 ln1t VSS sg13_lv_nmos w=0.8u l=0.13u
+xl1t4 ln1t open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xl1f1 f1 AT1 lp1f VDD sg13_lv_pmos w=1u l=0.15u
+xl1f2 lp1f openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl1f3 f1 AT1 ln1f VSS sg13_lv_nmos w=0.8u l=0.13u
+xl1f4 ln1f open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xk1t1 t1 f1 kp1t VDD sg13_lv_pmos w=0.3u l=0.2u
-xk1t2 kp1t off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk1t2 kp1t open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk1t3 t1 f1 kn1t VSS sg13_lv_nmos w=0.15u l=0.13u
-xk1t4 kn1t hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk1t4 kn1t openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xk1f1 f1 t1 kp1f VDD sg13_lv_pmos w=0.3u l=0.2u
-xk1f2 kp1f off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk1f2 kp1f open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk1f3 f1 t1 kn1f VSS sg13_lv_nmos w=0.15u l=0.13u
-xk1f4 kn1f hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk1f4 kn1f openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-xl2t1 t2 AF2 lp2t VDD sg13_lv_pmos w=0.4u l=0.2u
-xl2t2 lp2t hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl2t3 t2 AF2 ln2t VSS sg13_lv_nmos w=0.3u l=0.13u
-xl2t4 ln2t off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xl2f1 f2 AT2 lp2f VDD sg13_lv_pmos w=0.4u l=0.2u
-xl2f2 lp2f hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl2f3 f2 AT2 ln2f VSS sg13_lv_nmos w=0.3u l=0.13u
-xl2f4 ln2f off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl2t1 t2 AF2 lp2t VDD sg13_lv_pmos w=1u l=0.15u
+xl2t2 lp2t openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl2t3 t2 AF2 ln2t VSS sg13_lv_nmos w=0.8u l=0.13u
+xl2t4 ln2t open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xl2f1 f2 AT2 lp2f VDD sg13_lv_pmos w=1u l=0.15u
+xl2f2 lp2f openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl2f3 f2 AT2 ln2f VSS sg13_lv_nmos w=0.8u l=0.13u
+xl2f4 ln2f open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xk2t1 t2 f2 kp2t VDD sg13_lv_pmos w=0.3u l=0.2u
-xk2t2 kp2t off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk2t2 kp2t open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk2t3 t2 f2 kn2t VSS sg13_lv_nmos w=0.15u l=0.13u
-xk2t4 kn2t hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk2t4 kn2t openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xk2f1 f2 t2 kp2f VDD sg13_lv_pmos w=0.3u l=0.2u
-xk2f2 kp2f off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk2f2 kp2f open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk2f3 f2 t2 kn2f VSS sg13_lv_nmos w=0.15u l=0.13u
-xk2f4 kn2f hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk2f4 kn2f openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-xl3t1 t3 AF3 lp3t VDD sg13_lv_pmos w=0.4u l=0.2u
-xl3t2 lp3t hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl3t3 t3 AF3 ln3t VSS sg13_lv_nmos w=0.3u l=0.13u
-xl3t4 ln3t off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xl3f1 f3 AT3 lp3f VDD sg13_lv_pmos w=0.4u l=0.2u
-xl3f2 lp3f hold VDD VDD sg13_lv_pmos w=0.4u l=0.2u
-xl3f3 f3 AT3 ln3f VSS sg13_lv_nmos w=0.3u l=0.13u
-xl3f4 ln3f off VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xl3t1 t3 AF3 lp3t VDD sg13_lv_pmos w=1u l=0.15u
+xl3t2 lp3t openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl3t3 t3 AF3 ln3t VSS sg13_lv_nmos w=0.8u l=0.13u
+xl3t4 ln3t open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xl3f1 f3 AT3 lp3f VDD sg13_lv_pmos w=1u l=0.15u
+xl3f2 lp3f openb VDD VDD sg13_lv_pmos w=1u l=0.15u
+xl3f3 f3 AT3 ln3f VSS sg13_lv_nmos w=0.8u l=0.13u
+xl3f4 ln3f open VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xk3t1 t3 f3 kp3t VDD sg13_lv_pmos w=0.3u l=0.2u
-xk3t2 kp3t off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk3t2 kp3t open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk3t3 t3 f3 kn3t VSS sg13_lv_nmos w=0.15u l=0.13u
-xk3t4 kn3t hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk3t4 kn3t openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xk3f1 f3 t3 kp3f VDD sg13_lv_pmos w=0.3u l=0.2u
-xk3f2 kp3f off VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+xk3f2 kp3f open VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 xk3f3 f3 t3 kn3f VSS sg13_lv_nmos w=0.15u l=0.13u
-xk3f4 kn3f hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk3f4 kn3f openb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * PREDECODE
-xp001 p0n0 f1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp002 p0n0 f0 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp003 p0n0 f1 pm00 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp004 pm00 f0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp005 p0_0 p0n0 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp006 p0_0 p0n0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp011 p0n1 f1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp012 p0n1 t0 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp013 p0n1 f1 pm01 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp014 pm01 t0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp015 p0_1 p0n1 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp016 p0_1 p0n1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp021 p0n2 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp022 p0n2 f0 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp023 p0n2 t1 pm02 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp024 pm02 f0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp025 p0_2 p0n2 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp026 p0_2 p0n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp031 p0n3 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp032 p0n3 t0 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp033 p0n3 t1 pm03 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp034 pm03 t0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp035 p0_3 p0n3 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp036 p0_3 p0n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp101 p1n0 f3 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp102 p1n0 f2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp103 p1n0 f3 pm10 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp104 pm10 f2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp105 p1_0 p1n0 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp106 p1_0 p1n0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp111 p1n1 f3 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp112 p1n1 t2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp113 p1n1 f3 pm11 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp114 pm11 t2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp115 p1_1 p1n1 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp116 p1_1 p1n1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp121 p1n2 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp122 p1n2 f2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp123 p1n2 t3 pm12 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp124 pm12 f2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp125 p1_2 p1n2 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp126 p1_2 p1n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xp131 p1n3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp132 p1n3 t2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-xp133 p1n3 t3 pm13 VSS sg13_lv_nmos w=0.5u l=0.13u
-xp134 pm13 t2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp135 p1_3 p1n3 VDD VDD sg13_lv_pmos w=1u l=0.2u
-xp136 p1_3 p1n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xp001 p0n0 f1 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp002 p0n0 f0 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp003 p0n0 f1 pm00 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp004 pm00 f0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp005 p0_0 p0n0 VDD VDD sg13_lv_pmos w=3u l=0.2u     ; 24 to 34 fF: the line runs the block's height
+xp006 p0_0 p0n0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp011 p0n1 f1 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp012 p0n1 t0 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp013 p0n1 f1 pm01 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp014 pm01 t0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp015 p0_1 p0n1 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp016 p0_1 p0n1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp021 p0n2 t1 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp022 p0n2 f0 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp023 p0n2 t1 pm02 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp024 pm02 f0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp025 p0_2 p0n2 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp026 p0_2 p0n2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp031 p0n3 t1 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp032 p0n3 t0 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp033 p0n3 t1 pm03 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp034 pm03 t0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp035 p0_3 p0n3 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp036 p0_3 p0n3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp101 p1n0 f3 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp102 p1n0 f2 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp103 p1n0 f3 pm10 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp104 pm10 f2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp105 p1_0 p1n0 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp106 p1_0 p1n0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp111 p1n1 f3 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp112 p1n1 t2 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp113 p1n1 f3 pm11 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp114 pm11 t2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp115 p1_1 p1n1 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp116 p1_1 p1n1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp121 p1n2 t3 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp122 p1n2 f2 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp123 p1n2 t3 pm12 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp124 pm12 f2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp125 p1_2 p1n2 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp126 p1_2 p1n2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp131 p1n3 t3 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp132 p1n3 t2 VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+xp133 p1n3 t3 pm13 VSS sg13_lv_nmos w=0.8u l=0.13u
+xp134 pm13 t2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xp135 p1_3 p1n3 VDD VDD sg13_lv_pmos w=3u l=0.2u
+xp136 p1_3 p1n3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * ROW SELECT AND WORD-LINE DRIVERS
 xr01 s0 p0_0 VDD VDD sg13_lv_pmos w=0.3u l=0.2u

@@ -20,16 +20,16 @@ xp2n PRE_N pre1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 * The write is enabled from a copy of WE delayed past ATR's rise, so a write whose address
 * moves with WE rising never reaches the old word. WE falling ends it directly. CE is not needed
 * here, because ATR stays high while CE is low, and WEN and WLEN wait for ATR to fall.
-xw1p wd1 WE VDD VDD sg13_lv_pmos w=0.15u l=0.5u     ; long PMOS and stacked NMOS set the delay
+xw1p wd1 WE VDD VDD sg13_lv_pmos w=0.15u l=0.45u     ; long PMOS and stacked NMOS set the delay; wrn falls 0.7 ns after ATR rises at ss_cold
 xw1n1 wd1 WE xw1nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xw1n2 xw1nm WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xw2p wd2 wd1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xw2p wd2 wd1 VDD VDD sg13_lv_pmos w=0.15u l=0.45u
 xw2n1 wd2 wd1 xw2nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xw2n2 xw2nm wd1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xw3p wd3 wd2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xw3p wd3 wd2 VDD VDD sg13_lv_pmos w=0.15u l=0.45u
 xw3n1 wd3 wd2 xw3nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xw3n2 xw3nm wd2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xw4p wed wd3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xw4p wed wd3 VDD VDD sg13_lv_pmos w=0.15u l=0.45u
 xw4n1 wed wd3 xw4nm VSS sg13_lv_nmos w=0.15u l=0.13u
 xw4n2 xw4nm wd3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xw5p wrn WE VDD VDD sg13_lv_pmos w=0.3u l=0.15u
@@ -42,7 +42,7 @@ xw6n wm1 wed VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xr1p rm1 ATR VDD VDD sg13_lv_pmos w=2u l=0.15u
 xr2p rm2 cen rm1 VDD sg13_lv_pmos w=2u l=0.15u
 xr3p rel relb rm2 VDD sg13_lv_pmos w=2u l=0.15u
-xr1n rel ATR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xr1n rel ATR VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; resets the latch inside the shortest ATR, 0.7 ns at ss_cold
 xr2n rel cen VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xr3n rel relb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xs1p sm1 DLY VDD VDD sg13_lv_pmos w=0.6u l=0.15u
@@ -111,20 +111,20 @@ xf4n fm2 wrn VSS VSS sg13_lv_nmos w=2u l=0.13u
 xl1p lm1 cen VDD VDD sg13_lv_pmos w=5u l=0.15u
 xl2p lm2 DLY lm1 VDD sg13_lv_pmos w=5u l=0.15u
 xl3p lm2 wrn lm1 VDD sg13_lv_pmos w=5u l=0.15u
-xl4p WLEN ATR lm2 VDD sg13_lv_pmos w=5u l=0.15u           ; three in series into the decoder's enable inverter
+xl4p WLEN ATR lm2 VDD sg13_lv_pmos w=5u l=0.15u           ; three in series into the decoder's enable inverter and latch clocks
 xl1n WLEN ATR VSS VSS sg13_lv_nmos w=1u l=0.13u
 xl2n WLEN cen VSS VSS sg13_lv_nmos w=1u l=0.13u
 xl3n WLEN DLY lm3 VSS sg13_lv_nmos w=4u l=0.13u
 xl4n lm3 wrn VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * WRITE ENABLE
-xn1p nm1 wrn VDD VDD sg13_lv_pmos w=0.6u l=0.15u
-xn2p wen0 ATR nm1 VDD sg13_lv_pmos w=0.6u l=0.15u
-xn1n wen0 wrn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xn2n wen0 ATR VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xn3p wen1 wen0 VDD VDD sg13_lv_pmos w=0.6u l=0.15u
-xn3n wen1 wen0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xn4p WEN wen1 VDD VDD sg13_lv_pmos w=2.5u l=0.2u         ; 32 driver enables
-xn4n WEN wen1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xn1p nm1 wrn VDD VDD sg13_lv_pmos w=1.2u l=0.15u     ; ATR falling to WEN rising is taken from the write time at the WE minimum
+xn2p wen0 ATR nm1 VDD sg13_lv_pmos w=1.2u l=0.15u
+xn1n wen0 wrn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xn2n wen0 ATR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xn3p wen1 wen0 VDD VDD sg13_lv_pmos w=1.2u l=0.15u
+xn3n wen1 wen0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xn4p WEN wen1 VDD VDD sg13_lv_pmos w=4u l=0.2u         ; 32 driver enables
+xn4n WEN wen1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 .ends timing

@@ -11,15 +11,15 @@ from draw import GAP, TAP_GAP, Device, Sheet  # noqa: E402
 # five slow stages and the edge gate. Buffers: model, w, l and fingers of the PMOS and of the NMOS.
 # The slow stages are drawn by hand below and are given by their PMOS lengths.
 ADDRESS_BUFFERS = [
-    (("pmos", 0.6, 0.15, 1), ("nmos", 0.3, 0.13, 1)),
-    (("pmos", 0.6, 0.15, 1), ("nmos", 0.3, 0.13, 1)),
+    (("pmos", 0.9, 0.15, 1), ("nmos", 0.3, 0.13, 1)),
+    (("pmos", 0.9, 0.15, 1), ("nmos", 0.3, 0.13, 1)),
 ]
-ADDRESS_CHAIN = [0.25] * 5
+ADDRESS_CHAIN = [0.18] * 5
 WRITE_BUFFERS = [
     (("pmos", 0.3, 0.15, 1), ("nmos", 0.15, 0.13, 1)),
     (("pmos", 0.3, 0.15, 1), ("nmos", 0.15, 0.13, 1)),
 ]
-WRITE_CHAIN = [0.35] * 5
+WRITE_CHAIN = [0.25] * 5
 
 # Edge gates, four gate columns each: one slow stage's output, the buffer and its copy (in the
 # order low_column and high_column say) and the other slow stage's output. near and far name the
@@ -117,7 +117,7 @@ CE_COLUMNS = [
     (("pmos", 0.3, 0.15, 1), ("VDD", "ceb"), ("nmos", 0.15, 0.13, 1), ("VSS", "ceb"), "cen"),      # xcebp, xcebn
     (("pmos", 0.3, 0.15, 1), ("VDD", "runn"), ("nmos", 0.3, 0.13, 1), ("VSS", "rm"), "ceb"),       # xr2p, xr2n
     (("pmos", 0.3, 0.15, 1), ("VDD", "runn"), ("nmos", 0.3, 0.13, 1), ("rm", "runn"), "hold"),     # xr1p, xr1n
-    (("pmos", 0.15, 0.35, 1), ("VDD", "dc_1"), ("nmos", 0.3, 0.13, 1), ("VSS", "dc_1"), "runn"),   # xdc1p, xdc1n
+    (("pmos", 0.15, 0.15, 1), ("VDD", "dc_1"), ("nmos", 0.3, 0.13, 1), ("VSS", "dc_1"), "runn"),   # xdc1p, xdc1n
     (("pmos", 0.3, 0.15, 1), ("VDD", "donen"), ("nmos", 0.3, 0.13, 2), ("VSS", "xdc2nm", "donen"), "dc_1"),   # xdc2p, xdc2n1, xdc2n2
     (("pmos", 1.2, 0.15, 1), ("hm", "holdn"), ("nmos", 0.3, 0.13, 1), ("VSS", "hn"), "donen"),     # xh3p, xh3n
     (("pmos", 1.2, 0.15, 1), ("holdn", "hm"), ("nmos", 0.3, 0.13, 1), ("hn", "holdn"), "hold"),    # xh2p, xh2n

@@ -17,7 +17,7 @@ with open(SCHEMATIC) as netlist:
         if found:
             name, drain, gate, source, model, w, l = found.groups()
             DEVICES[name] = (drain, gate, source, model, float(w), float(l))
-FINGERS = {"xen1p": 4, "xen1n": 4}
+FINGERS = {"xen1p": 4, "xen1n": 4, "xop1": 2}
 
 # PITCHES OF THE ARRAY (um), as the column slice draws them
 ROWS_IN_ARRAY = 16
@@ -213,8 +213,8 @@ for name, (drain, gate, source, model, w, l) in DEVICES.items():
 
 
 ROWS = [
-    ("pmos", ["xen1p", "xen2p", "ntap"]),
-    ("nmos", ["xen1n", "xen2n", "ptap"]),
+    ("pmos", ["xen1p", "xop1", "xop2", "ntap"]),
+    ("nmos", ["xen1n", "xon1", "xon2", "ptap"]),
 ]
 
 

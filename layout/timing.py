@@ -49,14 +49,14 @@ DEVICES = {
     "xl4n": ("VSS", "wrn", "lm3", "nmos", 4.0, 0.13, 4),
 
     # write enable
-    "xn1p": ("VDD", "wrn", "nm1", "pmos", 0.6, 0.15),
-    "xn2p": ("nm1", "ATR", "wen0", "pmos", 0.6, 0.15),
-    "xn1n": ("wen0", "wrn", "VSS", "nmos", 0.15, 0.13),
-    "xn2n": ("VSS", "ATR", "wen0", "nmos", 0.15, 0.13),
-    "xn3p": ("VDD", "wen0", "wen1", "pmos", 0.6, 0.15),
-    "xn3n": ("VSS", "wen0", "wen1", "nmos", 0.3, 0.13),
-    "xn4p": ("VDD", "wen1", "WEN", "pmos", 2.5, 0.2, 2),
-    "xn4n": ("WEN", "wen1", "VSS", "nmos", 1.0, 0.13),
+    "xn1p": ("VDD", "wrn", "nm1", "pmos", 1.2, 0.15),
+    "xn2p": ("nm1", "ATR", "wen0", "pmos", 1.2, 0.15),
+    "xn1n": ("wen0", "wrn", "VSS", "nmos", 0.3, 0.13),
+    "xn2n": ("VSS", "ATR", "wen0", "nmos", 0.3, 0.13),
+    "xn3p": ("VDD", "wen0", "wen1", "pmos", 1.2, 0.15),
+    "xn3n": ("VSS", "wen0", "wen1", "nmos", 0.6, 0.13),
+    "xn4p": ("VDD", "wen1", "WEN", "pmos", 4.0, 0.2, 2),
+    "xn4n": ("WEN", "wen1", "VSS", "nmos", 1.5, 0.13),
 }
 
 # ROWS
@@ -93,6 +93,7 @@ WIDTH = 16.0
 # the gate net.
 CHAIN_PMOS_SHORT = ("pmos", 0.3, 0.15, 1)
 CHAIN_PMOS_LONG = ("pmos", 0.15, 0.5, 1)
+QUALIFIER_PMOS = ("pmos", 0.15, 0.45, 1)
 CHAIN_NMOS_STACK = ("nmos", 0.3, 0.13, 2)     # two 0.15 um devices in series on one diffusion
 CHAIN_NMOS = ("nmos", 0.3, 0.13, 1)
 
@@ -100,7 +101,7 @@ LATCH = [
     (("pmos", 0.6, 0.15, 1), ("VDD", "sm1"), ("nmos", 0.8, 0.13, 1), ("VSS", "sm2"), "atrn"),        # xs2p, xs2n
     (("pmos", 0.6, 0.15, 1), ("VDD", "sm1"), ("nmos", 0.8, 0.13, 1), ("sm2", "relb"), "DLY"),        # xs1p, xs1n
     (("pmos", 0.6, 0.15, 1), ("sm1", "relb"), ("nmos", 0.15, 0.13, 1), ("relb", "VSS"), "rel"),      # xs3p, xs3n
-    (("pmos", 2.0, 0.15, 2), ("VDD", "rm1", "VDD"), ("nmos", 0.15, 0.13, 1), ("VSS", "rel"), "ATR"),   # xr1p, xr1n
+    (("pmos", 2.0, 0.15, 2), ("VDD", "rm1", "VDD"), ("nmos", 0.5, 0.13, 1), ("VSS", "rel"), "ATR"),   # xr1p, xr1n
     (("pmos", 2.0, 0.15, 2), ("rm2", "rm1", "rm2"), ("nmos", 0.15, 0.13, 1), ("VSS", "rel"), "cen"),   # xr2p, xr2n
     (("pmos", 2.0, 0.15, 2), ("rm2", "rel", "rm2"), ("nmos", 0.15, 0.13, 1), ("VSS", "rel"), "relb"),  # xr3p, xr3n
 ]
@@ -121,10 +122,10 @@ WINDOW = [
 WINDOW_GAPS = [0.35, 0.35, 0.35, 0.35, 0.35, GAP, 0.35, GAP, GAP]
 
 QUALIFIER = [
-    (CHAIN_PMOS_LONG, ("VDD", "wd1"), CHAIN_NMOS_STACK, ("VSS", "xw1nm", "wd1"), "WE"),
-    (CHAIN_PMOS_LONG, ("VDD", "wd2"), CHAIN_NMOS_STACK, ("VSS", "xw2nm", "wd2"), "wd1"),
-    (CHAIN_PMOS_LONG, ("VDD", "wd3"), CHAIN_NMOS_STACK, ("VSS", "xw3nm", "wd3"), "wd2"),
-    (CHAIN_PMOS_LONG, ("VDD", "wed"), CHAIN_NMOS_STACK, ("VSS", "xw4nm", "wed"), "wd3"),
+    (QUALIFIER_PMOS, ("VDD", "wd1"), CHAIN_NMOS_STACK, ("VSS", "xw1nm", "wd1"), "WE"),
+    (QUALIFIER_PMOS, ("VDD", "wd2"), CHAIN_NMOS_STACK, ("VSS", "xw2nm", "wd2"), "wd1"),
+    (QUALIFIER_PMOS, ("VDD", "wd3"), CHAIN_NMOS_STACK, ("VSS", "xw3nm", "wd3"), "wd2"),
+    (QUALIFIER_PMOS, ("VDD", "wed"), CHAIN_NMOS_STACK, ("VSS", "xw4nm", "wed"), "wd3"),
     (("pmos", 0.3, 0.15, 1), ("VDD", "wrn"), ("nmos", 0.3, 0.13, 1), ("VSS", "wm1"), "wed"),     # xw6p, xw6n
     (("pmos", 0.3, 0.15, 1), ("VDD", "wrn"), ("nmos", 0.3, 0.13, 1), ("wm1", "wrn"), "WE"),      # xw5p, xw5n
 ]

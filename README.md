@@ -350,6 +350,7 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make ce-pulse` | CE low pulses of 0.1 to 0.3 ns at ss_cold, tt and fs_hot |
 | `make address-pulse` | address pulses of 0.1 to 0.3 ns that return to the word being read, on A0 and on all four bits, at ss_cold, tt, ff_hot and fs_hot |
 | `make we-pulse` | writes with WE high from 1.0 to 2.5 ns at ss_cold, sf_cold, tt and fs_hot |
+| `make late-edge` | reads from word 0 to 15 with A0 0.6 to 2.4 ns behind the other bits and from 15 to 0 with A3 1.2 to 2.4 ns behind, and writes of word 5 whose address moves to word 1 0 to 0.5 ns after WE falls, at the five corners and at ss 1.08 V 85 C |
 | `make plain` | the macro in a plain deck at ss_cold, KLU, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
 | `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
