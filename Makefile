@@ -46,7 +46,11 @@ signoff: layout venv
 	exit $$status
 
 # THE DRAWN BLOCKS
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes its preprocessed modules in the temporary folder
+# under fixed names, so KLayout runs that start together (the builds of planted faults, side
+# by side) delete each other's. Each tree therefore gives KLayout a folder of its own.
+KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Every script in layout/ but the shared drawing code and the plot draws one block into build/.
 DRAWN := $(filter-out draw plot,$(basename $(notdir $(wildcard layout/*.py))))
