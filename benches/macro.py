@@ -179,8 +179,11 @@ def probes():
     return names + ["i(vdd)", "i(vdda)"]
 
 
+SHUNT = ".options rshunt=1e12"   # 1 pA a volt from every node, for an operating point that fails
+
+
 def deck(corner, program, title, background=0, q_start=None, low_only=False, source_ohms=None, ic=(),
-         latch_bit_only=False):
+         latch_bit_only=False, shunt=False):
     """The macro with its pins driven through kit buffers, Q loaded with 10 fF each.
 
     reltol is 3e-4 here, over the header's 1e-4 for the block benches: at tt it cut a
@@ -192,6 +195,11 @@ def deck(corner, program, title, background=0, q_start=None, low_only=False, sou
     source_ohms, VDD reaches the macro through that resistance. ic adds .ic settings, as
     (node, volts) pairs. latch_bit_only holds each sense latch by its bit node alone, the
     same state set another way, for the second try of an operating point (retry_deck).
+    shunt puts 1 TOhm from every node to ground: with the decoder, ATD and timing block
+    extracted, the operating point of the search's measuring deck at ff_hot failed dynamic
+    and true gmin stepping and took about ten minutes to solve by source stepping; shunted,
+    dynamic gmin stepping solved it in 82 s. Each shunt draws about 1 pA, a few nA over the
+    macro, so the benches that take currents in nA (standby, retention hold) go unshunted.
     """
     rows = background if isinstance(background, (list, tuple)) else [background] * WORD_BITS
     if len(rows) != WORD_BITS:
@@ -202,6 +210,7 @@ def deck(corner, program, title, background=0, q_start=None, low_only=False, sou
              f".include {ROOT / 'cells' / 'fesram.sp'}",
              f".include {kit_folder() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
              ".options method=gear reltol=3e-4 klu",
+             *([SHUNT] if shunt else []),
              "",
              "* SUPPLIES",
              *([f"vdd vdd 0 {corner.vdd}"] if source_ohms is None else
@@ -245,13 +254,14 @@ def deck(corner, program, title, background=0, q_start=None, low_only=False, sou
     return "\n".join(lines) + "\n"
 
 
-def retry_deck(corner, program, title, **start):
+def retry_deck(corner, program, title, shunt=True, **start):
     """The second deck for Session: with both nodes of each sense latch held, the operating
     point of one ss_cold mismatch sample failed in gmin and source stepping; with the bit node
-    alone it solved, and two others failed (doc/failures.rst). None without sense latches set."""
+    alone it solved, and two others failed (doc/failures.rst). shunt as for the first deck.
+    None without sense latches set."""
     if start.get("q_start") is None:
         return None
-    return deck(corner, program, title, latch_bit_only=True, **start)
+    return deck(corner, program, title, latch_bit_only=True, shunt=shunt, **start)
 
 
 SPICEINIT = """set num_threads=1
@@ -381,18 +391,19 @@ def operating_point_failed(message):
     return "op failed" in lowered or "initial timepoint" in lowered
 
 
-def macro_session(corner, program, name, saves=(), **start):
-    """A Session on the whole program's deck, with its retry deck; start passes background
-    and q_start to deck."""
+def macro_session(corner, program, name, saves=(), shunt=True, **start):
+    """A Session on the whole program's deck, with its retry deck, both shunted unless shunt
+    is False; start passes background and q_start to deck."""
     title = f"fesram {name}"
-    return Session(corner.folder, name, deck(corner, program, title, **start), program.stop,
-                   saves=saves, retry_text=retry_deck(corner, program, title, **start))
+    return Session(corner.folder, name, deck(corner, program, title, shunt=shunt, **start),
+                   program.stop, saves=saves,
+                   retry_text=retry_deck(corner, program, title, shunt=shunt, **start))
 
 
-def simulate(corner, program, name, saves=(), **start):
-    """One transient of the whole program; saves adds vectors to probes(), and start passes
-    background and q_start to deck."""
-    session = macro_session(corner, program, name, saves=saves, **start)
+def simulate(corner, program, name, saves=(), shunt=True, **start):
+    """One transient of the whole program; saves adds vectors to probes(), shunt is as for
+    macro_session, and start passes background and q_start to deck."""
+    session = macro_session(corner, program, name, saves=saves, shunt=shunt, **start)
     try:
         session.advance(program.stop)
         return session.snapshot()

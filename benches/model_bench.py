@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from macro import (CHECKERBOARD, INVERSE, KIT, ROOT, BenchError, Op, Program, corner_from_env, figure,
-                   figure_cpu, judge, kit_folder, operating_point_failed, run_bench, simulate,
+from macro import (CHECKERBOARD, INVERSE, KIT, ROOT, SHUNT, BenchError, Op, Program, corner_from_env,
+                   figure, figure_cpu, judge, kit_folder, operating_point_failed, run_bench, simulate,
                    write_spiceinit)
 from sequences import SEARCH_WORDS, cycle, read
 
@@ -88,9 +88,6 @@ def _set_params(line, params):
             return f"{name}={params.pop(name)}"
         return match.group(0)
     return re.sub(r"(\w+)=(\S+)", replace, line)
-
-
-SHUNT = ".options rshunt=1e12"   # 1 pA a volt from every node, for an operating point that fails
 
 
 def with_shunt(text):

@@ -20,7 +20,7 @@ def main():
     program.data(0.0, 0x5555)
     program.code(0.0, 3)
     program.stop = SETTLE + WINDOW
-    wave = simulate(corner, program, "standby", background=0x5555, q_start=0x5555)
+    wave = simulate(corner, program, "standby", background=0x5555, q_start=0x5555, shunt=False)
 
     t = wave["time"]
     start, stop = SETTLE * 1e-9, program.stop * 1e-9

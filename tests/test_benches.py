@@ -339,6 +339,25 @@ def test_retry_deck_holds_each_latch_by_its_bit_node_alone(tmp_path):
     assert ".ic v(xdut.xcol1.xsense_bit)=0\n" in alone
     assert "xsense_bitn" not in alone
     assert macro.retry_deck(corner, program, "none") is None
+    assert "rshunt" not in both
+    assert ".options rshunt=1e12" in alone
+    assert "rshunt" not in macro.retry_deck(corner, program, "alone", shunt=False, q_start=0x0001)
+
+
+def test_macro_session_shunts_both_decks_unless_told_not_to(tmp_path, monkeypatch):
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text(".SUBCKT colslice WL0 Q\nX0 xcell0_q xcell0_qb VSS VSS sg13_lv_nmos\n.ENDS\n")
+    corner = macro.Corner("tt", 1.2, 1.2, tmp_path / "header.spice", netlist, tmp_path)
+    program, _ = sequences.search_program(1.2)
+    made = []
+    monkeypatch.setattr(macro, "Session", lambda folder, name, text, stop, saves, retry_text:
+                        made.append((text, retry_text)))
+    macro.macro_session(corner, program, "shunted", q_start=0x0001)
+    macro.macro_session(corner, program, "bare", q_start=0x0001, shunt=False)
+    (first, retry), (bare_first, bare_retry) = made
+    assert macro.SHUNT in first and macro.SHUNT in retry
+    assert macro.SHUNT not in bare_first and macro.SHUNT not in bare_retry
+    assert "xsense_bitn" in first and "xsense_bitn" not in retry
 
 
 # CYCLES AND THE MEASURING SEQUENCE
