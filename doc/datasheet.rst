@@ -13,10 +13,9 @@ is trimmed by a 3-bit code. The code comes from a search that runs at power-up i
 logic block beside the macro.
 
 Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
-commit c00304e, on the macro with its sixteen column slices, trim delay, bias, retention
-stage, periphery header, array switch and clamps extracted from their drawn layouts
-(capacitance only), and the ATD, timing block and decoder on schematic transistors. We call that source
-"extracted" below.
+commit ac23ebf, on the macro with its sixteen column slices and all ten other leaves
+extracted from their drawn layouts (capacitance only). We call that source "extracted"
+below.
 
 Read
 ----
@@ -49,13 +48,18 @@ Every read runs the same sequence, whatever edge started it.
 
 An edge that arrives during a read starts a new one, and Q then settles to the new word
 within the access time counted from that last edge. The row address is latched while the
-word line may be on, so a late edge never reaches the decoder while the lines carry a split.
+word line is on, from a few tenths of a nanosecond after the word-line enable rises until it
+falls. An edge that lands as the word line turns on therefore still reaches the decoder at
+once, and a later one reaches it only after its own ATR pulse has turned the word line off.
+``make late-edge`` reads right with the last address bit up to 2.4 ns behind the others, at
+every corner and at ss 1.08 V 85 C.
 
 .. figure:: read_ss_cold.png
 
    The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
-   0x5555, every address bit falling), code 1, extracted. Access is 3.68 ns, the slowest
-   read of that bench. Made by ``doc/plots.py read`` from the clean-clone CI run of c00304e.
+   0x5555, every address bit falling), code 1, extracted. Access is 4.31 ns; the slowest
+   read of that bench, 4.34 ns, is the read after a write whose address moves 0.5 ns after
+   WE falls. Made by ``doc/plots.py read`` from the clean-clone CI run of ac23ebf.
 
 Write
 -----
@@ -65,9 +69,13 @@ Write
   together with WE never reaches the old row.
 - Once ATR has fallen, with CE and WE high, the word line of A is on, OFQ is held set (loads
   cut), precharge is off, and each column's driver pulls BL or BLB low from its D bit.
-- WE falling ends the write at once and fires ATR again. The columns are precharged and the
-  word just written is read back onto Q (write recovery), with the timing of an ordinary
-  read.
+- WE falling ends the write and fires ATR again. At ss_cold the word line turns off about
+  0.85 ns after WE falls and the drivers' enable about 1.3 ns after it, while ATR still
+  holds the precharge on (a scratch deck of the drawn periphery on commit 85ecf4d, not
+  kept in the repository). The columns are then precharged and the word just written is read
+  back onto Q (write recovery), with the timing of an ordinary read. The row address stays
+  latched until the word line is off, so an address that moves as WE falls does not reach
+  the written word.
 
 Bit-line loads
 --------------
@@ -102,7 +110,8 @@ the header gates and the clamps, one NMOS on each word line and one on each Q.
 
 - Entering: RET rising turns both headers and the array header off and clamps every word
   line and every Q low at once. As the main header's gate rises, VDDP first rises with it,
-  by up to 78 mV over VDD at the corners of the wake bench; it then decays on the
+  by up to 78 mV over VDD at the corners of the wake bench (commit 3cfecb9, before the
+  periphery was drawn); it then decays on the
   periphery's leakage, and VDDAR falls to where the array's leakage is what the diode
   passes.
 - Waking: RET falling turns on the weak header, the array header and releases Q. The main
@@ -113,9 +122,12 @@ the header gates and the clamps, one NMOS on each word line and one on each Q.
   The wake bench (retention_wake) applies both minima exactly: it wakes from the settled
   retention state and reads all sixteen words from CE rising 20 ns after RET falls, then
   enters again 1 ns after CE falls, straight after a write that overturned word 10, and
-  reads that word and its neighbours 20 ns after the second wake. At ss_cold VDDP reached
-  90% of VDD 11.3 ns after RET fell from the settled state and the word-line clamps let go
-  at 15.9 ns. Smaller minima have not been tried, so these are the figures to design to.
+  reads that word and its neighbours 20 ns after the second wake, with no wrong bit at
+  ss_cold, ff_hot and fs_hot in the clean-clone CI of ac23ebf. On commit 3cfecb9, before
+  the periphery was drawn, VDDP reached 90% of VDD 11.3 ns after RET fell from the settled
+  state at ss_cold and the word-line clamps let go at 15.9 ns; those times were not taken
+  again with the drawn leaves. Smaller minima have not been tried, so these are the
+  figures to design to.
 
 .. image:: wake_ss_cold.png
    :alt: RET falling, VDDP and VDDAR coming back, the word-line clamp letting go and the first reads at ss_cold
@@ -177,18 +189,20 @@ and -40 to 85 C.
      - Evidence
    * - CE low width
      - at least 0.3 ns
-     - 0.1 ns gave no ATR pulse and 0.2 ns a full one at ss_cold (``make ce-pulse``)
+     - the search bench pulls CE low for exactly 0.3 ns during a read at every corner, and
+       the read after it is right
    * - WE high width
      - at least 2.0 ns
-     - the least that wrote was 1.75 ns at ss_cold and fs_hot (``make we-pulse``)
+     - the search bench writes five words at exactly this width at every corner, and
+       ``make late-edge`` four more whose address moves as WE falls or up to 0.5 ns after
    * - A and D set-up to WE rising
      - at least 0.1 ns
      - the search bench writes word 0 at this set-up and word 15 with A moving together
        with WE, at every corner
    * - A and D hold after WE falling
      - at least 0 ns
-     - the search bench moves A as WE falls, and 0.5 ns after it, at every corner. No bench
-       moves D as WE falls
+     - the search bench moves A as WE falls, and 0.5 ns after it, at every corner, and
+       ``make late-edge`` 0.1 and 0.3 ns after it. No bench moves D as WE falls
    * - T ahead of an address edge
      - at least 0.5 ns, and never moved during a read
      - the search bench steps T 0.5 ns ahead of each read pair
@@ -205,14 +219,15 @@ and -40 to 85 C.
        ff_hot and fs_hot
    * - access time, address edge to the last Q bit
      - at most 4.5 ns
-     - 3.68 ns at ss_cold, the slowest corner (rows below)
+     - 4.34 ns at ss_cold, the slowest corner (rows below)
 
 The WE minimum is set by the ATR pulse that WE rising starts, because the write is enabled
-only once that pulse has ended. Note that a CE low pulse shorter than 0.3 ns gives either no
-ATR pulse or a full one, never a runt, in the ``make ce-pulse`` record. An address pulse of
-0.1 to 0.3 ns that returns to the word being read can give a partial ATR, and once (ff_hot,
-all four bits for 0.1 ns) a partial WLEN of 0.77 V, but Q held and every word read right in
-the ``make address-pulse`` record at ss_cold, tt, ff_hot and fs_hot.
+only once that pulse has ended. On the design before the ATD was drawn, a CE low pulse
+shorter than 0.3 ns gave either no ATR pulse or a full one, never a runt (``make ce-pulse``,
+commit 620f219), and an address pulse of 0.1 to 0.3 ns that returns to the word being read
+gave a partial ATR, and once (ff_hot, all four bits for 0.1 ns) a partial WLEN of 0.77 V,
+but Q held and every word read right at ss_cold, tt, ff_hot and fs_hot (``make
+address-pulse``). Neither record was repeated with the drawn ATD, whose pulses are shorter.
 
 .. figure:: timing.png
 
@@ -310,8 +325,12 @@ To integrate it:
 The search does not need to be repeated after a supply or temperature change. In the drift
 record (``make drift``, ``doc/records.rst``) a search at -40 C followed by reads at 85 C with
 its code, and the reverse, read right at ss (1.08 V) and ff (1.32 V) with at least 230 mV of
-split, and the search kept code 1 at both ends. Every corner from 1.08 to 1.32 V, the four
-crossings of the ranges and all ten mismatch samples kept code 1 as well. We have not run a
+split, and the search kept code 1 at both ends (commit 6dfcdac, before the leaves were
+drawn). On the present macro the search kept code 1 at the five corners of CI and at the
+ten other crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C (``make
+access-crossings``). Every mismatch sample of ``make mismatch-search`` kept code 1 on the
+design with the retention header, before the periphery was drawn (``doc/records.rst``, "Five
+mismatch samples with the header"). We have not run a
 search at one supply followed by reads at another.
 
 The search takes at most 52 clock cycles after rst_n rises (260 ns at 200 MHz): 17 when
@@ -320,7 +339,7 @@ asserted asynchronously and released through a two-flop synchronizer. Through th
 stock OpenROAD flow (``flow/run.py``) it synthesizes to 122 cells, 25 of them flip-flops,
 and is placed and routed as 200 cells with 2,834 um2 of cell area and no violation. Its
 worst slack over the slow and fast corners with a 5% derate is 0.42 ns for setup and
-0.06 ns for hold (flow bench, clean-clone CI of 9c9346f; the cell counts are from the run of
+0.06 ns for hold (flow bench, clean-clone CI of ac23ebf; the cell counts are from the run of
 28fa6e3, on the same logic). Q is constrained as an input that arrives 4.5 ns after the
 address that the logic drives, sampled two cycles later. Its testbench (``tb/``, cocotb in
 Icarus) runs the search around a stand-in of the macro built from the model's pass and
@@ -342,35 +361,35 @@ The search on the transistors, which the corner benches run, gives:
    * - tt
      - 0
      - 1
-     - 484 mV
-     - 414 mV
-     - 2.53 ns
+     - 486 mV
+     - 415 mV
+     - 2.73 ns
    * - ss_cold
      - 0
      - 1
-     - 453 mV
-     - 476 mV
-     - 3.87 ns
+     - 454 mV
+     - 477 mV
+     - 4.34 ns
    * - ff_hot
      - 0
      - 1
-     - 500 mV
-     - 530 mV
-     - 1.89 ns
+     - 503 mV
+     - 527 mV
+     - 1.99 ns
    * - sf_cold
      - 0
      - 1
-     - 414 mV
-     - 430 mV
-     - 3.09 ns
+     - 420 mV
+     - 434 mV
+     - 3.41 ns
    * - fs_hot
      - 0
      - 1
-     - 463 mV
-     - 501 mV
-     - 3.32 ns
+     - 464 mV
+     - 500 mV
+     - 3.57 ns
 
-Search bench at each corner, extracted, clean-clone CI of c00304e. Split is the smallest
+Search bench at each corner, extracted, clean-clone CI of ac23ebf. Split is the smallest
 over every column, polarity and read of the bench, and access the slowest.
 
 Results
@@ -389,13 +408,13 @@ and the model's rows are the model. Note that the run's own table words the macr
 The run met every row that gates but one, the current in retention (0.283 uA at ff_hot
 against 0.25 uA), which is on ``signoff/pending``, so the macro is not signed off. Of the
 two stretch rows it met one: at 0.9 V and tt the macro read every bit right, with an access
-of 5.17 ns, but the access time at typical is 2.53 ns against the 2.5 ns stretch (2.42 ns
-before the leaves were drawn), also on ``signoff/pending``.
+of 5.73 ns, but the access time at typical is 2.73 ns against the 2.5 ns stretch (2.53 ns
+with the decoder, ATD and timing block on their schematics), also on ``signoff/pending``.
 
 .. figure:: butterfly_fs_hot.png
 
    Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
-   samples of the snm bench in the clean-clone CI run of c00304e, and the red pair is the
+   samples of the snm bench in the clean-clone CI run of ac23ebf, and the red pair is the
    sample with the smallest margin (157 mV). The black pair is the same bench with no
    mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
    Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
@@ -406,10 +425,10 @@ Read energy
 
 The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes 10
 ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
-VDD and VDDA together, at tt and code 1 (search bench: 6.78 pJ in the clean-clone CI of
-c00304e, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
-the top from a supply of its own for the same read (commit bab7bef; the pin buffers are left
-out):
+VDD and VDDA together, at tt and code 1 (search bench: 7.39 pJ in the clean-clone CI of
+ac23ebf, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
+the top from a supply of its own for the same read (commit bab7bef, before the periphery
+was drawn, when a read took 6.91 pJ; the pin buffers are left out):
 
 ======================================  ==========  ==========
 Block                                   Schematic   Extracted
@@ -449,10 +468,13 @@ ATR width, ATR falling to release at the code, and the sense delay at the predic
    Access and split against code at every corner. Lines are the model, points one read of
    the extracted macro at codes 0, 1, 3 and 7. ``make model-records`` on commit c35643a.
 
-Access from the model agrees with the macro within 1.4% at every corner and code. The
-model's split agrees within 8% at tt, ss_cold, sf_cold and fs_hot and runs up to 10% high at
-ff_hot (``doc/records.rst``). One code step adds 0.027 ns of delay at ff_hot and 0.066 ns at
-ss_cold, and code 7 reads in 3.94 ns at ss_cold on the macro.
+On the present macro, at the kept code 1, access from the model agrees with the macro's
+within 3.8% at every corner (model bench, clean-clone CI of ac23ebf: 4.17 ns against
+4.33 ns at ss_cold). The plot above and the next are of commit c35643a, before the
+periphery was drawn. There access agreed within 1.4% at every corner and code, the model's
+split agreed within 8% at tt, ss_cold, sf_cold and fs_hot and ran up to 10% high at ff_hot
+(``doc/records.rst``), one code step added 0.027 ns of delay at ff_hot and 0.066 ns at
+ss_cold, and code 7 read in 3.94 ns at ss_cold on the macro.
 
 .. figure:: failure.png
 
@@ -526,12 +548,12 @@ Known limits
 
 - The bit lines rise above VDD in a read: 35 to 60 mV as PRE_N turns the precharge off at
   every read (figures of the design before the retention mode), and more in a read whose
-  address moves late in development (bl_over_vdd_mv of the search bench: 37 to 63 mV over
-  the corners of the clean-clone CI of c00304e, and 58 to 68 mV over the ss_cold mismatch
+  address moves late in development (bl_over_vdd_mv of the search bench: 41 to 87 mV over
+  the corners of the clean-clone CI of ac23ebf, and 58 to 68 mV over the ss_cold mismatch
   samples of ``make mismatch-search`` with the retention header in). Development then
   starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
 - The current in retention at ff_hot is over its 0.25 uA budget (signoff/pending,
   fesram:spec:retention_current), because the cells leak about 0.85 nA each there whatever
   their rail.
-- Read energy is 6.78 pJ at tt against the 8 pJ limit; the budget of 6 pJ that would leave
+- Read energy is 7.39 pJ at tt against the 8 pJ limit; the budget of 6 pJ that would leave
   room for the whole macro's wiring is open in signoff/pending (read_energy_budget).

@@ -441,23 +441,18 @@ drawn").
        series 0.4 um PMOS. In the macro at tt a latch output was at half the supply when WLEN
        rose, and no word line rose: the power-up search read 8 wrong bits at every code. Its
        block bench held the address still.
-     - Open. Latches beside their predecoders with 1/0.15 um PMOS and 0.6 um NMOS stacks
-       fixed the latch path on the block, but in the macro at ss_cold a write whose address
-       moves 0.5 ns after WE falls then left Q undecided, so the decoder stays on its
-       schematic in the macro.
+     - Latch stacks of 1/0.15 um PMOS and 0.8 um NMOS, wider predecoders, and latch clocks
+       of their own (D10). The drawn decoder is in the macro.
      - Row word_line_after_address of the decoder's bench (address changes with the latches
-       open, then WLEN); a transient of the macro at tt; the search bench at ss_cold;
-       signoff/pending.
+       open, then WLEN); the search bench at every corner; ``make late-edge``.
    * - D4
      - medium
      - The ATD's chain nodes are about 0.5 fF of gate each, so any wiring moves the pulse
        width. Its schematic also gives 0.62 to 0.76 ns from a single address edge to ATR at
        ss_cold, against the plan's 0.4 ns.
-     - Open. Chain PMOS of 0.18 um for the drawn wiring met atr_width (0.76 ns), but in the
-       macro at ss_cold the read whose address moves just after ATR falls then released
-       with a 60.6 mV split, under bl_split's 90 mV, so the ATD stays on its 0.25 um
-       schematic in the macro and its drawn rows are open.
-     - Rows atr_width and ce_pulse; the search bench at ss_cold; signoff/pending.
+     - Chain PMOS of 0.18 um, and xdc1p 0.15 um long, for the drawn wiring. The drawn ATD
+       is in the macro, where the faster decoder settles within its shorter pulse (D10).
+     - Rows atr_width and ce_pulse; the search bench at every corner.
    * - D5
      - medium
      - The drawn blocks sum to more than the area budget allows for the periphery: the
@@ -479,10 +474,10 @@ drawn").
        (WE rising to wrn falling 1.24 against 1.01 ns), mostly on wrn's wiring and the
        qualifier chain's own 0.66 fF a node. With it in the macro, writes at the 2.0 ns WE
        minimum wrote nothing at ss_cold.
-     - Open: the block passes its rows (timing_we_enable at most 1.25 ns) and stays on its
-       schematic in the macro.
-     - Rows timing_we_enable and timing_wlen_to_seq; the search bench at ss_cold;
-       signoff/pending.
+     - The qualifier chain at 0.45 um in place of 0.5 um and a write-enable path of twice
+       the width, so WEN rises sooner after ATR falls. The drawn block is in the macro.
+     - Rows timing_we_enable and timing_wlen_to_seq; the search bench's writes at the WE
+       minimum at every corner; ``make late-edge``.
    * - D8
      - medium
      - The decoder's word line rises in 0.50 ns at ss_cold on the schematic (0.52 drawn)
@@ -497,3 +492,9 @@ drawn").
        drawn trim delay releases later at every code.
      - Open (signoff/pending, access_typical_stretch).
      - The search bench at every corner in the clean-clone CI of c00304e.
+   * - D10
+     - high
+     - An address edge as WLEN rose reached the drawn decoder only through its own ATR
+       pulse, which ended before the latches settled.
+     - Faster latches and predecoders; latch clocks that close late.
+     - Search bench; ``make late-edge``.

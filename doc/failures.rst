@@ -549,11 +549,94 @@ Drawn leaves that broke the macro
 - Cause: slow nodes drawn with more wiring than their schematic was sized for: the ATD's and
   the write qualifier's chains and the decoder's latch outputs (12 to 28 fF through two
   series 0.4 um PMOS). Each block passed its own rows, which did not hold the case that broke.
-- Fix: none yet. The three blocks stay on their schematics in the macro, their drawn
-  configurations land with the rows not met on signoff/pending, and the decoder's bench now
-  holds the address change (row word_line_after_address).
+- Fix: the three blocks were resized for their wiring and went into the macro together
+  (next note). The decoder's bench holds the address change (row word_line_after_address).
 - Run: the search bench at ss_cold and tt and retention_misuse at ss_cold with each block's
   layout key in signoff/fesram.toml; a transient of the macro at tt with the word lines saved.
+
+Decoder latches closed on the old address
+-----------------------------------------
+
+- Symptom: with the ATD, timing block and decoder extracted like the other leaves, the search
+  bench failed at every corner (tt 40 wrong bits and 8 glitches, ss_cold 180, ff_hot 32,
+  sf_cold 40, fs_hot 32, ss 1.08 V 85 C 172). At tt a read from word 0 to 15 with A0 1.35 ns
+  behind A1 to A3 kept word 14 on Q, and the read after a write whose address moves to word 1
+  as WE falls returned word 5. At ss_cold no write wrote.
+- Cause: an address edge that lands as WLEN rises finds the latches closing and reaches the
+  decoder only when its own ATR pulse opens them again. The drawn latches (two 0.4/0.2 um PMOS
+  in series into 12 to 17 fF, the PMOS half opened by a second inverter into 35 fF) and
+  predecoded lines (24 to 34 fF) took longer than that pulse, so the latches closed on the
+  old bit and the old row rose again. Writes: in the drawn timing block WEN rose 1.06 ns after
+  ATR fell at ss_cold (wen0's 0.6 um series PMOS into 10 fF), so WEN was high for 0.67 ns of
+  a 2.0 ns WE.
+- Fix: latch stacks of 1/0.15 um PMOS and 0.8 um NMOS; predecoders of 0.8 um and inverters
+  of 3/1.5 um; latch clocks from two inverters on WLEN that open in two fast stages and close
+  a few tenths of a nanosecond after WLEN rises, in place of the enable's second inverter.
+  The ATD's chains went to 0.18 um and its CE delay to 0.15 um, which the faster decoder
+  now allows, and its address buffers' PMOS to 0.9 um; the timing block's write-enable path
+  doubled and its qualifier chain went to 0.45 um.
+- Tried and not kept:
+  - the latch sizes with a buffered latch clock and the ATD at 0.25 um: every late edge read
+    right, but at ss 1.08 V 85 C access was 4.83 ns and one write failed (not looked into);
+  - the same with the ATD at 0.18 um: late edges as WLEN rose left the intermediate row's
+    word line at 0.26 to 0.34 V after ATR fell at tt;
+  - WLEN itself on the latch clocks, with the word-line PMOS at 0.15 um and the ATD buffers'
+    NMOS at 0.45 um: 4.49 ns at ss 1.08 V 85 C. The last two failed DRC in the drawn rows
+    (pSD.b and M1.b, NW.d and Gat.d), and without them the 9 um of latch gate on WLEN slowed
+    its fall by 0.07 ns and SEQ by 0.1 ns at ss 1.08 V 85 C;
+  - the trim delay's output PMOS at 0.6 um, 35 ps sooner at ss 1.08 V 85 C, and too little
+    to keep;
+  - the ATD's ATR driver at 2.4 um (ATR shorted to VSS in the drawn row), and wrn's NAND
+    widened in the drawn qualifier row, whose extraction Magic did not finish.
+- Run: the search bench at every corner and at ss_hot (benches/crossings.toml) before and
+  after; scratch periphery decks (the five blocks extracted, the slices as loads) sweeping
+  the late edge at tt, ss_cold, ff_hot, sf_cold, fs_hot and ss_hot for each variant;
+  ``signoff run`` of the three block configurations.
+
+Release latch left set by a short ATR
+-------------------------------------
+
+- Symptom: with the decoder and ATD above, ``make late-edge`` read 12 wrong bits at ss_cold in
+  the read from word 15 to 0 with A3 2.4 ns late: Q kept word 8. Every other corner read right.
+- Cause: A3's edge came just before the first read's release, and its ATR pulse lasted 0.7 ns.
+  The release latch is reset by ATR through xr1n, then 0.15 um wide, which pulled rel down to
+  only a third of the supply before ATR fell, so the latch stayed set and the window chain ran
+  out. The second read then had no sense window at all. A scratch periphery deck of the
+  original schematic ATD, timing block and decoder did the same at 2.2 to 3.0 ns, so the
+  fault came with the first cut; the drawn ATD's shorter pulse brought it into the sweep.
+- Fix: xr1n 0.5 um. The periphery deck released with a full window (1.19 ns) from 2.2 to 2.8
+  ns late at ss_cold, and ``make late-edge`` read right at every corner.
+- Run: ``make late-edge`` at ss_cold; scratch periphery decks with rel, relb, rd5, zn and the
+  trim delay's nodes saved.
+
+Operating points that took minutes or failed
+--------------------------------------------
+
+- Symptom: the clean-clone CI of e7c7cdc failed. The search bench at ff_hot ran out of its
+  40 minutes: the operating point of its measuring deck failed dynamic and true gmin
+  stepping and solved by source stepping after about ten minutes. At sf_cold the search
+  deck's operating point failed every method and solved on the retry deck, 13 minutes for
+  the search, and the measuring deck's failed on both decks ("timestep too small" at the
+  initial time point), so the bench exited 1.
+- Cause: not found. The failures came with the decoder, ATD and timing block extracted and
+  resized; the circuit's state is set by .ic on every cell and sense latch, and ngspice
+  reported a singular matrix at a sense latch's foot and at internal nodes of PSP devices.
+- Fix: every macro deck puts 1 TOhm from each node to ground (.options rshunt=1e12, as the
+  model bench's block decks already did), except those of standby and retention hold, whose
+  currents in nA it would raise by a few nA. Dynamic gmin stepping then solved the ff_hot
+  measuring deck in 82 s. The search bench took 10.4 CPU minutes at ff_hot (17.7 before),
+  with access and split unchanged to the printed digit and the highest bit line 0.4 uV
+  higher, and 11.3 at sf_cold, where it read every bit right (access 3.41 ns).
+- Still costly: shunted, the decks of the search at 0.9 V and of the model's read at ff_hot
+  fail dynamic and true gmin stepping and solve by source stepping. The 0.9 V search deck cut
+  to 0.3 ns took 504 s shunted, 114 s unshunted (gmin stepping solved), and 90 s shunted and
+  66 s unshunted with gmin stepping skipped (``.options gminsteps=0``); with gmin stepping
+  skipped, the ff_hot measuring deck took 73 s, but the sf_cold search deck failed source
+  stepping either way (224 s shunted). No one setting was quickest at every deck, so the
+  shunt alone was kept; in the clean-clone CI of ac23ebf the 0.9 V search took 23.9 CPU
+  minutes of its 40 and the model bench at ff_hot 12.6 of its 20.
+- Run: ``signoff sim signoff/fesram.toml search`` at ff_hot and sf_cold before and after;
+  the ff_hot measuring deck cut to 0.3 ns with and without the shunt.
 
 Two checks that stopped seeing the drawn blocks
 -----------------------------------------------

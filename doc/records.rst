@@ -144,8 +144,9 @@ minutes.
 CE pulse
 --------
 
-``make ce-pulse`` runs the ce_pulse bench at ss_cold, tt and fs_hot, code 4, extracted slice,
-on the present design. At ss_cold:
+``make ce-pulse`` runs the ce_pulse bench at ss_cold, tt and fs_hot, code 4, extracted slice.
+The figures are of commit 620f219, with the ATD on its schematic, and were not repeated
+since. At ss_cold:
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +264,8 @@ WE high width
 
 ``make we-pulse`` runs the we_pulse bench: one write for each WE high width, each into its
 own word over opposite data and checked by the read that WE falling starts, at code 4 on
-the extracted slice, on the present design. A write either overturned all sixteen bits or
+the extracted slice. The figures are of commit d387f9a, with the ATD and timing block on
+their schematics, and were not repeated since. A write either overturned all sixteen bits or
 none.
 
 .. list-table::
@@ -1202,7 +1204,9 @@ and one or two rows from a short block bench at tt, ss_cold and ff_hot). The fig
 are from ``signoff run signoff/BLOCK.toml`` on the drawn block (extracted) and from
 ``signoff sim ... --schematic`` on the same deck (schematic), run while the blocks were drawn
 on commit df1c2f2 and its successors in the working tree; the clean-clone CI run of the
-landing commit repeats the extracted ones (README, "Results").
+landing commit repeats the extracted ones (README, "Results"). The decoder, ATD and timing
+block have changed since, and their present figures are in "All ten leaves in the macro"
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1307,4 +1311,89 @@ ss_cold (3.681), 1.892 ns at ff_hot (1.821), 3.095 ns at sf_cold (2.960) and 3.3
 fs_hot (3.170), and a split of at least 414 mV (tt); the read energy stayed 6.78 pJ, standby
 0.928 uA, the current in retention 0.283 uA, and the wake peak at ff_hot rose from 2.03 to
 2.43 mA. ``make mismatch-search`` was not run on this design.
+
+All ten leaves in the macro
+---------------------------
+
+With the ATD, timing block and decoder extracted like the other leaves and their circuits as
+first drawn (commit 893d741), the search bench failed at every corner:
+
+=========  ===========  ========  =====================================================
+Corner     Wrong bits   Glitches  Note
+=========  ===========  ========  =====================================================
+tt         40           8         A0 1.35 ns late kept word 14; the read after a write
+                                  whose address moves to word 1 as WE falls gave word 5
+ss_cold    180          0         no write wrote
+ff_hot     32           0
+sf_cold    40           8
+fs_hot     32           0
+ss_hot     172          0         no write wrote; the first read after CE rose, the only
+                                  one timed, took 4.35 ns
+=========  ===========  ========  =====================================================
+
+ss_hot is ss at 1.08 V and 85 C (``signoff sim benches/crossings.toml search --corner
+ss_hot``). The causes and the variants tried are in ``doc/failures.rst`` ("Decoder latches
+closed on the old address" and "Release latch left set by a short ATR").
+
+The mended blocks, extracted, on their own benches (clean-clone CI of ac23ebf):
+
+==========================  =========  =========  =========  ===========
+Row (limit)                 tt         ss_cold    ff_hot     first drawn
+==========================  =========  =========  =========  ===========
+atr_width (0.8 ns)          0.437 ns   0.719 ns   0.327 ns   0.894 ns
+ce_pulse (1.35 ns)          0.813 ns   1.307 ns   0.578 ns   1.433 ns
+timing_we_enable (1.25 ns)  0.819 ns   1.189 ns   0.658 ns   1.241 ns
+timing_wlen_to_seq (0.4)    0.197 ns   0.316 ns   0.138 ns   0.311 ns
+word_line_rise (0.35 ns)    0.366 ns   0.503 ns   0.276 ns   0.524 ns
+word_line_after_address     0.366 ns   0.504 ns   0.276 ns   0.995 ns
+==========================  =========  =========  =========  ===========
+
+The decoder's two rows are not met (signoff/pending); after an address change its word line
+now rises as fast as with the address steady, so both are the driver's own rise.
+
+``make late-edge`` (benches/late_edge.py) runs one macro transient at code 1: reads from word
+0 to 15 with A0 0.6 to 2.4 ns behind the other bits, from 15 to 0 with A3 1.2 to 2.4 ns
+behind, and four writes of word 5 at the pin minima whose address moves to word 1 as WE
+falls and 0.1, 0.3 and 0.5 ns after, each read back. On commit 85ecf4d, and at tt on ac23ebf,
+which has the same circuits and shunts every node of the macro decks with 1 TOhm:
+
+=========  ===========  =================  ===========================
+Corner     Wrong bits   Slowest access     Run
+=========  ===========  =================  ===========================
+tt         0            2.740 ns           make late-edge, ac23ebf
+ss_cold    0            4.336 ns           make late-edge
+ff_hot     0            2.000 ns           make late-edge
+sf_cold    0            3.401 ns           make late-edge
+fs_hot     0            3.585 ns           make late-edge
+ss_hot     0            4.492 ns           make late-edge
+=========  ===========  =================  ===========================
+
+The slowest access is over every read, those timed from their late edge and those after a
+write included. At ss_hot it is an ordinary read from word 15 to 0 with every address bit
+falling (4.492 ns); the reads timed from a late edge took at most 4.425 ns there.
+
+``make access-crossings`` runs the search bench at the ten crossings of tt, ss and ff with
+1.08 and 1.32 V and -40 and 85 C that are not corners of CI (res and cap corners as the CI
+corner of the same process), on commit 85ecf4d and on ac23ebf (the same circuits, with the
+shunts; ss 1.32 V -40 C failed its operating point on both decks of 85ecf4d):
+
+==============================  ==========  ==========  ==========  ===========  ==============  ========
+Crossing                        Kept code   Access      Split       Wrong bits   Highest line    Commit
+                                                                                 over VDD
+==============================  ==========  ==========  ==========  ===========  ==============  ========
+ss_hot (1.08 V, 85 C)           1           4.484 ns    459.7 mV    0            42.9 mV         85ecf4d
+ss_cold_high (1.32 V, -40 C)    1           2.548 ns    478.8 mV    0            119.5 mV        ac23ebf
+ss_hot_high (1.32 V, 85 C)      1           2.869 ns    519.2 mV    0            57.4 mV         85ecf4d
+tt_cold_low (1.08 V, -40 C)     1           3.416 ns    442.8 mV    0            48.6 mV         85ecf4d
+tt_hot_low (1.08 V, 85 C)       1           3.530 ns    456.6 mV    0            42.3 mV         85ecf4d
+tt_cold_high (1.32 V, -40 C)    1           2.132 ns    454.1 mV    0            75.5 mV         85ecf4d
+tt_hot_high (1.32 V, 85 C)      1           2.384 ns    506.1 mV    0            73.6 mV         85ecf4d
+ff_hot_low (1.08 V, 85 C)       1           2.807 ns    388.9 mV    0            45.3 mV         ac23ebf
+ff_cold (1.32 V, -40 C)         1           1.780 ns    473.2 mV    0            50.4 mV         ac23ebf
+ff_cold_low (1.08 V, -40 C)     1           2.687 ns    361.6 mV    0            82.0 mV         ac23ebf
+==============================  ==========  ==========  ==========  ===========  ==============  ========
+
+The search bench also runs its 0.9 V variant at each crossing, because the 0.9 V stretch row
+follows the corner given; those runs are outside the specified supply range and are not
+recorded here.
 

@@ -8,14 +8,14 @@ carries the dynamic bit-line loads and address transition detection of Miyaji et
 and II.B), with a 6T cell, one sense stage per column and a sense delay trimmed by a
 power-up search.
 
-Everything is hand-written SPICE in `cells/`, one block a file. The column slice is drawn
-by `layout/colslice.py` from the kit's parametric cells, and the macro is simulated with
-the slice extracted from that layout. `model/` is a Python model of the read (split, access
-and read-failure probability against trim code) whose parameters come from block
-simulations at each corner. `rtl/trim_search.sv` is the power-up search that finds the trim
-code, with its cocotb testbench in `tb/` and its pass through the kit's stock OpenROAD flow
-in `flow/`. The datasheet for a chip team that integrates the macro is
-`doc/datasheet.rst`.
+Everything is hand-written SPICE in `cells/`, one block a file. Every leaf is drawn by its
+own script in `layout/` from the kit's parametric cells, and the macro is simulated with all
+of them extracted from those layouts; the top level is not drawn yet. `model/` is a Python
+model of the read (split, access and read-failure probability against trim code) whose
+parameters come from block simulations at each corner. `rtl/trim_search.sv` is the power-up
+search that finds the trim code, with its cocotb testbench in `tb/` and its pass through the
+kit's stock OpenROAD flow in `flow/`. The datasheet for a chip team that integrates the
+macro is `doc/datasheet.rst`.
 
 ```
   A[3:0] CE WE                                 T[2:0]
@@ -37,60 +37,61 @@ in `flow/`. The datasheet for a chip team that integrates the macro is
 ## Results
 
 "Run" names the bench and corner of the `signoff run` in `.ci/run` on a clean clone that
-made the figure. "Extracted" means the macro with its sixteen column slices and seven of its
-other leaves (trim delay, bias, retention stage, periphery header, array switch and clamps)
-extracted from their drawn layouts (capacitance only), and the ATD, the timing block and the
-decoder on schematic transistors.
+made the figure. "Extracted" means the macro with its sixteen column slices and all ten of
+its other leaves extracted from their drawn layouts (capacitance only).
 
-Every figure below comes from the clean-clone CI run of commit c00304e, the first with the
-drawn leaves in the macro; the full table at every corner is in `doc/datasheet.rst`. Against
-the run of 9c9346f (before the other leaves were drawn) access rose by 0.07 to
-0.19 ns, the split by 41 to 117 mV (the drawn trim delay releases later at every code), and
-the access at tt went from 2.42 to 2.53 ns, over the 2.5 ns stretch row.
+Every figure below comes from the clean-clone CI run of commit ac23ebf, the first with all
+ten leaves extracted in the macro; the full table at every corner is in `doc/datasheet.rst`.
+Against the run of c00304e, which had the decoder, ATD and timing block on their schematics,
+access rose by 0.10 to 0.48 ns (2.53 to 2.73 ns at tt, 3.87 to 4.34 ns at ss_cold), the read
+energy from 6.78 to 7.39 pJ and the highest bit line at tt from 53 to 87 mV; the measuring
+transient also gained three reads (below), and its slowest read at ss_cold is one of them.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 3.87 ns | ss_cold (worst of five) | extracted | search at each corner |
-| bit-line split at release | at least 90 mV | 414 mV | tt (worst of five) | extracted | search at each corner |
+| access time | at most 4.5 ns | 4.34 ns | ss_cold (worst of five) | extracted | search at each corner |
+| bit-line split at release | at least 90 mV | 415 mV | tt (worst of five) | extracted | search at each corner |
 | sense offset sigma | at most 12 mV | 9.1 mV | tt, 50 samples | schematic | sa_offset at tt |
 | read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
-| standby leakage | at most 1.0 uA | 0.93 uA | ff_hot | extracted | standby at ff_hot |
-| read energy | at most 8 pJ | 6.78 pJ | tt | extracted | search at tt |
+| standby leakage | at most 1.0 uA | 0.966 uA | ff_hot | extracted | standby at ff_hot |
+| read energy | at most 8 pJ | 7.39 pJ | tt | extracted | search at tt |
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
 | function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
-| model's access against the macro's | at most 10% | 3.9% | ss_cold (worst of five) | model against extracted | model at each corner |
-| model's access (project row) | at most 4.5 ns | 3.74 ns | ss_cold | model | model at ss_cold |
+| model's access against the macro's | at most 10% | 3.8% | ss_cold (worst of five) | model against extracted | model at each corner |
+| model's access (project row) | at most 4.5 ns | 4.17 ns | ss_cold | model | model at ss_cold |
 | search logic's bench | 0 failed checks | 0 | one run | RTL in Icarus | logic |
 | search logic after reset | 0 unknown outputs | 0 | one run | RTL in Icarus | logic |
 | flow violations | 0 | 0 | routed | stock OpenROAD flow | flow |
 | flow setup slack | at least 0 | 0.42 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
 | flow hold slack | at least 0 | 0.06 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
-| access time at typical (stretch) | at most 2.5 ns | 2.53 ns, not met (signoff/pending) | tt | extracted | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.17 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
+| access time at typical (stretch) | at most 2.5 ns | 2.73 ns, not met (signoff/pending) | tt | extracted | search at tt |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.73 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
 | hold SNM at 0.50 V, mean minus 3 sigma (project row) | at least 50 mV | 161.6 mV | sf_cold (worst of five), 50 samples | schematic | snm_hold at each corner |
-| array rail in retention (project row) | at least 0.55 V | 0.583 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
+| array rail in retention (project row) | at least 0.55 V | 0.582 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
 | current in retention (project row) | at most 0.25 uA | 0.283 uA, not met (signoff/pending) | ff_hot | extracted | retention_hold at ff_hot |
 | wrong bits after waking (project row) | 0 | 0 | ss_cold, ff_hot, fs_hot | extracted | retention_wake |
-| peak current from VDD while waking (project row) | at most 5 mA | 2.43 mA | ff_hot | extracted | retention_wake at ff_hot |
+| peak current from VDD while waking (project row) | at most 5 mA | 2.76 mA | ff_hot | extracted | retention_wake at ff_hot |
 | wrong bits after RET rises in a write (project row) | 0 | 0 | ss_cold, ff_hot | extracted | retention_misuse |
 
 The search keeps the first passing code plus one step at each corner:
 
 | Corner | First code | Kept code | Split at first code | Access | Split at kept code | Highest bit line over VDD |
 |---|---|---|---|---|---|---|
-| tt | 0 | 1 | 484 mV | 2.53 ns | 414 mV | 53 mV |
-| ss_cold | 0 | 1 | 453 mV | 3.87 ns | 476 mV | 63 mV |
-| ff_hot | 0 | 1 | 500 mV | 1.89 ns | 530 mV | 37 mV |
-| sf_cold | 0 | 1 | 414 mV | 3.09 ns | 430 mV | 53 mV |
-| fs_hot | 0 | 1 | 463 mV | 3.32 ns | 501 mV | 47 mV |
+| tt | 0 | 1 | 486 mV | 2.73 ns | 415 mV | 87 mV |
+| ss_cold | 0 | 1 | 454 mV | 4.34 ns | 477 mV | 50 mV |
+| ff_hot | 0 | 1 | 503 mV | 1.99 ns | 527 mV | 45 mV |
+| sf_cold | 0 | 1 | 420 mV | 3.41 ns | 434 mV | 52 mV |
+| fs_hot | 0 | 1 | 464 mV | 3.57 ns | 500 mV | 41 mV |
 
 Access is the slowest and split the smallest over every read of the measuring transient
 that ends on a new word, which includes the first read after CE rises, reads right after
-writes, reads whose address moves during development and the CE pulse. The highest bit line
-(bl_over_vdd_mv) is over the whole measuring transient; the aim of at most 30 mV above VDD
-is not met and is on `signoff/pending`. Delay, split and access against every code are in
-`doc/records.rst`.
+writes, reads whose address moves during development, the CE pulse, the read after a write
+whose address moves to another word as WE falls, and a read whose A0 comes 1.35 ns after the
+other bits. At ss_cold the slowest is the read after a write whose address moves 0.5 ns
+after WE falls, timed from that edge. The highest bit line (bl_over_vdd_mv) is over the whole
+measuring transient; the aim of at most 30 mV above VDD is not met and is on
+`signoff/pending`. Delay, split and access against every code are in `doc/records.rst`.
 
 ## Pins
 
@@ -123,12 +124,16 @@ RET exactly 1 ns after CE falls, lowers it 10 ns later and reads words 10, 9 and
 rising exactly 20 ns after that. The misuse bench raises RET during a write, a violated
 minimum, and reads the fifteen other words back.
 
-A CE low pulse shorter than the minimum gives either no ATR pulse or a full one (0.1 ns
-gave none and 0.2 ns a full one at ss_cold, `doc/records.rst`). The WE minimum is set by the
-ATR pulse that WE rising starts, because the write is enabled only once it has ended. The
-least WE high that wrote was 1.75 ns at ss_cold and fs_hot, 1.5 ns at sf_cold and 1.25 ns
-at tt (`make we-pulse`, `doc/records.rst`). The address set-up is specified at 0.1 ns,
-although every corner bench also writes one word whose address moves with WE rising.
+On the design before the ATD was drawn, a CE low pulse shorter than the minimum gave either
+no ATR pulse or a full one (0.1 ns gave none and 0.2 ns a full one at ss_cold, in the record
+of commit 620f219, `doc/records.rst`); that was not repeated with the drawn ATD.
+The WE minimum is set by the ATR pulse that WE rising starts, because the write is enabled
+only once it has ended. At every corner the search bench writes five words with WE high for
+exactly 2.0 ns, and `make late-edge` four more whose address moves as WE falls or up to 0.5
+ns after. How far under 2.0 ns a write still succeeds was last swept on commit d387f9a
+(`make we-pulse`), before the ATD and timing block were drawn, and is not known for the
+present design. The address set-up is specified at 0.1 ns, although every corner bench also
+writes one word whose address moves with WE rising.
 
 ## The column slice
 
@@ -156,25 +161,26 @@ drawn"). The top level is not drawn yet: the macro's benches join the extracted 
 | Block | Size (um) | Area (um2) | Devices | Block rows | In the macro |
 |---|---|---|---|---|---|
 | colslice (each of 16) | 7.40 x 102.4 (7.56 with its wells) | 773.8 | 159 | slice_read | extracted |
-| rowdec | 17.4 x 132.3 | 2,303.4 | 244 | word_line_rise, word_line_after_address: not met | schematic |
-| atd | 26.4 x 25.2 | 665.6 | 174 | atr_width, ce_pulse: not met | schematic |
+| rowdec | 17.4 x 132.6 | 2,308.1 | 246 | word_line_rise, word_line_after_address: not met | extracted |
+| atd | 26.4 x 25.2 | 665.7 | 174 | atr_width, ce_pulse | extracted |
 | trim_delay | 23.8 x 35.5 | 843.7 | 37 and 7 MIM | trim_span | extracted |
-| timing | 16.3 x 51.1 | 834.5 | 87 | timing_wlen_to_seq, timing_we_enable | schematic |
+| timing | 16.3 x 51.8 | 845.8 | 87 | timing_wlen_to_seq, timing_we_enable | extracted |
 | sa_bias | 15.3 x 16.5 | 253.6 | 32 | bias_settling | extracted |
 | ret_stage | 21.1 x 8.3 | 175.2 | 32 and 4 MIM | clamp_release | extracted |
 | periph_header | 47.6 x 55.3 | 2,631.3 | 2 thick-oxide PMOS (164 fingers) | header_leakage, header_drop | extracted |
 | array_switch | 6.5 x 6.7 | 43.2 | 2 | switch_rail | extracted |
 | clamps | 10.0 x 20.3 | 202.7 | 32 | clamp_load | extracted |
 
-Seven leaves are simulated extracted in every macro bench. The ATD, the timing block and the
-decoder are drawn and checked on their own, but the macro still simulates their schematics,
-because each broke a case of the macro when it went in (signoff/pending, drawn_leaves_in_macro):
-the ATD tuned for its drawn wiring left one read's split at 60.6 mV at ss_cold, the drawn
-timing block enables a write 0.23 ns late there, and the drawn decoder's address latches
-were too slow for WLEN until they were resized, after which a write case failed. The rows of
-the ATD and the decoder that are not met are on `signoff/pending` with their attempts.
+Every macro bench simulates all ten leaves extracted. The decoder's address latches are
+closed while a word line may be on, so that an address edge late in a read or a write
+reaches the decoder only after ATR has turned the line off. Their clocks close a few tenths
+of a nanosecond after WLEN rises, so an edge that lands as the word line turns on still gets
+in at once, and a later edge is let in by its own ATR pulse, within which the latches and the
+predecoded lines settle with their drawn wiring. `make late-edge` sweeps such edges at every
+corner (`doc/records.rst`, "All ten leaves in the macro"). The decoder's own rows are not met:
+its word-line driver rises in 0.503 ns at ss_cold against 0.35 ns (signoff/pending).
 
-The leaves alone come to 20,335 um2 (the sixteen slices 12,381), over the 18,000 um2 that the
+The leaves alone come to 20,350 um2 (the sixteen slices 12,381), over the 18,000 um2 that the
 whole macro is budgeted, before any top-level wiring: the header and the decoder's latches and
 predecoders are the places to win it back (signoff/pending).
 
@@ -204,9 +210,9 @@ Each works alone on a fresh clone: both first build the Python venv in `build/ve
 `requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
 needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
 reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
-bit lines and Q). On a fresh clone of 8f8d386 with an empty HOME and 8 cores it took 2.7
-minutes in all (2 min 44 s of wall time, venv and layouts included), with the tests running
-beside it.
+bit lines and Q). On a fresh clone of ac23ebf with an empty HOME and 8 cores it took 3.7
+minutes in all (3 min 45 s of wall time, venv and layouts included), with nothing running
+beside it, and read every bit right (access 2.51 to 2.74 ns).
 
 `make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
 search logic's testbench in Icarus and `make flow` its pass through the stock OpenROAD flow
@@ -234,27 +240,22 @@ configurations side by side, each into `build/NAME.signoff.log`), prints
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
 
-The clean-clone CI run of commit c00304e ended SIGNOFF OPEN for fesram: 21 of its 22 rows
-and all four planted faults passed, and the one that failed, the current in retention
-(0.283 uA against 0.25 at ff_hot), is on `signoff/pending`; the stretch row of access at tt
-(2.53 ns against 2.5) was missed and is on the list too. The slice and seven other leaves
-ended SIGNOFF PASS (DRC, LVS, extraction and their rows, and the planted faults of the slice
-and the trim delay), and the ATD and the decoder SIGNOFF OPEN, their unmet rows on the list.
-So fesram is not signed off. The CI run has no `../shared/lock` beside it, so there the lock
-check is not applicable. The run before
-the retention mode, of 3e1bb26, ended SIGNOFF PASS on both configurations. `signoff run signoff/fesram.toml --release` on
-commit 0da8564, from this working tree beside the locked limits in `../shared/lock` (so its
-lock check compared them), ended SIGNOFF PASS: the lock (2 of 2), all sixteen rows and the
-three planted faults, in 25.5 minutes of wall time and 135 CPU minutes.
-`signoff run signoff/colslice.toml --release` on the same commit ended SIGNOFF PASS too.
+The clean-clone CI run of commit ac23ebf, with `../shared/lock` beside the clone so that the
+lock check compared the locked limits, ended SIGNOFF OPEN for fesram: the lock (2 of 2), 21
+of its 22 rows and all four planted faults passed, and the one that failed, the current in
+retention (0.283 uA against 0.25 at ff_hot), is on `signoff/pending`; the stretch row of
+access at tt (2.73 ns against 2.5) was missed and is on the list too. The slice and eight
+other leaves ended SIGNOFF PASS (lock, DRC, LVS, extraction and their rows, and the planted
+faults of the slice and the trim delay), and the decoder SIGNOFF OPEN, its two unmet rows on
+the list. So fesram is not signed off. The run before the retention mode, of 3e1bb26, ended
+SIGNOFF PASS on both configurations.
 
 `signoff/pending` holds the current in retention (0.283 uA against 0.25 uA, best 0.267 uA,
-three attempts); the ATD's and the decoder's unmet block rows with their attempts; the three
-leaves that the macro does not yet simulate extracted; the top level, which is not drawn
-(with the area budget); the access at tt against the 2.5 ns stretch row; and three of the
-project's own budgets: the 6 pJ read-energy budget (6.91 pJ, three attempts), the bit lines'
-rise above VDD (37 to 63 mV against 30 mV), and CI's CPU minutes against 65% of 6dfcdac's
-(202.3 against 62.4 on one machine).
+three attempts); the decoder's two unmet block rows with their attempts; the top level, which
+is not drawn (with the area budget); the access at tt against the 2.5 ns stretch row; and
+three of the project's own budgets: the 6 pJ read-energy budget, the bit lines' rise above
+VDD (41 to 87 mV against 30 mV), and CI's CPU minutes against 65% of 6dfcdac's (282.7
+against 62.4 on one machine).
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
@@ -269,12 +270,13 @@ a background or settling the array. Reads are spaced by the access that the sear
 0.7 ns, writes hold WE high for the pin table's 2.0 ns, and each transient ends 0.2 ns after
 its last operation. Lengths below are at tt, ss_cold and ff_hot at the nominal supply and
 at tt at 0.9 V, for the kept code 1, read from the end of each transient's raw file in the
-clean-clone CI run of 3e1bb26 (the demo's is from its program).
+clean-clone CI run of ac23ebf for the search bench and of 3e1bb26 for the others (the demo's
+is from its program).
 
 | Transient | Length (ns) | What it simulates, and why |
 |---|---|---|
 | search, search | 14.0, 16.7, 11.9, 23.3 | CE rising on word 15, then at each code from 0 the read of word 0 (checkerboard) and of word 15 (inverse), every address bit toggling, stopped at the first code that reads both right. This is what the power-up search does, and it gives the code and the edge-to-release timing that the measuring transient uses. The two words start written, because the measuring transient checks every write. |
-| search, measuring | 62.4, 63.3, 40.9, 91.0 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
+| search, measuring | 80.3, 92.0, 54.7, 124.1 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); the cases of address edges as the decoder's latches close (a fifth write, at the minimum set-up, whose address moves to word 1 as WE falls, and a read from word 0 to 15 with A0 1.35 ns after A1 to A3, where it lands as the word-line enable rises); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
 | pattern, two passes side by side | 85.8 each at tt | After its own search (as above), the checkerboard and then its inverse written into all sixteen words, each from the opposite data, and each write checked by the read that WE falling starts: every cell is written and read with both values (function at typical). |
 | model, macro read | 8.7 at tt | CE rising on word 15 and one read of word 0 at the code the model predicts: the transistor access that the model's access is judged against. The model's other runs are block decks. |
 | standby | 4.0 | The macro with CE low from the operating point: 2 ns to settle, then 2 ns over which the supply current is averaged. |
@@ -289,53 +291,55 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 8f8d386 on a clean clone with an empty HOME (8
-cores, nothing else running), timed by `/usr/bin/time -v` around `.ci/run`, beside those of
-c3e6a33 and of 6dfcdac, the design that the cost budget is set against, which ran the same
-way on this machine a day earlier. 8f8d386 (the circuits of c00304e, whose run took 202.3
-CPU minutes and 30.8 of wall time) took 29.4 minutes of wall time and 195.7 CPU minutes
-(11,611 s user, 129 s system); c3e6a33 took 22.6 and 147.6; 6dfcdac 19.5 and 96.0. The
-sign-off of fesram took 24.1 minutes for its rows and 4.6 for its four faults; the tests
+CPU minutes of each bench in the CI run of ac23ebf on a clean clone with an empty HOME (8
+cores; nothing else ran beside it but, in its last ten minutes while the planted faults ran,
+up to five single-thread ngspice decks of an operating-point trial), timed by `/usr/bin/time -v` around
+`.ci/run`, beside those of 8f8d386 (the circuits of c00304e, with the decoder, ATD and timing
+block on their schematics) and of 6dfcdac, the design that the cost budget is set against,
+which ran the same way on this machine. ac23ebf took 50.8 minutes of wall time and 282.7 CPU
+minutes (16,797 s user, 167 s system); 8f8d386 took 29.4 and 195.7; 6dfcdac 19.5 and 96.0.
+The sign-off of fesram took 41.0 minutes for its rows and 9.0 for its four faults; the tests
 and the other ten configurations run beside it, each configuration into its own log. The
 command benches print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do
 not, and their figure below is the sum of their runs' wall times, an upper bound on their
 CPU.
 
-| Bench | Corner | 8f8d386 | c3e6a33 | 6dfcdac |
+| Bench | Corner | ac23ebf | 8f8d386 | 6dfcdac |
 |---|---|---|---|---|
-| search | tt | 13.6 | 6.3 | 6.5 |
-| search | tt at 0.9 V (stretch row) | 6.8 | 5.5 | 5.5 |
-| search | ss_cold | 7.0 | 5.0 | 5.9 |
-| search | ff_hot | 6.4 | 5.6 | 6.2 |
-| search | sf_cold | 6.8 | 5.6 | 6.1 |
-| search | fs_hot | 5.9 | 5.7 | 6.1 |
-| pattern | tt (its own search, then two passes side by side) | 21.8 | 16.3 | 15.6 |
-| model | tt | 9.8 | 4.0 | 2.9 |
-| model | ss_cold | 4.7 | 4.1 | 2.9 |
-| model | ff_hot | 4.3 | 4.0 | 3.0 |
-| model | sf_cold | 12.5 (one delay deck run twice), against its 20 minute time-out | 4.0 | 3.1 |
-| model | fs_hot | 4.3 | 4.6 | 3.0 |
-| sa_offset | tt, 50 samples | at most 23.3 | at most 19.3 | at most 21.4 |
-| snm | five corners, 50 samples each | at most 0.9 | at most 0.9 | at most 1.0 |
-| standby | ff_hot | 0.7 | 0.8 | 0.7 |
-| retention_hold | five corners, five samples each, and ff_hot nominal | 10.8 | 9.2 | |
-| retention_wake | ss_cold, ff_hot, fs_hot | 6.2, 6.5, 6.0 | 6.0, 5.8, 5.7 | |
-| retention_misuse | ss_cold, ff_hot | 6.6, 5.5 | 6.1, 5.1 | |
-| snm_hold | five corners, 50 samples each | at most 1.0 | at most 1.0 | |
-| flow | one run | 1.1 | 1.2 | 1.0 |
+| search | tt | 18.1 | 13.6 | 6.5 |
+| search | tt at 0.9 V (stretch row) | 23.9, against its 40 minute time-out | 6.8 | 5.5 |
+| search | ss_cold | 12.4 | 7.0 | 5.9 |
+| search | ff_hot | 10.2 | 6.4 | 6.2 |
+| search | sf_cold | 11.1 | 6.8 | 6.1 |
+| search | fs_hot | 10.0 | 5.9 | 6.1 |
+| pattern | tt (its own search, then two passes side by side) | 23.8 | 21.8 | 15.6 |
+| model | tt | 6.8 | 9.8 | 2.9 |
+| model | ss_cold | 7.5 | 4.7 | 2.9 |
+| model | ff_hot | 12.6, against its 20 minute time-out | 4.3 | 3.0 |
+| model | sf_cold | 6.4 | 12.5 | 3.1 |
+| model | fs_hot | 6.7 | 4.3 | 3.0 |
+| sa_offset | tt, 50 samples | at most 33.8 | at most 23.3 | at most 21.4 |
+| snm | five corners, 50 samples each | at most 2.1 | at most 0.9 | at most 1.0 |
+| standby | ff_hot | 1.4 | 0.7 | 0.7 |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 15.4 | 10.8 | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 8.0, 8.9, 8.5 | 6.2, 6.5, 6.0 | |
+| retention_misuse | ss_cold, ff_hot | 7.9, 8.0 | 6.6, 5.5 | |
+| snm_hold | five corners, 50 samples each | at most 2.2 | at most 1.0 | |
+| flow | one run | 1.6 | 1.1 | 1.0 |
 | logic | one run | under 0.1 | under 0.1 | under 0.1 |
-| faults | planted faults | 4.6 minutes of wall time, four | 3.8, four | 2.9, three |
+| faults | planted faults | 9.0 minutes of wall time, four | 4.6, four | 2.9, three |
 
 The block configurations (DRC, LVS, extraction and three corners of a short bench each) end
-within the first ten minutes. The extracted leaves made each macro transient dearer; the tt
-search and model benches, which start first beside the sign-off's other first benches, rose
-most (13.6 and 9.8 against 7.0 and 4.7 at ss_cold), which the transients' lengths do not
-explain, and was not looked into. The wall time, 29.4 minutes (30.8 in the run of c00304e),
-is at the 30 minutes that CI aims at on 8 cores, and the model bench at sf_cold uses 12.5 of
-its 20 minutes.
+within the first ten minutes. Most of the rise over 8f8d386 is in operating points: in the
+decks of the search at 0.9 V and of the model's read at ff_hot, dynamic and true gmin
+stepping failed and source stepping solved, about eight minutes of CPU a deck in a cut-down
+copy of the 0.9 V search deck (`doc/failures.rst`, "Operating points that took minutes or
+failed"). The measuring transient is also longer, by its three new cases. The wall time,
+50.8 minutes, is over the 30 minutes that CI aims at on 8 cores, and the search at 0.9 V
+uses 23.9 of its 40 minutes and the model bench at ff_hot 12.6 of its 20.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
-is 62.4 CPU minutes, and 8f8d386 took 195.7 (row ci_cpu of `signoff/pending`). The attempts
+is 62.4 CPU minutes, and ac23ebf took 282.7 (row ci_cpu of `signoff/pending`). The attempts
 are in `doc/records.rst` ("Cost of the macro transients").
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
@@ -351,6 +355,7 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make address-pulse` | address pulses of 0.1 to 0.3 ns that return to the word being read, on A0 and on all four bits, at ss_cold, tt, ff_hot and fs_hot |
 | `make we-pulse` | writes with WE high from 1.0 to 2.5 ns at ss_cold, sf_cold, tt and fs_hot |
 | `make late-edge` | reads from word 0 to 15 with A0 0.6 to 2.4 ns behind the other bits and from 15 to 0 with A3 1.2 to 2.4 ns behind, and writes of word 5 whose address moves to word 1 0 to 0.5 ns after WE falls, at the five corners and at ss 1.08 V 85 C |
+| `make access-crossings` | the search at the ten crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C that are not corners of CI |
 | `make plain` | the macro in a plain deck at ss_cold, KLU, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
 | `make crossings` | search, snm, sa_offset and standby at ss 1.08 V 85 C, ff 1.08 V 85 C, ss_cold with bcs and ff_hot with wcs |
@@ -363,18 +368,18 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make energy-breakdown` | the search at tt, then a copy of the top with each block on its own supply: read energy by block |
 | `make loads-hold` | the bit lines after a read and over a 1 us idle, with the dynamic loads and with them held off, at every corner |
 
-Their results are in `doc/records.rst`, each with the commit it ran on. Those made before the
-read path was reworked for margin (commit 6dfcdac and before) say so; the mismatch search
-is of the present design, and the sixteen-sample split, the energy breakdown and the model
-records are of the design before the retention mode. With mismatch (five samples at ss_cold
-and at fs_hot, retention header and trim delay's clearing device in) every sample kept code
-1 and read right, with at least 282.4 mV of split and at most 3.72 ns of access; over sixteen
-samples at fs_hot the worst column's split was 309.6 mV in the mean with a sigma of 20.5 mV
-(mean minus three sigma 248.2 mV). The model's access agrees with the macro's within 1.4% at
-every corner at codes 0, 1, 3 and 7. The address-pulse record is of the present design: Q held and every word read right at
-the four corners swept, with partial ATR pulses for some widths under 0.3 ns. The crossings,
-drift, trim sweep, CE and WE pulse and plain-deck records are of 6dfcdac or earlier and were
-not repeated on the present design.
+Their results are in `doc/records.rst`, each with the commit it ran on. The late-edge sweep
+and the access crossings are of the present circuits (commit 85ecf4d, and ac23ebf, whose
+benches add only the node shunts): every late edge and every write at the pin minima read
+right at the five corners and at ss 1.08 V 85 C, with at most 4.49 ns of access, and the
+search kept code 1 and read right at each of the ten crossings, with at most 4.48 ns of
+access (ss 1.08 V 85 C). Every other record is of an earlier design and says so: the
+mismatch search (five samples at ss_cold and at fs_hot kept code 1 and read right, with at
+least 282.4 mV of split), the sixteen-sample split at fs_hot (mean 309.6 mV, sigma 20.5 mV),
+the energy breakdown, the model records (access within 1.4% of the macro's at every corner
+at codes 0, 1, 3 and 7) and the address-pulse record are of designs before the decoder, ATD
+and timing block were drawn, and the drift, trim sweep, CE and WE pulse, `make crossings` and
+plain-deck records of 6dfcdac or earlier. None of them was repeated on the present design.
 
 ## Plots
 
@@ -384,5 +389,5 @@ of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the dra
 (`make layout-plot`). The datasheet's plots (`doc/read_ss_cold.png`,
 `doc/wake_ss_cold.png`, `doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`,
 `doc/failure.png`) and its table of rows (`doc/rows.rst`) are generated by `doc/plots.py`
-and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of c00304e and from
+and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of ac23ebf and from
 `make model-records` on c35643a.
