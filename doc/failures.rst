@@ -632,9 +632,14 @@ Operating points that took minutes or failed
   to 0.3 ns took 504 s shunted, 114 s unshunted (gmin stepping solved), and 90 s shunted and
   66 s unshunted with gmin stepping skipped (``.options gminsteps=0``); with gmin stepping
   skipped, the ff_hot measuring deck took 73 s, but the sf_cold search deck failed source
-  stepping either way (224 s shunted). No one setting was quickest at every deck, so the
-  shunt alone was kept; in the clean-clone CI of ac23ebf the 0.9 V search took 23.9 CPU
-  minutes of its 40 and the model bench at ff_hot 12.6 of its 20.
+  stepping either way (224 s shunted). Over the macro decks of the clean-clone CI of ac23ebf,
+  each cut to 0.3 ns and shunted with gmin stepping skipped, source stepping solved every
+  deck at tt, ff_hot and fs_hot and all three wakes in 25 to 96 s, and failed the model's
+  reads at ss_cold and sf_cold and the misuse deck at ss_cold after 176 to 286 s; in CI,
+  with gmin stepping, only the tt measuring deck, both 0.9 V decks and the model's read at
+  ff_hot fell through to source stepping. No one setting was quickest at every deck, so the
+  shunt alone was kept: the 0.9 V search took 23.9 CPU minutes of its 40 and the model
+  bench at ff_hot 12.6 of its 20.
 - Run: ``signoff sim signoff/fesram.toml search`` at ff_hot and sf_cold before and after;
   the ff_hot measuring deck cut to 0.3 ns with and without the shunt.
 
