@@ -627,21 +627,22 @@ Operating points that took minutes or failed
   measuring deck in 82 s. The search bench took 10.4 CPU minutes at ff_hot (17.7 before),
   with access and split unchanged to the printed digit and the highest bit line 0.4 uV
   higher, and 11.3 at sf_cold, where it read every bit right (access 3.41 ns).
-- Still costly: shunted, the decks of the search at 0.9 V and of the model's read at ff_hot
-  fail dynamic and true gmin stepping and solve by source stepping. The 0.9 V search deck cut
+- Still costly: shunted, the search's measuring deck at tt, both of its decks at 0.9 V and
+  the model's read at ff_hot fail dynamic and true gmin stepping and solve by source
+  stepping. The 0.9 V search deck cut
   to 0.3 ns took 504 s shunted, 114 s unshunted (gmin stepping solved), and 90 s shunted and
   66 s unshunted with gmin stepping skipped (``.options gminsteps=0``); with gmin stepping
   skipped, the ff_hot measuring deck took 73 s, but the sf_cold search deck failed source
   stepping either way (224 s shunted). Over the macro decks of the clean-clone CI of ac23ebf,
   each cut to 0.3 ns and shunted with gmin stepping skipped, source stepping solved every
   deck at tt, ff_hot and fs_hot and all three wakes in 25 to 96 s, and failed the model's
-  reads at ss_cold and sf_cold and the misuse deck at ss_cold after 176 to 286 s; in CI,
-  with gmin stepping, only the tt measuring deck, both 0.9 V decks and the model's read at
-  ff_hot fell through to source stepping. No one setting was quickest at every deck, so the
+  reads at ss_cold and sf_cold and the misuse deck at ss_cold after 176 to 286 s (the search
+  decks at ss_cold, sf_cold and 0.9 V were stopped unfinished). No one setting was quickest at every deck, so the
   shunt alone was kept: the 0.9 V search took 23.9 CPU minutes of its 40 and the model
   bench at ff_hot 12.6 of its 20.
 - Run: ``signoff sim signoff/fesram.toml search`` at ff_hot and sf_cold before and after;
-  the ff_hot measuring deck cut to 0.3 ns with and without the shunt.
+  the decks of the clean-clone CI of ac23ebf cut to 0.3 ns, with and without the shunt and
+  gmin stepping.
 
 Two checks that stopped seeing the drawn blocks
 -----------------------------------------------

@@ -253,8 +253,9 @@ SIGNOFF PASS on both configurations.
 `signoff/pending` holds the current in retention (0.283 uA against 0.25 uA, best 0.267 uA,
 three attempts); the decoder's two unmet block rows with their attempts; the top level, which
 is not drawn (with the area budget); the access at tt against the 2.5 ns stretch row; and
-three of the project's own budgets: the 6 pJ read-energy budget, the bit lines' rise above
-VDD (41 to 87 mV against 30 mV), and CI's CPU minutes against 65% of 6dfcdac's (282.7
+three of the project's own budgets: the 6 pJ read-energy budget (7.39 pJ), the bit lines'
+rise above VDD (41 to 87 mV at the corners of CI and 119.5 mV at ss 1.32 V -40 C, against
+30 mV), and CI's CPU minutes against 65% of 6dfcdac's (282.7
 against 62.4 on one machine).
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
@@ -336,7 +337,12 @@ stepping failed and source stepping solved, about eight minutes of CPU a deck in
 copy of the 0.9 V search deck (`doc/failures.rst`, "Operating points that took minutes or
 failed"). The measuring transient is also longer, by its three new cases. The wall time,
 50.8 minutes, is over the 30 minutes that CI aims at on 8 cores, and the search at 0.9 V
-uses 23.9 of its 40 minutes and the model bench at ff_hot 12.6 of its 20.
+uses 23.9 of its 40 minutes and the model bench at ff_hot 12.6 of its 20. The clean-clone CI
+of c172abe, the same circuits and benches run the same way with nothing beside it, took 53.2
+minutes of wall time and 293.3 CPU minutes with every figure of the sign-off the same; there
+the search at 0.9 V took 26.4 CPU minutes and 27.5 minutes of wall time of its 40, and the
+model bench at ff_hot 13.3 CPU minutes and 14.9 of wall time of its 20, so a machine a third
+slower than this one would run either out of time.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
 is 62.4 CPU minutes, and ac23ebf took 282.7 (row ci_cpu of `signoff/pending`). The attempts
