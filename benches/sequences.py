@@ -7,7 +7,8 @@ READ_MARGIN = 0.7    # ns after the searched access before the next edge: one tr
 
 # PIN MINIMA (README pin table), applied exactly
 A_SETUP_MIN = 0.1    # ns, address and data ahead of WE rising
-WE_HIGH_MIN = 2.0    # ns; 1.75 ns was the least that wrote at ss_cold
+WE_HIGH_MIN = 2.0    # ns; 1.75 ns was the least that wrote at ss_cold on d387f9a, before the ATD
+                     # and timing block were drawn; not swept since
 CE_LOW_MIN = 0.3     # ns
 
 LATE_EDGE = 1.35     # ns, one address bit behind the others: at tt it lands as WLEN rises
