@@ -210,8 +210,8 @@ Each works alone on a fresh clone: both first build the Python venv in `build/ve
 `requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
 needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
 reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
-bit lines and Q). On a fresh clone of ac23ebf with an empty HOME and 8 cores it took 3.7
-minutes in all (3 min 45 s of wall time, venv and layouts included), with nothing running
+bit lines and Q). On a fresh clone of 7cdb1d9 with an empty HOME and 8 cores it took 3.8
+minutes in all (3 min 49 s of wall time, venv and layouts included), with nothing running
 beside it, and read every bit right (access 2.51 to 2.74 ns).
 
 `make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
@@ -255,8 +255,8 @@ three attempts); the decoder's two unmet block rows with their attempts; the top
 is not drawn (with the area budget); the access at tt against the 2.5 ns stretch row; and
 three of the project's own budgets: the 6 pJ read-energy budget (7.39 pJ), the bit lines'
 rise above VDD (41 to 87 mV at the corners of CI and 119.5 mV at ss 1.32 V -40 C, against
-30 mV), and CI's CPU minutes against 65% of 6dfcdac's (282.7
-against 62.4 on one machine).
+30 mV), and CI's CPU minutes against 65% of 6dfcdac's (308.9
+against 62.4 on one machine), with its wall time and the benches nearest their time-outs.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
 matplotlib, cocotb), built by `make venv`, on which the demo, the tests and the sign-off
@@ -292,60 +292,61 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of ac23ebf on a clean clone with an empty HOME (8
-cores; nothing else ran beside it but, in its last ten minutes while the planted faults ran,
-up to five single-thread ngspice decks of an operating-point trial), timed by `/usr/bin/time -v` around
-`.ci/run`, beside those of 8f8d386 (the circuits of c00304e, with the decoder, ATD and timing
-block on their schematics) and of 6dfcdac, the design that the cost budget is set against,
-which ran the same way on this machine. ac23ebf took 50.8 minutes of wall time and 282.7 CPU
-minutes (16,797 s user, 167 s system); 8f8d386 took 29.4 and 195.7; 6dfcdac 19.5 and 96.0.
-The sign-off of fesram took 41.0 minutes for its rows and 9.0 for its four faults; the tests
-and the other ten configurations run beside it, each configuration into its own log. The
-command benches print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do
-not, and their figure below is the sum of their runs' wall times, an upper bound on their
-CPU.
+CPU minutes of each bench in the CI run of 7cdb1d9 (the circuits and benches of ac23ebf) on a
+clean clone in a new temporary folder with an empty HOME and CI=true (8 cores, nothing else
+running), timed by `time` around `.ci/run`, beside those of 8f8d386 (the circuits of
+c00304e, with the decoder, ATD and timing block on their schematics) and of 6dfcdac, the
+design that the cost budget is set against, which ran the same way on this machine. 7cdb1d9
+took 56.9 minutes of wall time and 308.9 CPU minutes (305.9 user, 3.1 system); 8f8d386 took
+29.4 and 195.7; 6dfcdac 19.5 and 96.0. The sign-off of fesram took 44.7 minutes for its rows
+and 11.3 for its four faults; the tests and the other ten configurations run beside it, each
+configuration into its own log. There is no `../shared/lock` beside that clone, so its lock
+check was not applicable; the runs of ac23ebf and c172abe in a clone beside it compared the
+lock and passed, with the same figures. The command benches print their own `cpu_min`; the
+deck benches (snm, snm_hold, sa_offset) do not, and their figure below is the sum of their
+runs' wall times, an upper bound on their CPU. Wall minutes against the time-out are given
+where a bench uses more than half of it.
 
-| Bench | Corner | ac23ebf | 8f8d386 | 6dfcdac |
+| Bench | Corner | 7cdb1d9 | 8f8d386 | 6dfcdac |
 |---|---|---|---|---|
-| search | tt | 18.1 | 13.6 | 6.5 |
-| search | tt at 0.9 V (stretch row) | 23.9, against its 40 minute time-out | 6.8 | 5.5 |
-| search | ss_cold | 12.4 | 7.0 | 5.9 |
-| search | ff_hot | 10.2 | 6.4 | 6.2 |
-| search | sf_cold | 11.1 | 6.8 | 6.1 |
-| search | fs_hot | 10.0 | 5.9 | 6.1 |
-| pattern | tt (its own search, then two passes side by side) | 23.8 | 21.8 | 15.6 |
-| model | tt | 6.8 | 9.8 | 2.9 |
-| model | ss_cold | 7.5 | 4.7 | 2.9 |
-| model | ff_hot | 12.6, against its 20 minute time-out | 4.3 | 3.0 |
-| model | sf_cold | 6.4 | 12.5 | 3.1 |
-| model | fs_hot | 6.7 | 4.3 | 3.0 |
-| sa_offset | tt, 50 samples | at most 33.8 | at most 23.3 | at most 21.4 |
-| snm | five corners, 50 samples each | at most 2.1 | at most 0.9 | at most 1.0 |
+| search | tt | 20.4 (22.3 of wall time of its 40) | 13.6 | 6.5 |
+| search | tt at 0.9 V (stretch row) | 26.2 (27.3 of wall time of its 40) | 6.8 | 5.5 |
+| search | ss_cold | 13.6 | 7.0 | 5.9 |
+| search | ff_hot | 11.1 | 6.4 | 6.2 |
+| search | sf_cold | 12.4 | 6.8 | 6.1 |
+| search | fs_hot | 10.9 | 5.9 | 6.1 |
+| pattern | tt (its own search, then two passes side by side) | 24.6 | 21.8 | 15.6 |
+| model | tt | 8.2 | 9.8 | 2.9 |
+| model | ss_cold | 9.0 | 4.7 | 2.9 |
+| model | ff_hot | 13.4 (14.9 of wall time of its 20) | 4.3 | 3.0 |
+| model | sf_cold | 7.4 | 12.5 | 3.1 |
+| model | fs_hot | 8.0 | 4.3 | 3.0 |
+| sa_offset | tt, 50 samples | at most 38.2 | at most 23.3 | at most 21.4 |
+| snm | five corners, 50 samples each | at most 2.3 | at most 0.9 | at most 1.0 |
 | standby | ff_hot | 1.4 | 0.7 | 0.7 |
-| retention_hold | five corners, five samples each, and ff_hot nominal | 15.4 | 10.8 | |
-| retention_wake | ss_cold, ff_hot, fs_hot | 8.0, 8.9, 8.5 | 6.2, 6.5, 6.0 | |
-| retention_misuse | ss_cold, ff_hot | 7.9, 8.0 | 6.6, 5.5 | |
-| snm_hold | five corners, 50 samples each | at most 2.2 | at most 1.0 | |
-| flow | one run | 1.6 | 1.1 | 1.0 |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 15.6 | 10.8 | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 8.4, 9.0, 8.2 | 6.2, 6.5, 6.0 | |
+| retention_misuse | ss_cold, ff_hot | 8.1, 8.0 | 6.6, 5.5 | |
+| snm_hold | five corners, 50 samples each | at most 2.3 | at most 1.0 | |
+| flow | one run | 1.8 | 1.1 | 1.0 |
 | logic | one run | under 0.1 | under 0.1 | under 0.1 |
-| faults | planted faults | 9.0 minutes of wall time, four | 4.6, four | 2.9, three |
+| faults | planted faults | 11.3 minutes of wall time, four | 4.6, four | 2.9, three |
 
 The block configurations (DRC, LVS, extraction and three corners of a short bench each) end
 within the first ten minutes. Most of the rise over 8f8d386 is in operating points: in the
-decks of the search at 0.9 V and of the model's read at ff_hot, dynamic and true gmin
-stepping failed and source stepping solved, about eight minutes of CPU a deck in a cut-down
-copy of the 0.9 V search deck (`doc/failures.rst`, "Operating points that took minutes or
-failed"). The measuring transient is also longer, by its three new cases. The wall time,
-50.8 minutes, is over the 30 minutes that CI aims at on 8 cores, and the search at 0.9 V
-uses 23.9 of its 40 minutes and the model bench at ff_hot 12.6 of its 20. The clean-clone CI
-of c172abe, the same circuits and benches run the same way with nothing beside it, took 53.2
-minutes of wall time and 293.3 CPU minutes with every figure of the sign-off the same; there
-the search at 0.9 V took 26.4 CPU minutes and 27.5 minutes of wall time of its 40, and the
-model bench at ff_hot 13.3 CPU minutes and 14.9 of wall time of its 20, so a machine a third
-slower than this one would run either out of time.
+search's measuring deck at tt, both decks of the search at 0.9 V and the model's read at
+ff_hot, dynamic and true gmin stepping failed and source stepping solved, about eight minutes
+of CPU a deck in a cut-down copy of the 0.9 V search deck (`doc/failures.rst`, "Operating
+points that took minutes or failed"). The measuring transient is also longer, by its three
+new cases. The wall time, 56.9 minutes, is well over the 30 minutes that CI aims at on 8
+cores, and three benches use more than half of their time-out: the search at 0.9 V 27.3 of
+its 40 minutes, the search at tt 22.3 of 40 and the model bench at ff_hot 14.9 of 20, so a
+machine a third slower than this one would run the first and last out of time. The clean-clone
+CI runs of ac23ebf and c172abe took 50.8 and 53.2 minutes of wall time and 282.7 and 293.3
+CPU minutes.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
-is 62.4 CPU minutes, and ac23ebf took 282.7 (row ci_cpu of `signoff/pending`). The attempts
+is 62.4 CPU minutes, and 7cdb1d9 took 308.9 (row ci_cpu of `signoff/pending`). The attempts
 are in `doc/records.rst` ("Cost of the macro transients").
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
