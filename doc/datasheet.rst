@@ -52,7 +52,8 @@ word line is on, from a few tenths of a nanosecond after the word-line enable ri
 falls. An edge that lands as the word line turns on therefore still reaches the decoder at
 once, and a later one reaches it only after its own ATR pulse has turned the word line off.
 ``make late-edge`` reads right with the last address bit up to 2.4 ns behind the others, at
-every corner and at ss 1.08 V 85 C.
+every corner and at ss 1.08 V 85 C, except at ss_cold, where a falling A3 2.15 to 2.25 ns
+behind the others reads a wrong word.
 
 .. figure:: read_ss_cold.png
 
@@ -199,10 +200,14 @@ and -40 to 85 C.
      - at least 0.1 ns
      - the search bench writes word 0 at this set-up and word 15 with A moving together
        with WE, at every corner
-   * - A and D hold after WE falling
+   * - A hold after WE falling
      - at least 0 ns
      - the search bench moves A as WE falls, and 0.5 ns after it, at every corner, and
-       ``make late-edge`` 0.1 and 0.3 ns after it. No bench moves D as WE falls
+       ``make late-edge`` 0.1 and 0.3 ns after it
+   * - D hold after WE falling
+     - until the read that WE falling starts has put the written word on Q
+     - D that moves as WE falls is written in place of the data held during WE, at tt,
+       ss_cold and ff_hot
    * - T ahead of an address edge
      - at least 0.5 ns, and never moved during a read
      - the search bench steps T 0.5 ns ahead of each read pair

@@ -114,6 +114,7 @@ Every bench applies these minima exactly, over 1.08 to 1.32 V and -40 to 85 C:
 | WE high width | 2.0 ns |
 | address and data set-up to WE rising | 0.1 ns |
 | address hold after WE falling | 0 ns |
+| data hold after WE falling | until Q shows the written word (a D that moves as WE falls is written instead) |
 | CE falling to RET rising | 1 ns |
 | RET falling to the first access (wake time) | 20 ns |
 
