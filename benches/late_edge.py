@@ -7,11 +7,15 @@ from macro import BenchError, Op, Program, corner_from_env, figure, figure_cpu, 
 from sequences import A_SETUP_MIN, cycle, late_read, read, write, write_width
 
 A0_LATENESS = (0.6, 0.9, 1.1, 1.2, 1.3, 1.35, 1.4, 1.5, 1.6, 1.8, 2.0, 2.4)   # ns, word 0 to 15
-A3_LATENESS = (1.2, 1.6, 2.0, 2.4)                                          # ns, word 15 to 0
+A3_LATENESS = (1.2, 1.6, 2.0, 2.05, 2.1, 2.15, 2.2, 2.25, 2.3, 2.35, 2.4)    # ns, word 15 to 0; the
+                                                                            # fine steps span ss_cold's WLEN rise
 WRITE_DELAYS = (0.0, 0.1, 0.3, 0.5)   # ns from WE falling to the address moving on
 WRITE_WORD = 5
 NEXT_WORD = 1
 CODE = 1                              # the code the search keeps at the five corners
+# The transient's step, under the macro benches' 50 ps: at ss_cold a falling A3 2.15 to 2.25 ns
+# behind the other bits read a wrong word at 20 ps and read right at 50 ps (doc/failures.rst).
+STEP_PS = 20
 
 # Each address bit flips its own mask of the data, so words one bit apart differ in 8 bits or
 # more. The masks also make the word between a late read's edges (14, then 8) agree with its
@@ -131,7 +135,8 @@ def line(result):
 def main():
     corner = corner_from_env()
     program, late, writes = program_for(corner.vdd)
-    wave = simulate(corner, program, "late_edge", background=background(), q_start=Q_START)
+    wave = simulate(corner, program, "late_edge", background=background(), q_start=Q_START,
+                    step_ps=STEP_PS)
     results = judge(wave, program.ops, corner.vdd, previous=Q_START, strict=False)
     for result in results:
         print(line(result), file=sys.stderr)

@@ -179,6 +179,7 @@ def probes():
     return names + ["i(vdd)", "i(vdda)"]
 
 
+STEP_PS = 50   # ps, the transient's print step, which also caps its internal step
 SHUNT = ".options rshunt=1e12"   # 1 pA a volt from every node, for an operating point that fails
 
 
@@ -291,7 +292,7 @@ class Session:
     stderr says so; a failure of the second stops the bench.
     """
 
-    def __init__(self, folder, name, text, stop_ns, step_ps=50, saves=(), retry_text=None):
+    def __init__(self, folder, name, text, stop_ns, step_ps=STEP_PS, saves=(), retry_text=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
@@ -391,19 +392,20 @@ def operating_point_failed(message):
     return "op failed" in lowered or "initial timepoint" in lowered
 
 
-def macro_session(corner, program, name, saves=(), shunt=True, **start):
+def macro_session(corner, program, name, saves=(), shunt=True, step_ps=STEP_PS, **start):
     """A Session on the whole program's deck, with its retry deck, both shunted unless shunt
-    is False; start passes background and q_start to deck."""
+    is False; step_ps is the transient's step in ps, and start passes background and q_start
+    to deck."""
     title = f"fesram {name}"
     return Session(corner.folder, name, deck(corner, program, title, shunt=shunt, **start),
-                   program.stop, saves=saves,
+                   program.stop, step_ps=step_ps, saves=saves,
                    retry_text=retry_deck(corner, program, title, shunt=shunt, **start))
 
 
-def simulate(corner, program, name, saves=(), shunt=True, **start):
-    """One transient of the whole program; saves adds vectors to probes(), shunt is as for
-    macro_session, and start passes background and q_start to deck."""
-    session = macro_session(corner, program, name, saves=saves, shunt=shunt, **start)
+def simulate(corner, program, name, saves=(), shunt=True, step_ps=STEP_PS, **start):
+    """One transient of the whole program; saves adds vectors to probes(), shunt and step_ps
+    are as for macro_session, and start passes background and q_start to deck."""
+    session = macro_session(corner, program, name, saves=saves, shunt=shunt, step_ps=step_ps, **start)
     try:
         session.advance(program.stop)
         return session.snapshot()

@@ -12,6 +12,7 @@ WE_HIGH_MIN = 2.0    # ns; 1.75 ns was the least that wrote at ss_cold on d387f9
 CE_LOW_MIN = 0.3     # ns
 
 LATE_EDGE = 1.35     # ns, one address bit behind the others: at tt it lands as WLEN rises
+LATE_A3 = 2.2        # ns, A3 falling behind A0 to A2: at ss_cold it lands just after WLEN rises
 
 
 def cycle(vdd):
@@ -119,8 +120,9 @@ SEARCH_Q_START = CHECKERBOARD   # opposite to word 15, which CE rising reads
 # START STATE OF THE MEASURING TRANSIENT
 # Each written word starts holding data opposite to what is written into it, so every write
 # overturns every cell, and each word read after an address edge at the end of a write holds
-# data that differs from the word written.
-MEASURE_BACKGROUND = {0: INVERSE, 5: 0x3C3C, 10: 0x0FF0, 15: CHECKERBOARD}
+# data that differs from the word written. Word 8, between word 15 and word 0 in the late-A3
+# read, holds word 15's data as written, so no Q bit can move before the late edge.
+MEASURE_BACKGROUND = {0: INVERSE, 5: 0x3C3C, 8: INVERSE, 10: 0x0FF0, 15: CHECKERBOARD}
 MEASURE_Q_START = 0xF00F   # opposite to word 10, so every Q bit moves on the first read
 
 
@@ -180,8 +182,10 @@ def measure_program(vdd, code, atr_fall, release, period=None, energy_spacing=No
     write(program, time, 5, 0x3C3C, width, "word 5 written, address at its minimum set-up, moves to 1 as WE falls",
           setup=A_SETUP_MIN, next_word=1, next_data=MEASURE_BACKGROUND.get(1, 0x0000))
     time += A_SETUP_MIN + width + period
-    read(program, time, 0, CHECKERBOARD, "word 0 ahead of a late A0")
+    read(program, time, 15, INVERSE, "word 15 ahead of a late A3")
     time += period
+    late_read(program, time, 0, CHECKERBOARD, 3, LATE_A3, f"A3 {LATE_A3:g} ns after A0 to A2, word 15 to 0")
+    time += LATE_A3 + period
     late_read(program, time, 15, INVERSE, 0, LATE_EDGE, f"A0 {LATE_EDGE:g} ns after A1 to A3, word 0 to 15")
     time += LATE_EDGE + period
 

@@ -344,20 +344,34 @@ def test_retry_deck_holds_each_latch_by_its_bit_node_alone(tmp_path):
     assert "rshunt" not in macro.retry_deck(corner, program, "alone", shunt=False, q_start=0x0001)
 
 
-def test_macro_session_shunts_both_decks_unless_told_not_to(tmp_path, monkeypatch):
+def sessions_made(tmp_path, monkeypatch):
+    """A corner on a stub flat slice, the search program, and the list that a stand-in
+    Session fills with (text, retry_text, step_ps) for each session made."""
     netlist = tmp_path / "slice.spice"
     netlist.write_text(".SUBCKT colslice WL0 Q\nX0 xcell0_q xcell0_qb VSS VSS sg13_lv_nmos\n.ENDS\n")
     corner = macro.Corner("tt", 1.2, 1.2, tmp_path / "header.spice", netlist, tmp_path)
     program, _ = sequences.search_program(1.2)
     made = []
-    monkeypatch.setattr(macro, "Session", lambda folder, name, text, stop, saves, retry_text:
-                        made.append((text, retry_text)))
+    monkeypatch.setattr(macro, "Session", lambda folder, name, text, stop, step_ps, saves, retry_text:
+                        made.append((text, retry_text, step_ps)))
+    return corner, program, made
+
+
+def test_macro_session_shunts_both_decks_unless_told_not_to(tmp_path, monkeypatch):
+    corner, program, made = sessions_made(tmp_path, monkeypatch)
     macro.macro_session(corner, program, "shunted", q_start=0x0001)
     macro.macro_session(corner, program, "bare", q_start=0x0001, shunt=False)
-    (first, retry), (bare_first, bare_retry) = made
+    (first, retry, _), (bare_first, bare_retry, _) = made
     assert macro.SHUNT in first and macro.SHUNT in retry
     assert macro.SHUNT not in bare_first and macro.SHUNT not in bare_retry
     assert "xsense_bitn" in first and "xsense_bitn" not in retry
+
+
+def test_macro_session_passes_the_step_on(tmp_path, monkeypatch):
+    corner, program, made = sessions_made(tmp_path, monkeypatch)
+    macro.macro_session(corner, program, "default", q_start=0x0001)
+    macro.macro_session(corner, program, "fine", q_start=0x0001, step_ps=20)
+    assert [step for _, _, step in made] == [50, 20]
 
 
 # CYCLES AND THE MEASURING SEQUENCE
@@ -423,6 +437,20 @@ def test_late_read_moves_one_bit_behind_the_others():
     assert program.word_at(late.start + 0.1) == 14
     assert program.word_at(late.start + sequences.LATE_EDGE + 0.01) == 15
     assert late.expected == sequences.INVERSE
+
+
+def test_late_a3_read_falls_from_word_15_through_word_8_to_word_0():
+    program = sequences.measure_program(1.2, 1, 0.8, 1.5, period=3.0)
+    late = next(op for op in program.ops if "after A0 to A2" in op.label)
+    assert late.pins == ("A3",)
+    assert program.word_at(late.start - 0.01) == 15
+    assert program.word_at(late.start + 0.1) == 8
+    assert program.word_at(late.start + sequences.LATE_A3 - 0.01) == 8
+    assert program.word_at(late.start + sequences.LATE_A3 + 0.06) == 0
+    assert late.expected == sequences.CHECKERBOARD
+    assert sequences.measure_background()[8] == sequences.INVERSE   # word 15 as written
+    after = program.ops[program.ops.index(late) + 1]
+    assert after.start - late.start == pytest.approx(sequences.LATE_A3 + 3.0)
 
 
 def test_write_whose_address_moves_as_we_falls_reads_the_new_word():

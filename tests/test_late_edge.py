@@ -51,7 +51,7 @@ def test_the_address_returns_to_the_start_word_with_an_ordinary_read():
         else:
             assert before.pins == ("A0", "A1", "A2", "A3")
             kinds.append("ordinary")
-    assert kinds == ["ce"] + ["ordinary"] * 11 + ["read"] + ["ordinary"] * 3
+    assert kinds == ["ce"] + ["ordinary"] * 11 + ["read"] + ["ordinary"] * (len(late_edge.A3_LATENESS) - 1)
 
 
 def test_words_one_address_bit_apart_differ_in_eight_bits_or_more():
