@@ -206,12 +206,22 @@ build/we_pulse/%.log: FORCE
 	$(SIM) we_pulse --corner $* --out build/we_pulse/$* > $@ 2>&1 || (cat $@; exit 1)
 
 # reads whose last address bit follows the others late, and writes whose address moves on
-# after WE falls, at the five corners and at ss 1.08 V 85 C (make -j3 late-edge)
-late-edge: $(foreach c,ss_cold tt ff_hot sf_cold fs_hot ss_hot,build/late_edge/$(c).log)
+# after WE falls, then the late-A3 reads from CE, each its own transient, at the five corners
+# and at ss 1.08 V 85 C (make -j3 late-edge)
+LATE_CORNERS := ss_cold tt ff_hot sf_cold fs_hot ss_hot
+late-edge: $(foreach c,$(LATE_CORNERS),build/late_edge/$(c).log build/late_edge/$(c).ce.log)
 
 build/late_edge/ss_hot.log: FORCE
 	@mkdir -p build/late_edge
 	$(CROSS) late_edge --corner ss_hot --out build/late_edge/ss_hot $(KEEP)
+
+build/late_edge/ss_hot.ce.log: FORCE
+	@mkdir -p build/late_edge
+	$(CROSS) late_edge_ce --corner ss_hot --out build/late_edge/ss_hot_ce $(KEEP)
+
+build/late_edge/%.ce.log: FORCE
+	@mkdir -p build/late_edge
+	$(SIM) late_edge_ce --corner $* --out build/late_edge/$*_ce $(KEEP)
 
 build/late_edge/%.log: FORCE
 	@mkdir -p build/late_edge

@@ -38,6 +38,15 @@ def background():
 
 Q_START = background()[0] ^ 0xFFFF   # every Q bit moves as CE rises
 
+# READS FROM CHIP ENABLE
+# Each its own transient from the set state: CE rises on word 15 and reads it, CE_IDLE later
+# A0 to A2 fall, and A3 follows them by the lateness, a read of word 0 through word 8. Word 8
+# holds word 15's data, so no Q bit can move before the late edge.
+CE_WORDS = {15: 0xAAAA, 8: 0xAAAA, 0: 0x5555}
+CE_Q_START = 0x5555                   # opposite to word 15, which CE rising reads
+CE_IDLE = 8.0                         # ns from CE rising to the early bits
+CE_A3_LATENESS = (2.0, 2.05, 2.1, 2.15, 2.2, 2.25, 2.3, 2.35, 2.4)   # ns, across WLEN rising at ss_cold
+
 
 # PROGRAM
 
@@ -87,6 +96,25 @@ def program_for(vdd, a0_lateness=A0_LATENESS, a3_lateness=A3_LATENESS, write_del
     return program, late, writes
 
 
+def ce_background():
+    return [CE_WORDS.get(word, 0x0000) for word in range(16)]
+
+
+def ce_program(vdd, lateness, code=CODE):
+    """CE rises on word 15 at 1 ns, and CE_IDLE later the read of word 0 whose A3 falls
+    lateness ns after A0 to A2. Returns the program and that late read."""
+    program = Program()
+    program.code(0.0, code)
+    program.address(0.0, 15)
+    program.drive("CE", 1.0, 1)
+    program.add(Op("ce", 1.0, 15, CE_WORDS[15], "CE rising, word 15", ("CE",)))
+    time = 1.0 + CE_IDLE
+    op = late_read(program, time, 0, CE_WORDS[0], 3, lateness,
+                   f"A3 {lateness:g} ns after A0 to A2 from CE, word 15 to 0")
+    program.close(time + lateness + cycle(vdd))
+    return program, op
+
+
 # FIGURES
 
 def checked(result):
@@ -127,13 +155,70 @@ def summarize(results, late, writes):
     }
 
 
+def summarize_ce(runs):
+    """The figures of the reads from CE. runs holds (lateness, late read, judge results of its
+    transient) in sweep order. worst_late_ns is the first lateness in that order whose
+    transient read a wrong bit; the access and the split are over the late reads alone."""
+    if not runs:
+        raise BenchError("no transient from CE")
+    errors, failed, access, split = 0, [], [], []
+    for lateness, op, results in runs:
+        entries = [checked(result) for result in results]
+        late = [(result, entry) for result, entry in zip(results, entries) if entry[0] is op]
+        if len(late) != 1:
+            raise BenchError(f"{op.label}: not judged")
+        result, (_, wrong, timed) = late[0]
+        count = sum(entry[1] for entry in entries)
+        errors += count
+        if count:
+            failed.append(lateness)
+        if wrong == 0 and timed is not None:
+            access.append(timed)
+        values = result.get("split")
+        if not isinstance(values, list) or not all(isinstance(value, numbers.Real) and math.isfinite(value)
+                                                   for value in values):
+            raise ValueError(f"{op.label}: {values!r} is not a list of splits")
+        split.extend(values)
+    if not access:
+        raise BenchError("no read from CE was timed")
+    if not split:
+        raise BenchError("no read from CE released after its late edge")
+    return {
+        "errors": errors,
+        "worst_late_ns": failed[0] if failed else 0.0,
+        "t_access_ns": waves.worst(access, "max") * 1e9,
+        "split_mv": waves.worst(split, "min") * 1e3,
+    }
+
+
 def line(result):
     access = "not timed" if result["access"] is None else f"{result['access'] * 1e9:.3f} ns"
     return f"{result['op'].label}: {result['errors']} wrong, access {access}"
 
 
+def main_ce(corner):
+    runs = []
+    for lateness in CE_A3_LATENESS:
+        program, op = ce_program(corner.vdd, lateness)
+        wave = simulate(corner, program, f"ce_a3_{lateness:g}", background=ce_background(),
+                        q_start=CE_Q_START, step_ps=STEP_PS)
+        results = judge(wave, program.ops, corner.vdd, previous=CE_Q_START, strict=False)
+        for result in results:
+            split = ", ".join(f"{value * 1e3:.1f}" for value in result["split"])
+            print(f"{line(result)}, split at release [{split}] mV", file=sys.stderr)
+        runs.append((lateness, op, results))
+    for name, value in summarize_ce(runs).items():
+        figure(name, value)
+    figure_cpu()
+
+
 def main():
     corner = corner_from_env()
+    if sys.argv[1:] == ["ce"]:
+        main_ce(corner)
+        return
+    if sys.argv[1:]:
+        raise BenchError(f"{' '.join(sys.argv[1:])}: the only mode is ce")
     program, late, writes = program_for(corner.vdd)
     wave = simulate(corner, program, "late_edge", background=background(), q_start=Q_START,
                     step_ps=STEP_PS)

@@ -167,3 +167,95 @@ def test_a_result_without_its_errors_fails():
     del results[0]["errors"]
     with pytest.raises(ValueError):
         late_edge.summarize(results, late, writes)
+
+
+# READS FROM CHIP ENABLE
+
+@pytest.mark.parametrize("lateness", late_edge.CE_A3_LATENESS)
+def test_read_from_ce_falls_through_word_8_then_a3_follows(lateness):
+    program, op = late_edge.ce_program(1.08, lateness)
+    ce, late = program.ops
+    assert (ce.kind, ce.address, ce.expected, ce.pins) == ("ce", 15, 0xAAAA, ("CE",))
+    assert edge_times(program, "CE", 0.0, 100.0) == pytest.approx([1.0])
+    assert op is late and op.pins == ("A3",) and op.expected == 0x5555
+    start = 1.0 + late_edge.CE_IDLE
+    for bit in range(3):
+        assert edge_times(program, f"A{bit}", 0.5, 100.0) == pytest.approx([start])
+    assert edge_times(program, "A3", 0.5, 100.0) == pytest.approx([start + lateness])
+    assert program.word_at(start - 0.01) == 15
+    assert program.word_at(start + lateness - 0.01) == 8
+    assert program.word_at(start + lateness + 0.01) == 0
+    assert op.end == pytest.approx(start + lateness + sequences.cycle(1.08))
+    assert program.level("T0", 0.0) == 1 and program.level("T1", 0.0) == 0
+
+
+def test_the_sweep_from_ce_steps_by_at_most_0_05_ns_across_2_0_to_2_4():
+    sweep = late_edge.CE_A3_LATENESS
+    assert sweep[0] == pytest.approx(2.0) and sweep[-1] == pytest.approx(2.4)
+    assert all(0 < b - a <= 0.05 + 1e-9 for a, b in zip(sweep, sweep[1:]))
+
+
+def test_the_words_from_ce_keep_q_still_until_the_late_edge():
+    rows = late_edge.ce_background()
+    assert (rows[15], rows[8], rows[0]) == (0xAAAA, 0xAAAA, 0x5555)
+    assert late_edge.CE_Q_START ^ rows[15] == 0xFFFF
+    assert rows[8] == rows[15] and rows[0] ^ rows[15] == 0xFFFF
+
+
+def ce_run(lateness, ce_access_ns, errors, access_ns, split_mv):
+    ce = macro.Op("ce", 1.0, 15, 0xAAAA, "ce")
+    late = macro.Op("read", 9.0, 0, 0x5555, f"late {lateness}")
+    results = [dict(judged(ce, 0, ce_access_ns), split=[0.5]),
+               dict(judged(late, errors, access_ns), split=[value * 1e-3 for value in split_mv])]
+    return lateness, late, results
+
+
+def ce_runs():
+    """Four reads from CE: the 2.15 and 2.2 ns ones read wrong, the 2.1 ns one right with
+    78.9 mV of split at its second release; the slowest right read is the 2.3 ns one."""
+    return [ce_run(2.1, 4.0, 0, 4.2, [494.0, 78.9]), ce_run(2.15, 4.0, 8, None, [494.0, 9.4]),
+            ce_run(2.2, 4.0, 8, None, [494.0, 2.0]), ce_run(2.3, 4.6, 0, 4.3, [205.0])]
+
+
+def test_figures_of_hand_made_reads_from_ce():
+    figures = late_edge.summarize_ce(ce_runs())
+    assert figures == pytest.approx({"errors": 16, "worst_late_ns": 2.15, "t_access_ns": 4.3,
+                                     "split_mv": 2.0})
+
+
+def test_the_reads_from_ce_do_not_depend_on_the_order():
+    runs = ce_runs()
+    reversed_figures = late_edge.summarize_ce(runs[::-1])
+    assert reversed_figures["t_access_ns"] == pytest.approx(4.3)
+    assert reversed_figures["split_mv"] == pytest.approx(2.0)
+    assert reversed_figures["worst_late_ns"] == pytest.approx(2.2)   # first in the order given
+
+
+def test_a_right_sweep_from_ce_gives_zero_and_its_least_split():
+    runs = [ce_run(2.0, 4.0, 0, 4.25, [391.0]), ce_run(2.05, 4.0, 0, 4.1, [480.0, 520.0])]
+    figures = late_edge.summarize_ce(runs)
+    assert figures == pytest.approx({"errors": 0, "worst_late_ns": 0.0, "t_access_ns": 4.25,
+                                     "split_mv": 391.0})
+
+
+def test_a_sweep_from_ce_without_runs_or_timed_reads_fails():
+    with pytest.raises(macro.BenchError):
+        late_edge.summarize_ce([])
+    with pytest.raises(macro.BenchError):
+        late_edge.summarize_ce([ce_run(2.2, 4.0, 8, None, [2.0])])
+    with pytest.raises(macro.BenchError):
+        late_edge.summarize_ce([ce_run(2.2, 4.0, 0, 4.2, [])])
+
+
+def test_a_late_read_from_ce_that_was_not_judged_fails():
+    lateness, late, results = ce_run(2.2, 4.0, 0, 4.2, [300.0])
+    with pytest.raises(macro.BenchError):
+        late_edge.summarize_ce([(lateness, late, results[:1])])
+
+
+@pytest.mark.parametrize("split", [None, [math.nan], ["0.3"]])
+def test_a_garbled_split_from_ce_fails(split):
+    lateness, late, results = ce_run(2.2, 4.0, 0, 4.2, [300.0])
+    results[1]["split"] = split
+    with pytest.raises(ValueError):
+        late_edge.summarize_ce([(lateness, late, results)])
