@@ -3,9 +3,9 @@
 * ENABLE
 xcenp cen CE VDD VDD sg13_lv_pmos w=0.3u l=0.15u   ; PMOS here are 0.15 um long: half the leakage at ff_hot for 13% less drive
 xcenn cen CE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xen1 enm IN VDD VDD sg13_lv_pmos w=2.4u l=0.15u
-xen2 en cen enm VDD sg13_lv_pmos w=2.4u l=0.15u
-xen3 en IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xen1 enm IN VDD VDD sg13_lv_pmos w=3.2u l=0.15u       ; en rises as ATR falls and starts the ramp: every ps here is access
+xen2 en cen enm VDD sg13_lv_pmos w=3.2u l=0.15u       ; 3.2 um wins back the rise time that xen3's drain adds
+xen3 en IN VSS VSS sg13_lv_nmos w=2.4u l=0.13u       ; en falls in full inside the narrowest ATR, A3's alone at ss_cold (0.6 ns, 0.84 V peak)
 xen4 en cen VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * RAMP NODE

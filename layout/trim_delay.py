@@ -35,9 +35,9 @@ CLEAR = 0.6               # xo1r, the clearing device beside the first inverter
 PERIPHERY = {
     "xcenp": ("cen", "CE", "VDD", "pmos", 0.3, 0.15),
     "xcenn": ("cen", "CE", "VSS", "nmos", 0.15, 0.13),
-    "xen1": ("enm", "IN", "VDD", "pmos", 2.4, 0.15, 2),
-    "xen2": ("enm", "cen", "en", "pmos", 2.4, 0.15, 2),
-    "xen3": ("en", "IN", "VSS", "nmos", 0.6, 0.13),
+    "xen1": ("enm", "IN", "VDD", "pmos", 3.2, 0.15, 2),
+    "xen2": ("enm", "cen", "en", "pmos", 3.2, 0.15, 2),
+    "xen3": ("en", "IN", "VSS", "nmos", 2.4, 0.13, 2),
     "xen4": ("en", "cen", "VSS", "nmos", 0.6, 0.13),
 
     "xt0p": ("t0n", "T0", "VDD", "pmos", 0.3, 0.15),
