@@ -13,7 +13,7 @@ is trimmed by a 3-bit code. The code comes from a search that runs at power-up i
 logic block beside the macro.
 
 Unless a figure says otherwise, it comes from the sign-off run of the clean-clone CI of
-commit ac23ebf, on the macro with its sixteen column slices and all ten other leaves
+commit cc277c9, on the macro with its sixteen column slices and all ten other leaves
 extracted from their drawn layouts (capacitance only). We call that source "extracted"
 below.
 
@@ -51,16 +51,17 @@ within the access time counted from that last edge. The row address is latched w
 word line is on, from a few tenths of a nanosecond after the word-line enable rises until it
 falls. An edge that lands as the word line turns on therefore still reaches the decoder at
 once, and a later one reaches it only after its own ATR pulse has turned the word line off.
-``make late-edge`` reads right with the last address bit up to 2.4 ns behind the others, at
-every corner and at ss 1.08 V 85 C, except at ss_cold, where a falling A3 2.15 to 2.25 ns
-behind the others reads a wrong word.
+``make late-edge`` on cc277c9 reads right with the last address bit up to 2.4 ns behind the
+others, at every corner and at ss 1.08 V 85 C, and so does each read from CE rising whose A3
+falls 2.0 to 2.4 ns (in 0.05 ns steps) behind A0 to A2, across the word-line enable's rise at
+ss_cold, with at least 438.8 mV of split at its release.
 
 .. figure:: read_ss_cold.png
 
    The last read of the search bench's measuring transient at ss_cold (word 0xAAAA to
-   0x5555, every address bit falling), code 1, extracted. Access is 4.31 ns; the slowest
-   read of that bench, 4.34 ns, is the read after a write whose address moves 0.5 ns after
-   WE falls. Made by ``doc/plots.py read`` from the clean-clone CI run of ac23ebf.
+   0x5555, every address bit falling), code 1, extracted. Access is 4.28 ns; the slowest
+   read of that bench, 4.32 ns, is the read after a write whose address moves 0.5 ns after
+   WE falls. Made by ``doc/plots.py read`` from the clean-clone CI run of cc277c9.
 
 Write
 -----
@@ -124,7 +125,7 @@ the header gates and the clamps, one NMOS on each word line and one on each Q.
   retention state and reads all sixteen words from CE rising 20 ns after RET falls, then
   enters again 1 ns after CE falls, straight after a write that overturned word 10, and
   reads that word and its neighbours 20 ns after the second wake, with no wrong bit at
-  ss_cold, ff_hot and fs_hot in the clean-clone CI of ac23ebf. On commit 3cfecb9, before
+  ss_cold, ff_hot and fs_hot in the clean-clone CI of cc277c9. On commit 3cfecb9, before
   the periphery was drawn, VDDP reached 90% of VDD 11.3 ns after RET fell from the settled
   state at ss_cold and the word-line clamps let go at 15.9 ns; those times were not taken
   again with the drawn leaves. Smaller minima have not been tried, so these are the
@@ -344,7 +345,7 @@ asserted asynchronously and released through a two-flop synchronizer. Through th
 stock OpenROAD flow (``flow/run.py``) it synthesizes to 122 cells, 25 of them flip-flops,
 and is placed and routed as 200 cells with 2,834 um2 of cell area and no violation. Its
 worst slack over the slow and fast corners with a 5% derate is 0.42 ns for setup and
-0.06 ns for hold (flow bench, clean-clone CI of ac23ebf; the cell counts are from the run of
+0.06 ns for hold (flow bench, clean-clone CI of cc277c9; the cell counts are from the run of
 28fa6e3, on the same logic). Q is constrained as an input that arrives 4.5 ns after the
 address that the logic drives, sampled two cycles later. Its testbench (``tb/``, cocotb in
 Icarus) runs the search around a stand-in of the macro built from the model's pass and
@@ -366,35 +367,35 @@ The search on the transistors, which the corner benches run, gives:
    * - tt
      - 0
      - 1
-     - 486 mV
-     - 415 mV
-     - 2.73 ns
+     - 445 mV
+     - 387 mV
+     - 2.72 ns
    * - ss_cold
      - 0
      - 1
-     - 454 mV
-     - 477 mV
-     - 4.34 ns
+     - 423 mV
+     - 451 mV
+     - 4.32 ns
    * - ff_hot
      - 0
      - 1
-     - 503 mV
-     - 527 mV
-     - 1.99 ns
+     - 472 mV
+     - 498 mV
+     - 1.98 ns
    * - sf_cold
      - 0
      - 1
-     - 420 mV
-     - 434 mV
-     - 3.41 ns
+     - 394 mV
+     - 417 mV
+     - 3.40 ns
    * - fs_hot
      - 0
      - 1
-     - 464 mV
-     - 500 mV
-     - 3.57 ns
+     - 427 mV
+     - 463 mV
+     - 3.55 ns
 
-Search bench at each corner, extracted, clean-clone CI of ac23ebf. Split is the smallest
+Search bench at each corner, extracted, clean-clone CI of cc277c9. Split is the smallest
 over every column, polarity and read of the bench, and access the slowest.
 
 Results
@@ -413,13 +414,13 @@ and the model's rows are the model. Note that the run's own table words the macr
 The run met every row that gates but one, the current in retention (0.283 uA at ff_hot
 against 0.25 uA), which is on ``signoff/pending``, so the macro is not signed off. Of the
 two stretch rows it met one: at 0.9 V and tt the macro read every bit right, with an access
-of 5.73 ns, but the access time at typical is 2.73 ns against the 2.5 ns stretch (2.53 ns
+of 5.71 ns, but the access time at typical is 2.72 ns against the 2.5 ns stretch (2.53 ns
 with the decoder, ATD and timing block on their schematics), also on ``signoff/pending``.
 
 .. figure:: butterfly_fs_hot.png
 
    Read butterfly of the cell at fs_hot, schematic. The grey curves are the 50 mismatch
-   samples of the snm bench in the clean-clone CI run of ac23ebf, and the red pair is the
+   samples of the snm bench in the clean-clone CI run of cc277c9, and the red pair is the
    sample with the smallest margin (157 mV). The black pair is the same bench with no
    mismatch (``signoff sim signoff/fesram.toml snm --corner fs_hot --samples 0``), 190 mV.
    Made by ``doc/plots.py butterfly``. The row's figure over the samples, mean minus three
@@ -430,8 +431,8 @@ Read energy
 
 The read energy row is taken over one 10 ns period: a read of word 0 (0x5555) that comes 10
 ns after a read of word 15 (0xAAAA), so every Q bit and one line of every pair moves, from
-VDD and VDDA together, at tt and code 1 (search bench: 7.39 pJ in the clean-clone CI of
-ac23ebf, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
+VDD and VDDA together, at tt and code 1 (search bench: 7.40 pJ in the clean-clone CI of
+cc277c9, against the 8 pJ limit). ``make energy-breakdown`` feeds each block of a copy of
 the top from a supply of its own for the same read (commit bab7bef, before the periphery
 was drawn, when a read took 6.91 pJ; the pin buffers are left out):
 
@@ -474,8 +475,8 @@ ATR width, ATR falling to release at the code, and the sense delay at the predic
    the extracted macro at codes 0, 1, 3 and 7. ``make model-records`` on commit c35643a.
 
 On the present macro, at the kept code 1, access from the model agrees with the macro's
-within 3.8% at every corner (model bench, clean-clone CI of ac23ebf: 4.17 ns against
-4.33 ns at ss_cold). The plot above and the next are of commit c35643a, before the
+within 3.8% at every corner (model bench, clean-clone CI of cc277c9: 4.15 ns against
+4.31 ns at ss_cold). The plot above and the next are of commit c35643a, before the
 periphery was drawn. There access agreed within 1.4% at every corner and code, the model's
 split agreed within 8% at tt, ss_cold, sf_cold and fs_hot and ran up to 10% high at ff_hot
 (``doc/records.rst``), one code step added 0.027 ns of delay at ff_hot and 0.066 ns at
@@ -553,10 +554,10 @@ Known limits
 
 - The bit lines rise above VDD in a read: 35 to 60 mV as PRE_N turns the precharge off at
   every read (figures of the design before the retention mode), and more in a read whose
-  address moves late in development (bl_over_vdd_mv of the search bench: 41 to 87 mV over
-  the corners of the clean-clone CI of ac23ebf, and 58 to 68 mV over the ss_cold mismatch
-  samples of ``make mismatch-search`` with the retention header in). Development then
-  starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
+  address moves late in development or whose A3 comes late (bl_over_vdd_mv of the search
+  bench: 44 to 104 mV over the corners of the clean-clone CI of cc277c9, and 58 to 68 mV
+  over the ss_cold mismatch samples of ``make mismatch-search`` with the retention header
+  in). Development then starts from there. The aim of 30 mV is open in signoff/pending (bitline_over_vdd).
 - The current in retention at ff_hot is over its 0.25 uA budget (signoff/pending,
   fesram:spec:retention_current), because the cells leak about 0.85 nA each there whatever
   their rail.

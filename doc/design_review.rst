@@ -498,3 +498,9 @@ drawn").
        pulse, which ended before the latches settled.
      - Faster latches and predecoders; latch clocks that close late.
      - Search bench; ``make late-edge``.
+   * - D11
+     - high
+     - At ss_cold a lone A3 edge 2.15 to 2.25 ns late gave an ATR too weak for the trim
+       enable; the ramp half recharged and the release had no split.
+     - xen3 at 2.4 um.
+     - ``make late-edge``; search bench.

@@ -609,6 +609,42 @@ Release latch left set by a short ATR
 - Run: ``make late-edge`` at ss_cold; scratch periphery decks with rel, relb, rd5, zn and the
   trim delay's nodes saved.
 
+A late A3 edge whose ATR did not recharge the trim ramp
+-------------------------------------------------------
+
+- Symptom: at ss_cold, a read from CE rising on word 15 whose A0 to A2 fall 8 ns later and A3
+  2.15 to 2.25 ns after them returned 0x0000 for 0x5555 (8 wrong bits), and 2.1 ns released
+  with 85.6 mV of split: no word line rose in the second development. At a 50 ps step, as
+  the macro benches run, every such read from 2.0 to 2.4 ns read right, and so did the same
+  sweep after an ordinary read of word 15 (the main transient of ``make late-edge``) at
+  20 ps; with the node shunts left out and reltol 1e-4, 2.2 ns read right at 20 ps. The fault
+  sat on a margin that the step, the shunts and the read before it moved.
+- Cause: three bits falling together gave ATR 0.91 ns wide at half the supply with a peak of
+  1.05 V; A3 alone gave 0.63 ns and 0.84 to 0.89 V, although the two bits' own pulses were
+  equally wide (0.54 and 0.56 ns). sumx, the NOR of the pulses, fell more slowly through one
+  NMOS and rose sooner after A3's pulse (0.25 ns against 0.34), whose PMOS is the bottom of
+  its series stack (read from the waveforms, not isolated). Landing after the first read's
+  DLY had risen, that pulse had to recharge the trim ramp from 0 V, but the enable NOR's
+  0.6 um xen3 pulled en only to 0.32 V within it. The ramp came back to 0.72 V, DLY fell late
+  and rose again 0.44 ns later, WLEN reached 0.72 V for 0.3 ns, and the release latch, set by
+  DLY, released the amplifiers onto lines with no split.
+- Fix: xen3 at 2.4 um (two fingers), and xen1 and xen2 at 3.2 um for the rise of en that
+  xen3's drain slowed. xen3 alone cost access: the search read in 4.511 ns at ss 1.08 V 85 C
+  (4.484 before) and 4.370 ns at ss_cold (4.344). In a schematic trim-delay deck at ss_cold,
+  code 1, xen3 at 2.4 um delayed IN falling to OUT rising by 21.5 ps, and with xen1 and xen2
+  at 3.2 um it is 2 ps sooner than at first; a pulse on IN peaking at 0.75 V then recharges
+  the ramp to 1.12 V, where 0.6 um left it at 0.01 V (0.19 V for a 0.86 V pulse). In the
+  macro the word line now stays on 0.90 ns after CE rises at ss_cold, against 0.94. The reads
+  from CE then read right from 2.0 to 2.4 ns at every corner and at ss 1.08 V 85 C, with at
+  least 438.8 mV of split (ss_cold); the search read in 4.32 ns at ss_cold (clean-clone CI of
+  cc277c9) and in 4.456 ns at ss 1.08 V 85 C.
+- Run: a scratch macro deck of 0d6d5ee at ss_cold with ATR, sumx, the pulses, en, the ramp,
+  DLY, WLEN, rel and SEQ saved, at 20 and 50 ps, reltol 1e-4 and 3e-4, with and without the
+  shunts; ``signoff sim signoff/fesram.toml late_edge_ce --corner ss_cold`` on 7a4ed1d and on
+  the fix; the schematic trim-delay deck over xen1, xen2 and xen3; the main late-edge
+  transient at the six corners and the search at ss 1.08 V 85 C on each form of the fix, the
+  search at ss_cold on the first, and on cc277c9 ``make late-edge`` and its clean-clone CI.
+
 Operating points that took minutes or failed
 --------------------------------------------
 

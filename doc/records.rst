@@ -1351,26 +1351,40 @@ word_line_after_address     0.366 ns   0.504 ns   0.276 ns   0.995 ns
 The decoder's two rows are not met (signoff/pending); after an address change its word line
 now rises as fast as with the address steady, so both are the driver's own rise.
 
-``make late-edge`` (benches/late_edge.py) runs one macro transient at code 1: reads from word
-0 to 15 with A0 0.6 to 2.4 ns behind the other bits, from 15 to 0 with A3 1.2 to 2.4 ns
-behind, and four writes of word 5 at the pin minima whose address moves to word 1 as WE
-falls and 0.1, 0.3 and 0.5 ns after, each read back. On commit 85ecf4d, and at tt on ac23ebf,
-which has the same circuits and shunts every node of the macro decks with 1 TOhm:
+``make late-edge`` (benches/late_edge.py) runs one macro transient at code 1 and a 20 ps step:
+reads from word 0 to 15 with A0 0.6 to 2.4 ns behind the other bits, from 15 to 0 with A3
+1.2, 1.6 and 2.0 to 2.4 ns (in 0.05 ns steps) behind, and four writes of word 5 at the pin
+minima whose address moves to word 1 as WE falls and 0.1, 0.3 and 0.5 ns after, each read
+back. It then runs the reads from CE (bench late_edge_ce), nine transients at the same step:
+in each, CE rises on word 15 (0xAAAA), and 8 ns later A0 to A2 fall and A3 follows 2.0 to 2.4
+ns after them (0.05 ns steps), a read of word 0 (0x5555) through word 8 (0xAAAA). On commit
+cc277c9:
 
-=========  ===========  =================  ===========================
-Corner     Wrong bits   Slowest access     Run
-=========  ===========  =================  ===========================
-tt         0            2.740 ns           make late-edge, ac23ebf
-ss_cold    0            4.336 ns           make late-edge
-ff_hot     0            2.000 ns           make late-edge
-sf_cold    0            3.401 ns           make late-edge
-fs_hot     0            3.585 ns           make late-edge
-ss_hot     0            4.492 ns           make late-edge
-=========  ===========  =================  ===========================
+=========  ===========  ==============  ==============  ===============  ===============
+Corner     Wrong bits   Slowest access  From CE:        From CE:         From CE:
+                                        wrong bits      least split      slowest access
+=========  ===========  ==============  ==============  ===============  ===============
+tt         0            2.704 ns        0               492.6 mV         2.652 ns
+ss_cold    0            4.269 ns        0               438.8 mV         4.246 ns
+ff_hot     0            1.980 ns        0               508.3 mV         1.897 ns
+sf_cold    0            3.355 ns        0               444.6 mV         3.350 ns
+fs_hot     0            3.531 ns        0               468.9 mV         3.475 ns
+ss_hot     0            4.427 ns        0               441.0 mV         4.370 ns
+=========  ===========  ==============  ==============  ===============  ===============
 
-The slowest access is over every read, those timed from their late edge and those after a
-write included. At ss_hot it is an ordinary read from word 15 to 0 with every address bit
-falling (4.492 ns); the reads timed from a late edge took at most 4.425 ns there.
+The slowest access is over every read of the main transient, those timed from their late
+edge and those after a write included; from CE it is the late read's, timed from A3. At
+ss_hot the slowest is the read after a write whose address moves to word 1 as WE falls
+(4.427 ns); the reads timed from a late edge took at most 4.364 ns there. At the 20 ps step
+the main transient took 19.1 to 32.0 CPU minutes a corner and the reads from CE 21.9 to 83.5
+(tt 76.6 and ss_hot 83.5), up to nine runs side by side on 8 cores.
+
+On 7a4ed1d, before the trim delay's enable NOR was resized, the reads from CE at ss_cold
+released with 290.0, 215.4 and 85.6 mV at 2.0, 2.05 and 2.1 ns, read 8 wrong bits at 2.15,
+2.2 and 2.25 ns (Q 0x0000), and released with 208.8, 341.2 and 406.8 mV at 2.3, 2.35 and 2.4 ns; its main
+transient read every late edge right at ss_cold (4.295 ns), the sweep there following an
+ordinary read of word 15 (``doc/failures.rst``, "A late A3 edge whose ATR did not recharge
+the trim ramp").
 
 ``make access-crossings`` runs the search bench at the ten crossings of tt, ss and ff with
 1.08 and 1.32 V and -40 and 85 C that are not corners of CI (res and cap corners as the CI
@@ -1392,6 +1406,11 @@ ff_hot_low (1.08 V, 85 C)       1           2.807 ns    388.9 mV    0           
 ff_cold (1.32 V, -40 C)         1           1.780 ns    473.2 mV    0            50.4 mV         ac23ebf
 ff_cold_low (1.08 V, -40 C)     1           2.687 ns    361.6 mV    0            82.0 mV         ac23ebf
 ==============================  ==========  ==========  ==========  ===========  ==============  ========
+
+These are of the trim delay before its enable NOR was resized (0.6 um xen3, 2.4 um xen1 and
+xen2). On cc277c9, which resized it, ss_hot kept code 1 and read every bit right with an
+access of 4.456 ns and a split of 430.4 mV (``signoff sim benches/crossings.toml search
+--corner ss_hot``); the other nine crossings were not run again.
 
 The search bench also runs its 0.9 V variant at each crossing, because the 0.9 V stretch row
 follows the corner given; those runs are outside the specified supply range and are not

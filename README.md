@@ -40,35 +40,37 @@ macro is `doc/datasheet.rst`.
 made the figure. "Extracted" means the macro with its sixteen column slices and all ten of
 its other leaves extracted from their drawn layouts (capacitance only).
 
-Every figure below comes from the clean-clone CI run of commit ac23ebf, the first with all
-ten leaves extracted in the macro; the full table at every corner is in `doc/datasheet.rst`.
-Against the run of c00304e, which had the decoder, ATD and timing block on their schematics,
-access rose by 0.10 to 0.48 ns (2.53 to 2.73 ns at tt, 3.87 to 4.34 ns at ss_cold), the read
-energy from 6.78 to 7.39 pJ and the highest bit line at tt from 53 to 87 mV; the measuring
-transient also gained three reads (below), and its slowest read at ss_cold is one of them.
+Every figure below comes from the clean-clone CI run of commit cc277c9, with all ten leaves
+extracted in the macro and the trim delay's enable NOR resized so that a lone late A3 edge
+restarts it in full; the full table at every corner is in `doc/datasheet.rst`. Against the
+run of ac23ebf, before that resizing, access fell by 8 to 23 ps (4.34 to 4.32 ns at
+ss_cold), the least split from 415 to 387 mV at tt, and the measuring transient gained the
+read with A3 2.2 ns late (below). The highest bit line rose to 98 mV at tt and 104 mV at
+ss_cold: it now comes in that read at ss_cold, sf_cold and fs_hot, and at tt in the late-A0
+read that follows it.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| access time | at most 4.5 ns | 4.34 ns | ss_cold (worst of five) | extracted | search at each corner |
-| bit-line split at release | at least 90 mV | 415 mV | tt (worst of five) | extracted | search at each corner |
+| access time | at most 4.5 ns | 4.32 ns | ss_cold (worst of five) | extracted | search at each corner |
+| bit-line split at release | at least 90 mV | 387 mV | tt (worst of five) | extracted | search at each corner |
 | sense offset sigma | at most 12 mV | 9.1 mV | tt, 50 samples | schematic | sa_offset at tt |
 | read SNM, mean minus 3 sigma | at least 110 mV | 144.7 mV | fs_hot (worst of five), 50 samples | schematic | snm at each corner |
-| standby leakage | at most 1.0 uA | 0.966 uA | ff_hot | extracted | standby at ff_hot |
-| read energy | at most 8 pJ | 7.39 pJ | tt | extracted | search at tt |
+| standby leakage | at most 1.0 uA | 0.967 uA | ff_hot | extracted | standby at ff_hot |
+| read energy | at most 8 pJ | 7.40 pJ | tt | extracted | search at tt |
 | function, every corner | 0 wrong bits | 0 | all five | extracted | search at each corner |
 | function, typical | 0 wrong bits | 0 | tt | extracted | pattern at tt |
 | glitches on a repeated read | 0 | 0 | all five | extracted | search at each corner |
 | model's access against the macro's | at most 10% | 3.8% | ss_cold (worst of five) | model against extracted | model at each corner |
-| model's access (project row) | at most 4.5 ns | 4.17 ns | ss_cold | model | model at ss_cold |
+| model's access (project row) | at most 4.5 ns | 4.15 ns | ss_cold | model | model at ss_cold |
 | search logic's bench | 0 failed checks | 0 | one run | RTL in Icarus | logic |
 | search logic after reset | 0 unknown outputs | 0 | one run | RTL in Icarus | logic |
 | flow violations | 0 | 0 | routed | stock OpenROAD flow | flow |
 | flow setup slack | at least 0 | 0.42 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
 | flow hold slack | at least 0 | 0.06 ns | slow and fast, 5% derate | stock OpenROAD flow | flow |
-| access time at typical (stretch) | at most 2.5 ns | 2.73 ns, not met (signoff/pending) | tt | extracted | search at tt |
-| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.73 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
+| access time at typical (stretch) | at most 2.5 ns | 2.72 ns, not met (signoff/pending) | tt | extracted | search at tt |
+| checkerboard at 0.9 V (stretch) | 0 wrong bits | 0 (access 5.71 ns) | tt, 0.9 V | extracted | search at tt, 0.9 V |
 | hold SNM at 0.50 V, mean minus 3 sigma (project row) | at least 50 mV | 161.6 mV | sf_cold (worst of five), 50 samples | schematic | snm_hold at each corner |
-| array rail in retention (project row) | at least 0.55 V | 0.582 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
+| array rail in retention (project row) | at least 0.55 V | 0.583 V | fs_hot (worst of five), five samples | extracted | retention_hold at each corner |
 | current in retention (project row) | at most 0.25 uA | 0.283 uA, not met (signoff/pending) | ff_hot | extracted | retention_hold at ff_hot |
 | wrong bits after waking (project row) | 0 | 0 | ss_cold, ff_hot, fs_hot | extracted | retention_wake |
 | peak current from VDD while waking (project row) | at most 5 mA | 2.76 mA | ff_hot | extracted | retention_wake at ff_hot |
@@ -78,18 +80,19 @@ The search keeps the first passing code plus one step at each corner:
 
 | Corner | First code | Kept code | Split at first code | Access | Split at kept code | Highest bit line over VDD |
 |---|---|---|---|---|---|---|
-| tt | 0 | 1 | 486 mV | 2.73 ns | 415 mV | 87 mV |
-| ss_cold | 0 | 1 | 454 mV | 4.34 ns | 477 mV | 50 mV |
-| ff_hot | 0 | 1 | 503 mV | 1.99 ns | 527 mV | 45 mV |
-| sf_cold | 0 | 1 | 420 mV | 3.41 ns | 434 mV | 52 mV |
-| fs_hot | 0 | 1 | 464 mV | 3.57 ns | 500 mV | 41 mV |
+| tt | 0 | 1 | 445 mV | 2.72 ns | 387 mV | 98 mV |
+| ss_cold | 0 | 1 | 423 mV | 4.32 ns | 451 mV | 104 mV |
+| ff_hot | 0 | 1 | 472 mV | 1.98 ns | 498 mV | 44 mV |
+| sf_cold | 0 | 1 | 394 mV | 3.40 ns | 417 mV | 59 mV |
+| fs_hot | 0 | 1 | 427 mV | 3.55 ns | 463 mV | 77 mV |
 
 Access is the slowest and split the smallest over every read of the measuring transient
 that ends on a new word, which includes the first read after CE rises, reads right after
 writes, reads whose address moves during development, the CE pulse, the read after a write
-whose address moves to another word as WE falls, and a read whose A0 comes 1.35 ns after the
-other bits. At ss_cold the slowest is the read after a write whose address moves 0.5 ns
-after WE falls, timed from that edge. The highest bit line (bl_over_vdd_mv) is over the whole
+whose address moves to another word as WE falls, a read whose A3 falls 2.2 ns after the other
+bits and one whose A0 comes 1.35 ns after them. At ss_cold the slowest is the read after a
+write whose address moves 0.5 ns after WE falls, timed from that edge. The highest bit line
+(bl_over_vdd_mv) is over the whole
 measuring transient; the aim of at most 30 mV above VDD is not met and is on
 `signoff/pending`. Delay, split and access against every code are in `doc/records.rst`.
 
@@ -211,9 +214,9 @@ Each works alone on a fresh clone: both first build the Python venv in `build/ve
 `requirements.txt` (`make venv`) and draw the slice with KLayout (`make layout`). `make demo`
 needs no search: it holds the code at 1, writes one word, reads it back as WE falls and
 reads another, prints access and split, and leaves `build/demo/read.png` (pins, word lines,
-bit lines and Q). On a fresh clone of 7cdb1d9 with an empty HOME and 8 cores it took 3.8
-minutes in all (3 min 49 s of wall time, venv and layouts included), with nothing running
-beside it, and read every bit right (access 2.51 to 2.74 ns).
+bit lines and Q). On a fresh clone of cc277c9 with an empty HOME and 8 cores it took 3.9
+minutes in all (3 min 55 s of wall time, venv and layouts included), with a run of the tests
+beside it for part of that time, and read every bit right (access 2.49 to 2.73 ns).
 
 `make bench BENCH=standby CORNER=ff_hot` runs one bench at one corner. `make logic` runs the
 search logic's testbench in Icarus and `make flow` its pass through the stock OpenROAD flow
@@ -241,22 +244,23 @@ configurations side by side, each into `build/NAME.signoff.log`), prints
 SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that failed is on the pending
 list, which also holds every part not built yet.
 
-The clean-clone CI run of commit ac23ebf, with `../shared/lock` beside the clone so that the
-lock check compared the locked limits, ended SIGNOFF OPEN for fesram: the lock (2 of 2), 21
-of its 22 rows and all four planted faults passed, and the one that failed, the current in
-retention (0.283 uA against 0.25 at ff_hot), is on `signoff/pending`; the stretch row of
-access at tt (2.73 ns against 2.5) was missed and is on the list too. The slice and eight
-other leaves ended SIGNOFF PASS (lock, DRC, LVS, extraction and their rows, and the planted
-faults of the slice and the trim delay), and the decoder SIGNOFF OPEN, its two unmet rows on
-the list. So fesram is not signed off. The run before the retention mode, of 3e1bb26, ended
+The clean-clone CI run of commit cc277c9 ended SIGNOFF OPEN for fesram: 21 of its 22 rows
+and all four planted faults passed, and the one that failed, the current in retention
+(0.283 uA against 0.25 at ff_hot), is on `signoff/pending`; the stretch row of access at tt
+(2.72 ns against 2.5) was missed and is on the list too. There was no `../shared/lock`
+beside that clone, so the lock check was not applicable; the run of ac23ebf, with the lock
+beside its clone, compared the locked limits (2 of 2) and passed them. The slice and eight
+other leaves ended SIGNOFF PASS (DRC, LVS, extraction and their rows, and the planted faults
+of the slice and the trim delay), and the decoder SIGNOFF OPEN, its two unmet rows on the
+list. So fesram is not signed off. The run before the retention mode, of 3e1bb26, ended
 SIGNOFF PASS on both configurations.
 
 `signoff/pending` holds the current in retention (0.283 uA against 0.25 uA, best 0.267 uA,
 three attempts); the decoder's two unmet block rows with their attempts; the top level, which
 is not drawn (with the area budget); the access at tt against the 2.5 ns stretch row; and
-three of the project's own budgets: the 6 pJ read-energy budget (7.39 pJ), the bit lines'
-rise above VDD (41 to 87 mV at the corners of CI and 119.5 mV at ss 1.32 V -40 C, against
-30 mV), and CI's CPU minutes against 65% of 6dfcdac's (308.9
+three of the project's own budgets: the 6 pJ read-energy budget (7.40 pJ), the bit lines'
+rise above VDD (44 to 104 mV at the corners of CI and 119.5 mV at ss 1.32 V -40 C, against
+30 mV), and CI's CPU minutes against 65% of 6dfcdac's (301.7
 against 62.4 on one machine), with its wall time and the benches nearest their time-outs.
 
 The Python is a venv with the packages pinned in `requirements.txt` (numpy, scipy, pytest,
@@ -272,13 +276,13 @@ a background or settling the array. Reads are spaced by the access that the sear
 0.7 ns, writes hold WE high for the pin table's 2.0 ns, and each transient ends 0.2 ns after
 its last operation. Lengths below are at tt, ss_cold and ff_hot at the nominal supply and
 at tt at 0.9 V, for the kept code 1, read from the end of each transient's raw file in the
-clean-clone CI run of ac23ebf for the search bench and of 3e1bb26 for the others (the demo's
+clean-clone CI run of cc277c9 for the search bench and of 3e1bb26 for the others (the demo's
 is from its program).
 
 | Transient | Length (ns) | What it simulates, and why |
 |---|---|---|
 | search, search | 14.0, 16.7, 11.9, 23.3 | CE rising on word 15, then at each code from 0 the read of word 0 (checkerboard) and of word 15 (inverse), every address bit toggling, stopped at the first code that reads both right. This is what the power-up search does, and it gives the code and the edge-to-release timing that the measuring transient uses. The two words start written, because the measuring transient checks every write. |
-| search, measuring | 80.3, 92.0, 54.7, 124.1 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); the cases of address edges as the decoder's latches close (a fifth write, at the minimum set-up, whose address moves to word 1 as WE falls, and a read from word 0 to 15 with A0 1.35 ns after A1 to A3, where it lands as the word-line enable rises); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
+| search, measuring | 85.9, 97.7, 59.5, 132.6 | At the kept code: CE rising with an address edge (the first read after enable); four writes, each overturning every cell of its word and each checked by the read that WE falling starts (address at its minimum set-up, address moving with WE rising, moving as WE falls, and 0.5 ns after); the mode changes of the design review (address bits skewed by 0.4 ns, an edge just after ATR falls, an edge late in development, a CE low pulse of minimum width); the cases of address edges as the decoder's latches close (a fifth write, at the minimum set-up, whose address moves to word 1 as WE falls, a read from word 15 to 0 with A3 falling 2.2 ns after A0 to A2, where at ss_cold it lands just after the word-line enable rises, and a read from word 0 to 15 with A0 1.35 ns after A1 to A3, where at tt it lands as the word-line enable rises); a repeated read of one word with A0 low for 0.3 ns, for glitches; and the read-back of word 0, whose period gives the energy at tt. At tt that last read comes 10 ns after the one before it and its window is 10 ns, as the specification's access every 10 ns asks; at the other corners both are one read period. These give access, split, errors, glitches, energy and the highest bit line. |
 | pattern, two passes side by side | 85.8 each at tt | After its own search (as above), the checkerboard and then its inverse written into all sixteen words, each from the opposite data, and each write checked by the read that WE falling starts: every cell is written and read with both values (function at typical). |
 | model, macro read | 8.7 at tt | CE rising on word 15 and one read of word 0 at the code the model predicts: the transistor access that the model's access is judged against. The model's other runs are block decks. |
 | standby | 4.0 | The macro with CE low from the operating point: 2 ns to settle, then 2 ns over which the supply current is averaged. |
@@ -293,61 +297,61 @@ length simulated and the devices that switch in it.
 
 ## Bench cost
 
-CPU minutes of each bench in the CI run of 7cdb1d9 (the circuits and benches of ac23ebf) on a
-clean clone in a new temporary folder with an empty HOME and CI=true (8 cores, nothing else
-running), timed by `time` around `.ci/run`, beside those of 8f8d386 (the circuits of
-c00304e, with the decoder, ATD and timing block on their schematics) and of 6dfcdac, the
-design that the cost budget is set against, which ran the same way on this machine. 7cdb1d9
-took 56.9 minutes of wall time and 308.9 CPU minutes (305.9 user, 3.1 system); 8f8d386 took
-29.4 and 195.7; 6dfcdac 19.5 and 96.0. The sign-off of fesram took 44.7 minutes for its rows
-and 11.3 for its four faults; the tests and the other ten configurations run beside it, each
-configuration into its own log. There is no `../shared/lock` beside that clone, so its lock
-check was not applicable; the runs of ac23ebf and c172abe in a clone beside it compared the
-lock and passed, with the same figures. The command benches print their own `cpu_min`; the
-deck benches (snm, snm_hold, sa_offset) do not, and their figure below is the sum of their
-runs' wall times, an upper bound on their CPU. Wall minutes against the time-out are given
-where a bench uses more than half of it.
+CPU minutes of each bench in the CI run of cc277c9 on a clean clone in a new temporary folder
+with an empty HOME and CI=true (8 cores), timed by `time` around `.ci/run`, beside those of
+7cdb1d9 (the circuits and benches of ac23ebf) and of 6dfcdac, the design that the cost budget
+is set against, which ran the same way on this machine. Two records runs of ``make
+late-edge`` (reads from CE at tt and ss 1.08 V 85 C) shared the machine for the first 18
+minutes of the run of cc277c9. cc277c9 took 56.4 minutes of wall time and 301.7 CPU minutes
+(299.0 user, 2.7 system); 7cdb1d9 took 56.9 and 308.9; 6dfcdac 19.5 and 96.0. The sign-off
+of fesram took 48.2 minutes for its rows and 7.4 for its four faults; the tests and the other
+ten configurations run beside it, each configuration into its own log. There is no
+`../shared/lock` beside that clone, so its lock check was not applicable; the runs of
+ac23ebf and c172abe in a clone beside it compared the lock and passed. The command benches
+print their own `cpu_min`; the deck benches (snm, snm_hold, sa_offset) do not, and their
+figure below is the sum of their runs' spans in the run folder, an upper bound on their CPU.
+Wall minutes against the time-out are given where a bench uses more than half of it.
 
-| Bench | Corner | 7cdb1d9 | 8f8d386 | 6dfcdac |
+| Bench | Corner | cc277c9 | 7cdb1d9 | 6dfcdac |
 |---|---|---|---|---|
-| search | tt | 20.4 (22.3 of wall time of its 40) | 13.6 | 6.5 |
-| search | tt at 0.9 V (stretch row) | 26.2 (27.3 of wall time of its 40) | 6.8 | 5.5 |
-| search | ss_cold | 13.6 | 7.0 | 5.9 |
-| search | ff_hot | 11.1 | 6.4 | 6.2 |
-| search | sf_cold | 12.4 | 6.8 | 6.1 |
-| search | fs_hot | 10.9 | 5.9 | 6.1 |
-| pattern | tt (its own search, then two passes side by side) | 24.6 | 21.8 | 15.6 |
-| model | tt | 8.2 | 9.8 | 2.9 |
-| model | ss_cold | 9.0 | 4.7 | 2.9 |
-| model | ff_hot | 13.4 (14.9 of wall time of its 20) | 4.3 | 3.0 |
-| model | sf_cold | 7.4 | 12.5 | 3.1 |
-| model | fs_hot | 8.0 | 4.3 | 3.0 |
-| sa_offset | tt, 50 samples | at most 38.2 | at most 23.3 | at most 21.4 |
-| snm | five corners, 50 samples each | at most 2.3 | at most 0.9 | at most 1.0 |
-| standby | ff_hot | 1.4 | 0.7 | 0.7 |
-| retention_hold | five corners, five samples each, and ff_hot nominal | 15.6 | 10.8 | |
-| retention_wake | ss_cold, ff_hot, fs_hot | 8.4, 9.0, 8.2 | 6.2, 6.5, 6.0 | |
-| retention_misuse | ss_cold, ff_hot | 8.1, 8.0 | 6.6, 5.5 | |
-| snm_hold | five corners, 50 samples each | at most 2.3 | at most 1.0 | |
-| flow | one run | 1.8 | 1.1 | 1.0 |
+| search | tt | 16.7 | 20.4 | 6.5 |
+| search | tt at 0.9 V (stretch row) | 31.8 (32.8 of wall time of its 40, now 60) | 26.2 | 5.5 |
+| search | ss_cold | 10.8 | 13.6 | 5.9 |
+| search | ff_hot | 10.4 | 11.1 | 6.2 |
+| search | sf_cold | 10.3 | 12.4 | 6.1 |
+| search | fs_hot | 9.7 | 10.9 | 6.1 |
+| pattern | tt (its own search, then two passes side by side) | 43.2 | 24.6 | 15.6 |
+| model | tt | 6.0 | 8.2 | 2.9 |
+| model | ss_cold | 6.8 | 9.0 | 2.9 |
+| model | ff_hot | 13.8 (14.6 of wall time of its 20, now 30) | 13.4 | 3.0 |
+| model | sf_cold | 16.1 (17.3 of wall time of its 20, now 30) | 7.4 | 3.1 |
+| model | fs_hot | 5.2 | 8.0 | 3.0 |
+| sa_offset | tt, 50 samples | at most 37.7 | at most 38.2 | at most 21.4 |
+| snm | five corners, 50 samples each | at most 1.9 | at most 2.3 | at most 1.0 |
+| standby | ff_hot | 1.0 | 1.4 | 0.7 |
+| retention_hold | five corners, five samples each, and ff_hot nominal | 14.1 | 15.6 | |
+| retention_wake | ss_cold, ff_hot, fs_hot | 7.0, 7.7, 6.9 | 8.4, 9.0, 8.2 | |
+| retention_misuse | ss_cold, ff_hot | 7.1, 6.9 | 8.1, 8.0 | |
+| snm_hold | five corners, 50 samples each | at most 1.7 | at most 2.3 | |
+| flow | one run | 1.2 | 1.8 | 1.0 |
 | logic | one run | under 0.1 | under 0.1 | under 0.1 |
-| faults | planted faults | 11.3 minutes of wall time, four | 4.6, four | 2.9, three |
+| faults | planted faults | 7.4 minutes of wall time, four | 11.3, four | 2.9, three |
 
 The block configurations (DRC, LVS, extraction and three corners of a short bench each) end
-within the first ten minutes. Most of the rise over 8f8d386 is in operating points: in the
+within the first ten minutes. Much of the rise is in operating points: in the
 search's measuring deck at tt, both decks of the search at 0.9 V and the model's read at
-ff_hot, dynamic and true gmin stepping failed and source stepping solved, about eight minutes
+ff_hot, dynamic and true gmin stepping fail and source stepping solves, about eight minutes
 of CPU a deck in a cut-down copy of the 0.9 V search deck (`doc/failures.rst`, "Operating
-points that took minutes or failed"). The measuring transient is also longer, by its three
-new cases. The wall time, 56.9 minutes, is well over the 30 minutes that CI aims at on 8
-cores, and three benches use more than half of their time-out: the search at 0.9 V 27.3 of
-its 40 minutes, the search at tt 22.3 of 40 and the model bench at ff_hot 14.9 of 20, so a
-machine a third slower than this one would run the first and last out of time. The clean-clone
-CI runs of ac23ebf and c172abe took 50.8 and 53.2 minutes of wall time and 282.7 and 293.3
-CPU minutes.
+points that took minutes or failed"). In the run of cc277c9 the model's read at sf_cold
+failed its operating point for 10.8 minutes and solved from its retry deck, against 7.4
+CPU minutes for the whole bench in the run of 7cdb1d9, and the measuring transient is longer
+by the late-A3 read. The wall time, 56.4 minutes, is well over the 30 minutes that CI aims
+at on 8 cores. The search at 0.9 V used 32.8 of its 40 minutes and the model bench at
+sf_cold 17.3 of its 20, so their time-outs are now 60 and 30 minutes; a time-out is not a
+row, and the cost stays on the pending list.
 
 The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
-is 62.4 CPU minutes, and 7cdb1d9 took 308.9 (row ci_cpu of `signoff/pending`). The attempts
+is 62.4 CPU minutes, and cc277c9 took 301.7 (row ci_cpu of `signoff/pending`). The attempts
 are in `doc/records.rst` ("Cost of the macro transients").
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
@@ -362,7 +366,7 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make ce-pulse` | CE low pulses of 0.1 to 0.3 ns at ss_cold, tt and fs_hot |
 | `make address-pulse` | address pulses of 0.1 to 0.3 ns that return to the word being read, on A0 and on all four bits, at ss_cold, tt, ff_hot and fs_hot |
 | `make we-pulse` | writes with WE high from 1.0 to 2.5 ns at ss_cold, sf_cold, tt and fs_hot |
-| `make late-edge` | reads from word 0 to 15 with A0 0.6 to 2.4 ns behind the other bits and from 15 to 0 with A3 1.2 to 2.4 ns behind, and writes of word 5 whose address moves to word 1 0 to 0.5 ns after WE falls, at the five corners and at ss 1.08 V 85 C |
+| `make late-edge` | reads from word 0 to 15 with A0 0.6 to 2.4 ns behind the other bits and from 15 to 0 with A3 1.2, 1.6 and 2.0 to 2.4 ns (in 0.05 ns steps) behind, and writes of word 5 whose address moves to word 1 0 to 0.5 ns after WE falls; then nine reads from CE rising on word 15, each a transient of its own, with A3 2.0 to 2.4 ns behind A0 to A2; at the five corners and at ss 1.08 V 85 C, at a 20 ps step |
 | `make access-crossings` | the search at the ten crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C that are not corners of CI |
 | `make plain` | the macro in a plain deck at ss_cold, KLU, no `.ic` |
 | `make mismatch-search` | the search bench with five fixed-seed mismatch samples at ss_cold and fs_hot |
@@ -376,12 +380,14 @@ reltol, its other block decks at the kit's 1e-4, all with KLU.
 | `make energy-breakdown` | the search at tt, then a copy of the top with each block on its own supply: read energy by block |
 | `make loads-hold` | the bit lines after a read and over a 1 us idle, with the dynamic loads and with them held off, at every corner |
 
-Their results are in `doc/records.rst`, each with the commit it ran on. The late-edge sweep
-and the access crossings are of the present circuits (commit 85ecf4d, and ac23ebf, whose
-benches add only the node shunts): every late edge and every write at the pin minima read
-right at the five corners and at ss 1.08 V 85 C, with at most 4.49 ns of access, and the
-search kept code 1 and read right at each of the ten crossings, with at most 4.48 ns of
-access (ss 1.08 V 85 C). Every other record is of an earlier design and says so: the
+Their results are in `doc/records.rst`, each with the commit it ran on. The late-edge sweeps
+are of the present circuits (commit cc277c9): every late edge, every read from CE with A3
+late and every write at the pin minima read right at the five corners and at ss 1.08 V
+85 C, with at most 4.43 ns of access and at least 438.8 mV of split in the reads from CE. The
+access crossings are of ac23ebf and 85ecf4d, before the trim delay's enable NOR was resized:
+the search kept code 1 and read right at each of the ten, with at most 4.48 ns of access
+(ss 1.08 V 85 C); run again on cc277c9, ss 1.08 V 85 C took 4.456 ns, and the other nine were
+not run again. Every other record is of an earlier design and says so: the
 mismatch search (five samples at ss_cold and at fs_hot kept code 1 and read right, with at
 least 282.4 mV of split), the sixteen-sample split at fs_hot (mean 309.6 mV, sigma 20.5 mV),
 the energy breakdown, the model records (access within 1.4% of the macro's at every corner
@@ -397,5 +403,5 @@ of its own run. `doc/colslice.png` is generated by `layout/plot.py` from the dra
 (`make layout-plot`). The datasheet's plots (`doc/read_ss_cold.png`,
 `doc/wake_ss_cold.png`, `doc/butterfly_fs_hot.png`, `doc/timing.png`, `doc/code.png`,
 `doc/failure.png`) and its table of rows (`doc/rows.rst`) are generated by `doc/plots.py`
-and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of ac23ebf and from
+and `doc/rows.py` through `make datasheet`, from the clean-clone CI run of cc277c9 and from
 `make model-records` on c35643a.
