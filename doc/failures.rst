@@ -613,7 +613,7 @@ A late A3 edge whose ATR did not recharge the trim ramp
 -------------------------------------------------------
 
 - Symptom: at ss_cold, a read from CE rising on word 15 whose A0 to A2 fall 8 ns later and A3
-  2.15 to 2.25 ns after them returned 0x0000 for 0x5555 (8 wrong bits), and 2.1 ns released
+  2.15 to 2.25 ns after them read 8 of the 16 bits of 0x5555 wrong, and 2.1 ns released
   with 85.6 mV of split: no word line rose in the second development. At a 50 ps step, as
   the macro benches run, every such read from 2.0 to 2.4 ns read right, and so did the same
   sweep after an ordinary read of word 15 (the main transient of ``make late-edge``) at
@@ -627,7 +627,7 @@ A late A3 edge whose ATR did not recharge the trim ramp
   DLY had risen, that pulse had to recharge the trim ramp from 0 V, but the enable NOR's
   0.6 um xen3 pulled en only to 0.32 V within it. The ramp came back to 0.72 V, DLY fell late
   and rose again 0.44 ns later, WLEN reached 0.72 V for 0.3 ns, and the release latch, set by
-  DLY, released the amplifiers onto lines with no split.
+  DLY, released the amplifiers onto lines with no split (9.7 to 12.9 mV).
 - Fix: xen3 at 2.4 um (two fingers), and xen1 and xen2 at 3.2 um for the rise of en that
   xen3's drain slowed. xen3 alone cost access: the search read in 4.511 ns at ss 1.08 V 85 C
   (4.484 before) and 4.370 ns at ss_cold (4.344). In a schematic trim-delay deck at ss_cold,

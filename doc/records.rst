@@ -1381,9 +1381,9 @@ the main transient took 19.1 to 32.0 CPU minutes a corner and the reads from CE 
 
 On 7a4ed1d, before the trim delay's enable NOR was resized, the reads from CE at ss_cold
 released with 290.0, 215.4 and 85.6 mV at 2.0, 2.05 and 2.1 ns, read 8 wrong bits at 2.15,
-2.2 and 2.25 ns (Q 0x0000), and released with 208.8, 341.2 and 406.8 mV at 2.3, 2.35 and 2.4 ns; its main
-transient read every late edge right at ss_cold (4.295 ns), the sweep there following an
-ordinary read of word 15 (``doc/failures.rst``, "A late A3 edge whose ATR did not recharge
+2.2 and 2.25 ns, and released with 208.8, 341.2 and 406.8 mV at 2.3, 2.35 and 2.4 ns; its
+main transient read every late edge right at ss_cold (4.295 ns), the sweep there following
+an ordinary read of word 15 (``doc/failures.rst``, "A late A3 edge whose ATR did not recharge
 the trim ramp").
 
 ``make access-crossings`` runs the search bench at the ten crossings of tt, ss and ff with
