@@ -676,6 +676,10 @@ Operating points that took minutes or failed
   decks at ss_cold, sf_cold and 0.9 V were stopped unfinished). No one setting was quickest at every deck, so the
   shunt alone was kept: the 0.9 V search took 23.9 CPU minutes of its 40 and the model
   bench at ff_hot 12.6 of its 20.
+- Seen again: in the clean-clone CI of cc277c9 the model bench's read deck at sf_cold failed
+  its operating point after 10.8 minutes and solved from its retry deck, so the bench used
+  17.3 of its 20 minutes; its time-out is now 30 minutes, and the search's 60 (README, "Bench
+  cost").
 - Run: ``signoff sim signoff/fesram.toml search`` at ff_hot and sf_cold before and after;
   the decks of the clean-clone CI of ac23ebf cut to 0.3 ns, with and without the shunt and
   gmin stepping.

@@ -300,7 +300,9 @@ length simulated and the devices that switch in it.
 CPU minutes of each bench in the CI run of cc277c9 on a clean clone in a new temporary folder
 with an empty HOME and CI=true (8 cores), timed by `time` around `.ci/run`, beside those of
 7cdb1d9 (the circuits and benches of ac23ebf) and of 6dfcdac, the design that the cost budget
-is set against, which ran the same way on this machine. Two records runs of ``make
+is set against. Those two ran the same way in earlier sessions, on machines of the same kind
+that may not be this one, and were not run again here, so the comparison carries the up to
+twofold spread between machines of one kind. Two records runs of ``make
 late-edge`` (reads from CE at tt and ss 1.08 V 85 C) shared the machine for the first 18
 minutes of the run of cc277c9. cc277c9 took 56.4 minutes of wall time and 301.7 CPU minutes
 (299.0 user, 2.7 system); 7cdb1d9 took 56.9 and 308.9; 6dfcdac 19.5 and 96.0. The sign-off
@@ -350,8 +352,8 @@ at on 8 cores. The search at 0.9 V used 32.8 of its 40 minutes and the model ben
 sf_cold 17.3 of its 20, so their time-outs are now 60 and 30 minutes; a time-out is not a
 row, and the cost stays on the pending list.
 
-The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0 on this machine
-is 62.4 CPU minutes, and cc277c9 took 301.7 (row ci_cpu of `signoff/pending`). The attempts
+The run's CPU minutes exceed the figure set for them: 65% of 6dfcdac's 96.0, measured in an earlier
+session, is 62.4 CPU minutes, and cc277c9 took 301.7 (row ci_cpu of `signoff/pending`). The attempts
 are in `doc/records.rst` ("Cost of the macro transients").
 
 The macro transients run at reltol 3e-4 with KLU, which at tt cost a quarter less than
